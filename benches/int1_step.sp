@@ -1,0 +1,73 @@
+* int1_step: first integrator settling after a full-scale step
+* The input and the DAC level alternate every cycle between +0.5 V and -0.5 V
+* of u - y, so the output steps by 0.5 V differential in phase 2, up and down.
+* The clock runs at half rate here, so the end of phase 2 is a settled final
+* value: 62.5 ns period, phase 2 about 30 ns.
+* clock period ns = 62.5
+* step cycles = 20 21
+
+.include $ROOT/spice/int1.spice
+.include $ROOT/spice/int2.spice
+
+.param tck=62.5n
+
+* ---------------------------------------------------------------- circuit under test and its load
+xbias vdd 0 ibias vbp vbpc vbnc vbn bias
+xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
+xdac  vdd 0 p2 dd ddb dp dpb dn dnb dacdrv
+xint1 vdd 0 vinp vinn vrefp vrefn vcm vcmi vtrimp vtrimn vbp vbpc vbnc vbn
++ p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb short shortb t5 t4 t3 t2 t1 t0
++ o1p o1n int1
+xint2 vdd 0 o1p o1n vrefp vrefn vcm vcmi vbp vbpc vbnc vbn
++ p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb o2p o2n int2
+
+* ---------------------------------------------------------------- supply and references
+vdd   vdd_s    0 {vdd}
+rdd   vdd_s    vdd 0.2
+vcm   vcm_s    0 {vdd/2}
+rcm   vcm_s    vcm 10
+vcmi  vcmi_s   0 0.30
+rcmi  vcmi_s   vcmi 10
+vrp   vrefp_s  0 {vdd/2+0.25}
+rrp   vrefp_s  vrefp 10
+vrn   vrefn_s  0 {vdd/2-0.25}
+rrn   vrefn_s  vrefn 10
+vtp   vtrimp_s 0 {vdd/2+0.03125}
+rtp   vtrimp_s vtrimp 10
+vtn   vtrimn_s 0 {vdd/2-0.03125}
+rtn   vtrimn_s vtrimn 10
+ib    vdd ibias 10u
+rib   vdd ibias 10meg
+
+* ---------------------------------------------------------------- full-scale input and DAC pattern
+* input changes in mid phase 2, D in mid phase 1, each ahead of its use
+vip   vinp_s 0 pulse({vdd/2+0.25} {vdd/2-0.25} {0.75*tck} 100p 100p {tck-100p} {2*tck})
+rip   vinp_s vinp 50
+vin   vinn_s 0 pulse({vdd/2-0.25} {vdd/2+0.25} {0.75*tck} 100p 100p {tck-100p} {2*tck})
+rin   vinn_s vinn 50
+vd    dd_s   0 pulse(0 {vdd} {1.25*tck} 100p 100p {tck-100p} {2*tck})
+rd    dd_s   dd 50
+vdb   ddb_s  0 pulse({vdd} 0 {1.25*tck} 100p 100p {tck-100p} {2*tck})
+rdb   ddb_s  ddb 50
+vclk  clk_s  0 pulse(0 {vdd} 0 100p 100p {tck/2-100p} {tck})
+rclk  clk_s  clk 50
+
+* ---------------------------------------------------------------- control levels, trim code 0
+vlow  low_s 0 0
+vhigh high_s 0 {vdd}
+rsh   low_s  short 1k
+rshb  high_s shortb 1k
+rt5   low_s t5 1k
+rt4   low_s t4 1k
+rt3   low_s t3 1k
+rt2   low_s t2 1k
+rt1   low_s t1 1k
+rt0   low_s t0 1k
+
+.control
+set num_threads=1
+save o1p o1n p2
+tran 20p 1.45u 0 50p
+wrdata step.txt v(o1p) v(o1n) v(p2)
+.endc
+.end

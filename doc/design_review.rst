@@ -1,0 +1,105 @@
+==============================================================================
+Design review of the modulator plan
+==============================================================================
+
+1. Scope
+========
+
+The plan was reviewed before any design work against the specification, the
+locked limits and the known tool traps. The reviewers worked concrete cases by
+hand arithmetic and ideal-loop difference equations, without circuit
+simulation, and reported only faults they could show with a failing case. The
+plan was corrected for each finding and no requirement was eased.
+
+2. Findings
+===========
+
+The table below lists each finding with its failing case, its severity, the
+fix taken into the plan, and the bench or run that covers it. A bench marked
+"not built" belongs to a part of the specification that is still listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - INT1 swings ±0.34 V per side at -6 dBFS. A four-device folded cascode
+       at 1.08 V leaves about 100 mV per device, and hard clipping at
+       ±0.30 V per side costs 17 dB.
+     - high
+     - Swing is specified as gain against level: at least 50 dB at the output
+       common mode and no hard clipping out to ±0.34 V per side at 1.08 V.
+       The model takes gain against output level from a DC sweep.
+     - ``int1_ac`` prints ``gain_p034_db`` and ``gain_m034_db`` from a DC
+       sweep at every corner. The model side (``model_sndr``) is not built.
+   * - R2
+     - With the switches frozen, the summing nodes and CMFB gates of the AC
+       and noise decks touch only capacitors and gates, so the operating
+       point is set by gmin and the output sits at a rail.
+     - high
+     - Each such node gets a DC path that AC does not see: a large inductor
+       in series with a source at the steady-state voltage.
+     - ``int1_ac`` and ``int2_ac`` print ``out_cm_v``, the operating-point
+       output common mode, beside gain and phase margin.
+   * - R3
+     - A PMOS-input StrongARM resets both outputs low, so a NAND latch drives
+       D = DB = 1 through phase 2 and both DAC switches short VREFP to VREFN.
+     - high
+     - NMOS-input StrongARM with outputs precharged high and a NAND SR latch.
+     - ``comp`` prints ``decision_ns`` for 1 mV and ``both_high`` at every
+       corner (own rows); ``tone_typ`` rejects a sample with D and DB equal.
+   * - R4
+     - Settling at slow_1p08V_85C with wcs caps: 3.3 ns slew and 11 ns linear
+       settling give 14.3 ns against 12 ns.
+     - high
+     - Budget set at the slow hot corner: gm of OTA1 at least 2.1 mS at
+       85 C, switch R × Cs at most 0.15 ns, OTA1 about 1 mW.
+     - ``int1_step`` at every corner.
+   * - R5
+     - Trim units add kT/C, and OTA noise adds 1.4 to 1.9 times kT/C, so the
+       in-band noise reaches 28 to 30 µV and the SNDR falls to 67.9 dB at some
+       tone frequencies.
+     - high
+     - Unselected trim units never join the summing node. The thermal noise
+       budget is 28 µV at slow hot. The test tone is fixed at 63.96 kHz,
+       bin 131 of 65536.
+     - ``int1_ac`` prints the ``.noise`` estimate of OTA1 in its integrator
+       as input-referred in-band noise beside the kT/C figure. The model that
+       uses it (``model_sndr``) is not built.
+   * - R6
+     - OTA1's offset reaches the input multiplied by (Cs + switched trim +
+       top-plate parasitic)/Cs, 1.16 to 1.33, while the model added it 1:1.
+     - high
+     - The model refers OTA1's offset through the switched capacitance of
+       each code. The offset budget is input-referred.
+     - ``trim`` takes the offsets of OTA1, OTA2 and the comparator from one
+       shorted-input transient of ``sdm_core`` per sample, 5 samples at each
+       corner. The model-side comparison is not built.
+   * - R7
+     - The residual budget left out the sinc2 reading error and a plain SAR
+       leaves up to one LSB: 2.21 mV against 2 mV.
+     - medium
+     - Each SAR decision compares the residual against half an LSB.
+     - ``cal_bench`` and the model-chosen code of ``trim`` are not built.
+   * - R8
+     - 22,000 to 27,000 whole-circuit cycles a CI run at an unmeasured
+       0.3 s a cycle, doubled by faults that rerun the trim row.
+     - medium
+     - One transient per sample gives the offsets and the offset before
+       trim. Faults aim at short benches. The rate is measured before record
+       lengths are fixed.
+     - ``trim`` prints ``cpu_s_per_cycle``; the rates at typical and at the
+       slow cold corner with mismatch, and the CI time, are in the README.
+   * - R9
+     - The model-agreement row runs without mismatch and allows 2.5 mV, so
+       it cannot catch a wrong offset referral.
+     - medium
+     - An own row compares the model's offset before trim with the
+       transistors' per sample.
+     - ``trim`` prints the transistor side; the model side is not built.
