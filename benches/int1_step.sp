@@ -38,6 +38,7 @@ vtn   vtrimn_s 0 {vdd/2-0.03125}
 rtn   vtrimn_s vtrimn 10
 ib    vdd ibias 10u
 rib   vdd ibias 10meg
+cib   ibias 0 10p
 
 * ---------------------------------------------------------------- full-scale input and DAC pattern
 * input changes in mid phase 2, D in mid phase 1, each ahead of its use
@@ -51,6 +52,7 @@ vdb   ddb_s  0 pulse({vdd} 0 {1.25*tck} 100p 100p {tck-100p} {2*tck})
 rdb   ddb_s  ddb 50
 vclk  clk_s  0 pulse(0 {vdd} 0 100p 100p {tck/2-100p} {tck})
 rclk  clk_s  clk 50
+cclk  clk    0   1p
 
 * ---------------------------------------------------------------- control levels, trim code 0
 vlow  low_s 0 0
@@ -67,7 +69,7 @@ rt0   low_s t0 1k
 .control
 set num_threads=1
 save o1p o1n p2
-tran 20p 1.45u 0 50p
+tran 20p 1.45u 0 100p
 wrdata step.txt v(o1p) v(o1n) v(p2)
 .endc
 .end

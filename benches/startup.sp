@@ -1,5 +1,6 @@
 * startup: supply ramp with the clock running, integrator common-mode recovery
-* The supply and every bench level rise together in 1 us. The clock reaches
+* The supply and every bench level rise together in 1 us, and the clock runs
+* 200 cycles more. The clock reaches
 * clkgen through two inverters on the ramping supply, as an on-chip driver would.
 
 .include $ROOT/spice/int1.spice
@@ -30,10 +31,12 @@ rip   vcm      vinp 50
 rin   vcm      vinn 50
 ib    vdd ibias 10u
 rib   vdd ibias 10meg
+cib   ibias 0 10p
 
 * ---------------------------------------------------------------- clock through a driver on the same supply
 vck   ck_s 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
 rck   ck_s ck_in 50
+cck   ck_in 0 1p
 xck1  ck_in ck_mid vdd 0 inv
 xck2  ck_mid clk  vdd 0 inv
 
@@ -49,20 +52,10 @@ rt0   low_s t0 1k
 cd    d  0 10f
 cdb   db 0 10f
 
-* The last instant at which either common mode is more than 20 mV from VCM,
-* counted in clock cycles after the ramp ends (0 when it never is).
 .control
 set num_threads=1
 save xcore.o1p xcore.o1n xcore.o2p xcore.o2n vcm
-tran 0.2n 7.25u 0 1n
-let err1 = abs((v(xcore.o1p)+v(xcore.o1n))/2 - v(vcm))
-let err2 = abs((v(xcore.o2p)+v(xcore.o2n))/2 - v(vcm))
-let late = time * (time ge 1u) * ((err1 gt 0.02) | (err2 gt 0.02))
-let tlast = vecmax(late)
-let settle_cycles = ceil(((tlast - 1u) / 31.25n) * (tlast gt 1u))
-echo "settle_cycles = $&settle_cycles"
-let cm1_end = (v(xcore.o1p)[length(time)-1] + v(xcore.o1n)[length(time)-1])/2 - v(vcm)[length(time)-1]
-let cm1_end_mv = cm1_end*1e3
-echo "cm1_end_mv = $&cm1_end_mv"
+tran 0.2n 7.25u 0 2n
+wrdata startup.txt v(xcore.o1p) v(xcore.o1n) v(xcore.o2p) v(xcore.o2n) v(vcm)
 .endc
 .end

@@ -32,6 +32,7 @@ vtn   vtrimn_s 0 {vdd/2-0.03125}
 rtn   vtrimn_s vtrimn 10
 ib    vdd ibias 10u
 rib   vdd ibias 10meg
+cib   ibias 0 10p
 
 * ---------------------------------------------------------------- tone and clock
 vip   vinp_s  0 sin({vdd/2} {ain} {fin})
@@ -40,6 +41,7 @@ vin   vinn_s  0 sin({vdd/2} {-ain} {fin})
 rin   vinn_s  vinn 50
 vclk  clk_s   0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk  clk_s   clk 50
+cclk  clk     0   1p
 
 * ---------------------------------------------------------------- control levels, trim code 0
 vlow  low_s   0 0
@@ -59,7 +61,7 @@ cdb   db  0 10f
 set num_threads=1
 save v(d) v(db) vdd_s vcm_s vcmi_s vrefp_s vrefn_s vtrimp_s vtrimn_s vinp_s vinn_s
 + i(vdd) i(vcm) i(vcmi) i(vrp) i(vrn) i(vtp) i(vtn) i(vip) i(vin)
-tran 0.1n 66u 0 0.5n
+tran 0.1n 66u 0 2n
 let psrc = -(v(vdd_s)*i(vdd) + v(vcm_s)*i(vcm) + v(vcmi_s)*i(vcmi) + v(vrefp_s)*i(vrp) + v(vrefn_s)*i(vrn))
 let psig = -(v(vtrimp_s)*i(vtp) + v(vtrimn_s)*i(vtn) + v(vinp_s)*i(vip) + v(vinn_s)*i(vin))
 let ptotal = psrc + psig

@@ -11,62 +11,30 @@
 + OUTP OUTN
 
 * ---------------------------------------------------------------- input short
-* static gates, so four gates in parallel cost no clock power
-xsip1 VINP VIP SHORTB SHORT VDD VSS sw_tg
-xsip2 VINP VIP SHORTB SHORT VDD VSS sw_tg
-xsip3 VINP VIP SHORTB SHORT VDD VSS sw_tg
-xsip4 VINP VIP SHORTB SHORT VDD VSS sw_tg
-xsin1 VINN VIN SHORTB SHORT VDD VSS sw_tg
-xsin2 VINN VIN SHORTB SHORT VDD VSS sw_tg
-xsin3 VINN VIN SHORTB SHORT VDD VSS sw_tg
-xsin4 VINN VIN SHORTB SHORT VDD VSS sw_tg
-xscp  VCM VIP SHORT SHORTB VDD VSS sw_tg
-xscn  VCM VIN SHORT SHORTB VDD VSS sw_tg
+* static gates, so two wide gates in series with sampling cost no clock power
+xsip1 VINP VIP SHORTB SHORT VDD VSS sw_tgw
+xsip2 VINP VIP SHORTB SHORT VDD VSS sw_tgw
+xsin1 VINN VIN SHORTB SHORT VDD VSS sw_tgw
+xsin2 VINN VIN SHORTB SHORT VDD VSS sw_tgw
+xscp  VCM  VIP SHORT SHORTB VDD VSS sw_tg
+xscn  VCM  VIN SHORT SHORTB VDD VSS sw_tg
 
 * ---------------------------------------------------------------- sampling, bottom plates
-* two gates: 0.7 kohm x 1 pF at ss 85C leaves 20 tau in phase 1
-xsmp1 VIP BPP P1 P1B VDD VSS sw_tg
-xsmp2 VIP BPP P1 P1B VDD VSS sw_tg
-xsmn1 VIN BPN P1 P1B VDD VSS sw_tg
-xsmn2 VIN BPN P1 P1B VDD VSS sw_tg
+xsmp VIP BPP P1 P1B VDD VSS sw_tgw
+xsmn VIN BPN P1 P1B VDD VSS sw_tgw
 
 * ---------------------------------------------------------------- DAC, bottom plates
 * VREFP sits 0.25 V above mid-rail and VREFN below, so one device type each
-xdpp1 BPP VREFP DPB VDD sw_p
-xdpp2 BPP VREFP DPB VDD sw_p
-xdpp3 BPP VREFP DPB VDD sw_p
-xdpp4 BPP VREFP DPB VDD sw_p
-xdpn1 BPP VREFN DN VSS sw_n
-xdpn2 BPP VREFN DN VSS sw_n
-xdpn3 BPP VREFN DN VSS sw_n
-xdpn4 BPP VREFN DN VSS sw_n
-xdnp1 BPN VREFP DNB VDD sw_p
-xdnp2 BPN VREFP DNB VDD sw_p
-xdnp3 BPN VREFP DNB VDD sw_p
-xdnp4 BPN VREFP DNB VDD sw_p
-xdnn1 BPN VREFN DP VSS sw_n
-xdnn2 BPN VREFN DP VSS sw_n
-xdnn3 BPN VREFN DP VSS sw_n
-xdnn4 BPN VREFN DP VSS sw_n
+xdpp BPP VREFP DPB VDD sw_pw
+xdpn BPP VREFN DN  VSS sw_nw
+xdnp BPN VREFP DNB VDD sw_pw
+xdnn BPN VREFN DP  VSS sw_nw
 
 * ---------------------------------------------------------------- top plates
-* 4 x 5 um NMOS near 0.3 V: 0.12 kohm x 1 pF
-xtcp1 TPP VCMI P1E VSS sw_n
-xtcp2 TPP VCMI P1E VSS sw_n
-xtcp3 TPP VCMI P1E VSS sw_n
-xtcp4 TPP VCMI P1E VSS sw_n
-xtcn1 TPN VCMI P1E VSS sw_n
-xtcn2 TPN VCMI P1E VSS sw_n
-xtcn3 TPN VCMI P1E VSS sw_n
-xtcn4 TPN VCMI P1E VSS sw_n
-xtsp1 TPP SUMP P2E VSS sw_n
-xtsp2 TPP SUMP P2E VSS sw_n
-xtsp3 TPP SUMP P2E VSS sw_n
-xtsp4 TPP SUMP P2E VSS sw_n
-xtsn1 TPN SUMN P2E VSS sw_n
-xtsn2 TPN SUMN P2E VSS sw_n
-xtsn3 TPN SUMN P2E VSS sw_n
-xtsn4 TPN SUMN P2E VSS sw_n
+xtcp TPP VCMI P1E VSS sw_nw
+xtcn TPN VCMI P1E VSS sw_nw
+xtsp TPP SUMP P2E VSS sw_nw
+xtsn TPN SUMN P2E VSS sw_nw
 
 * ---------------------------------------------------------------- capacitors
 * 250 fF units (12.86 um square): Cs 4 units, Ci 8 units per side

@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+# =============================================================================
+# tone_post.py                      SNDR of the tone_typ bitstream
+# =============================================================================
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sdm import bitstream, spectrum  # noqa: E402
+from sdm.bitstream import WaveformError  # noqa: E402
+from sdm.spectrum import SpectrumError  # noqa: E402
+
+DECK = ROOT / "benches" / "tone_typ.sp"
+PERIOD = 31.25e-9
+RECORD = 2048
+
+
+class DeckError(ValueError):
+    pass
+
+
+def deck_setting(text, name, default=None):
+    """Integer from a '* NAME = N' line of the deck."""
+    found = re.findall(rf"^\*\s*{re.escape(name)}\s*=\s*(\d+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) > 1:
+        raise DeckError(f"the deck states '{name}' {len(found)} times")
+    if not found:
+        if default is None:
+            raise DeckError(f"the deck has no '* {name} = N' line")
+        return default
+    return int(found[0])
+
+
+def measure(deck, data, vdd):
+    text = Path(deck).read_text()
+    tone_bin = deck_setting(text, "tone bin")
+    warm_up = deck_setting(text, "warm-up cycles")
+    record = deck_setting(text, "record cycles", RECORD)
+
+    time, (d, db) = bitstream.read_wrdata(data, 2)
+    at = bitstream.clock_falling_edges(warm_up, record, PERIOD, 2e-9)
+    bits = bitstream.bits(time, d, db, at, vdd / 2)
+    return spectrum.sndr_db(2.0 * bits - 1, tone_bin)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        raise DeckError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    print(f"sndr_db = {measure(DECK, Path(folder) / 'bits.txt', float(vdd)):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DeckError, WaveformError, SpectrumError, OSError, ValueError) as error:
+        print(f"tone_post: {error}", file=sys.stderr)
+        sys.exit(1)

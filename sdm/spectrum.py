@@ -1,0 +1,59 @@
+# =============================================================================
+# sdm/spectrum.py                   in-band SNDR of a bitstream
+# =============================================================================
+
+import numpy as np
+
+# Hann, because a coherent tone then fills exactly bins k-1 to k+1 and DC only
+# bins 0 and 1, so a tone in bin 4 of a short record stays clear of DC, and its
+# 18 dB/octave sidelobe roll-off outruns second-order noise shaping.
+LOBE = 1
+DC_BINS = 2
+OSR = 64
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+def coherent_frequency(points, tone_bin, fs=32e6):
+    """Tone frequency that completes exactly `tone_bin` periods in `points` samples."""
+    if points <= 0 or not 0 < tone_bin < points / 2:
+        raise SpectrumError(f"bin {tone_bin} does not fit a {points}-point record")
+    return tone_bin * fs / points
+
+
+def band_edge_bin(points, osr=OSR):
+    return points // (2 * osr)
+
+
+def sndr_db(stream, tone_bin, edge_bin=None):
+    """SNDR in dB of `stream` (±1) with a coherent tone in `tone_bin`.
+
+    Signal is the tone's three Hann bins, noise and distortion every other bin
+    from bin 2 up to and including the band edge (N/128 by default).
+    """
+    stream = np.asarray(stream, dtype=float)
+    if stream.ndim != 1 or stream.size < 64:
+        raise SpectrumError(f"record of {stream.size} samples is too short")
+    if not np.all(np.isfinite(stream)):
+        raise SpectrumError("record holds values that are not finite")
+    points = stream.size
+    if edge_bin is None:
+        edge_bin = band_edge_bin(points)
+    if not DC_BINS + LOBE <= tone_bin <= edge_bin - LOBE:
+        raise SpectrumError(f"tone bin {tone_bin} outside bins {DC_BINS + LOBE} to {edge_bin - LOBE}")
+
+    window = np.hanning(points + 1)[:points]
+    power = np.abs(np.fft.rfft(stream * window)) ** 2
+
+    tone = np.arange(tone_bin - LOBE, tone_bin + LOBE + 1)
+    band = np.arange(DC_BINS, edge_bin + 1)
+    noise = np.setdiff1d(band, tone)
+    signal_power = power[tone].sum()
+    noise_power = power[noise].sum()
+    if signal_power <= 0:
+        raise SpectrumError(f"no power in tone bin {tone_bin}")
+    if noise_power <= 0:
+        raise SpectrumError("no power in the band outside the tone")
+    return float(10 * np.log10(signal_power / noise_power))

@@ -1,0 +1,3 @@
+* =============================================================================
+* cells_stub.spice                no leaf cells for the stand-in core
+* =============================================================================

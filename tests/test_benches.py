@@ -1,0 +1,229 @@
+# =============================================================================
+# tests/test_benches.py             command bench decks, runs and parsing
+# =============================================================================
+
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT, second_order_loop
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+import core_bench  # noqa: E402
+import tone_post  # noqa: E402
+from core_bench import BenchError  # noqa: E402
+from sdm import spectrum  # noqa: E402
+from sdm.bitstream import WaveformError  # noqa: E402
+
+PERIOD = 31.25e-9
+VDD = 1.2
+
+
+def stub_deck(folder, name, **options):
+    deck = folder / f"{name}.sp"
+    deck.write_text(core_bench.core_deck(
+        name, CASES / "header_stub.spice", CASES / "cells_stub.spice", 40, f"{name}.txt",
+        core_files=[CASES / "core_stub.spice"], **options))
+    return deck
+
+
+def instance_lines(text):
+    return [line for line in text.splitlines()
+            if line and not line.startswith(("*", "+", "."))]
+
+
+# ----------------------------------------------------------------- deck text
+
+def test_core_is_instantiated_first_after_the_includes(tmp_path):
+    text = core_bench.core_deck("t", "/h.spice", "/n.spice", 10, "x.txt")
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes[:2] == ["/h.spice", "/n.spice"]
+    assert [name.split("/")[-1] for name in includes[2:]] == ["int1.spice", "int2.spice", "sdm_core.spice"]
+    assert all(name.startswith(str(ROOT)) for name in includes[2:])
+    assert instance_lines(text)[0].startswith("xcore ")
+
+
+def test_trim_code_and_short_levels():
+    text = core_bench.core_deck("t", "h", "n", 10, "x.txt", short=True, code=-5)
+    drives = {line.split()[2]: line.split()[1] for line in instance_lines(text) if line.startswith("r")}
+    assert drives["short"] == "high_s"
+    assert [drives[name] for name in ("t5", "t4", "t3", "t2", "t1", "t0")] == \
+        ["high_s", "low_s", "low_s", "high_s", "low_s", "high_s"]
+
+
+@pytest.mark.parametrize("level, plus, minus", [(0.25, "+0.125", "-0.125"), (-0.25, "-0.125", "+0.125")])
+def test_input_sign(level, plus, minus):
+    text = core_bench.core_deck("t", "h", "n", 10, "x.txt", differential=level)
+    assert f"vinp_s   0 {{vdd/2{plus}}}" in text
+    assert f"vinn_s   0 {{vdd/2{minus}}}" in text
+
+
+def test_inner_nodes_saved_only_when_asked():
+    plain = core_bench.core_deck("t", "h", "n", 10, "x.txt")
+    inner = core_bench.core_deck("t", "h", "n", 10, "x.txt", inner=True)
+    assert "xcore.xint1.sump" not in plain
+    assert "v(xcore.xint2.sumn)" in inner and "v(xcore.o1p)" in inner
+
+
+# ----------------------------------------------------------------- runs on the stand-in core
+
+def test_stub_run_reads_sign_and_trim(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    core_bench.write_spiceinit(tmp_path, CASES / "header_stub.spice")
+    expected = {"high": 1, "low": 0, "trim_plus": 1, "trim_minus": 0}
+    options = {
+        "high": {"differential": 0.25},
+        "low": {"differential": -0.25},
+        "trim_plus": {"short": True, "code": 3},
+        "trim_minus": {"short": True, "code": -3},
+    }
+    for name, option in options.items():
+        core_bench.run_ngspice(stub_deck(tmp_path, name, **option))
+        time, vectors = core_bench.read_run(tmp_path / f"{name}.txt")
+        bits = core_bench.read_bits(time, vectors, VDD, 2, 36)
+        assert set(bits.tolist()) == {expected[name]}, name
+
+
+def test_failed_run_raises(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken\nv1 a 0 1\nr1 a 0 {undefined_parameter}\n.control\ntran 1n 10n\n.endc\n.end\n")
+    with pytest.raises(BenchError):
+        core_bench.run_ngspice(deck)
+
+
+def test_spiceinit_loads_compiled_models_beside_the_library(tmp_path):
+    models = tmp_path / "kit" / "models"
+    osdi = tmp_path / "kit" / "osdi"
+    models.mkdir(parents=True)
+    osdi.mkdir()
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n")
+    with pytest.raises(BenchError):
+        core_bench.write_spiceinit(tmp_path, header)
+    for name in core_bench.OSDI_MODELS:
+        (osdi / name).write_text("")
+    core_bench.write_spiceinit(tmp_path, header)
+    text = (tmp_path / ".spiceinit").read_text()
+    assert "set num_threads=1" in text
+    assert f"osdi {osdi}/psp103.osdi" in text
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(BenchError):
+        core_bench.environment()
+
+
+# ----------------------------------------------------------------- tone post script
+
+def write_bitstream(path, bits, clash_cycle=None):
+    rows = []
+    level = 0
+    for cycle, bit in enumerate(bits):
+        start = cycle * PERIOD
+        for offset, value in ((5e-9, level), (5.1e-9, bit)):
+            d = value * VDD
+            db = d if cycle == clash_cycle else VDD - d
+            rows.append(f"{start + offset:.9e} {d:.3f} {start + offset:.9e} {db:.3f}")
+        level = bit
+    path.write_text("\n".join(rows) + "\n")
+
+
+def tone_bits(cycles, warm_up, tone_bin, record=2048):
+    time = np.arange(cycles) - warm_up
+    bits, _ = second_order_loop(0.25 * np.sin(2 * np.pi * tone_bin * time / record))
+    return bits
+
+
+def test_tone_post_reads_deck_settings(tmp_path):
+    bits = tone_bits(2112 + 2, 64, 4)
+    write_bitstream(tmp_path / "bits.txt", bits)
+    deck = tmp_path / "tone.sp"
+    deck.write_text("* tone\n* tone bin = 4\n* warm-up cycles = 64\n.end\n")
+    expected = spectrum.sndr_db(2.0 * bits[64:64 + 2048] - 1, 4)
+    assert tone_post.measure(deck, tmp_path / "bits.txt", VDD) == pytest.approx(expected, abs=1e-9)
+
+
+def test_tone_post_warm_up_is_not_off_by_a_cycle(tmp_path):
+    bits = tone_bits(2112 + 2, 64, 4)
+    write_bitstream(tmp_path / "bits.txt", bits)
+    deck = tmp_path / "tone.sp"
+    deck.write_text("* tone bin = 4\n* warm-up cycles = 63\n")
+    shifted = spectrum.sndr_db(2.0 * bits[63:63 + 2048] - 1, 4)
+    assert tone_post.measure(deck, tmp_path / "bits.txt", VDD) == pytest.approx(shifted, abs=1e-9)
+
+
+@pytest.mark.parametrize("text", ["* tone bin = 4\n", "* warm-up cycles = 64\n", "* tone bin = 4\n* tone bin = 5\n* warm-up cycles = 64\n"])
+def test_tone_post_needs_both_deck_lines(tmp_path, text):
+    write_bitstream(tmp_path / "bits.txt", tone_bits(2114, 64, 4))
+    deck = tmp_path / "tone.sp"
+    deck.write_text(text)
+    with pytest.raises(tone_post.DeckError):
+        tone_post.measure(deck, tmp_path / "bits.txt", VDD)
+
+
+def test_tone_post_bad_bitstreams_fail(tmp_path):
+    deck = tmp_path / "tone.sp"
+    deck.write_text("* tone bin = 4\n* warm-up cycles = 64\n")
+    with pytest.raises(WaveformError):
+        tone_post.measure(deck, tmp_path / "bits.txt", VDD)
+    write_bitstream(tmp_path / "bits.txt", tone_bits(2000, 64, 4))
+    with pytest.raises(WaveformError):
+        tone_post.measure(deck, tmp_path / "bits.txt", VDD)
+    write_bitstream(tmp_path / "bits.txt", tone_bits(2114, 64, 4), clash_cycle=1000)
+    with pytest.raises(WaveformError):
+        tone_post.measure(deck, tmp_path / "bits.txt", VDD)
+
+
+# ----------------------------------------------------------------- trim block offsets
+
+def synthetic_core(cycles, comparator, ota1, ota2, gain=-800.0):
+    """Piecewise-constant inner waveforms of an ideal loop with known offsets.
+
+    v1 and v2 change in phase 2 (20 ns into the cycle), D changes 5 ns into phase 1.
+    """
+    bits, second = second_order_loop(np.full(cycles, 0.9e-3), comparator_offset=comparator)
+    first = np.random.default_rng(3).uniform(-0.3, 0.3, cycles)
+    times, rows = [], []
+    for cycle in range(cycles):
+        start = cycle * PERIOD
+        previous = bits[cycle - 1] if cycle else 0
+        following = second[cycle + 1] if cycle + 1 < cycles else second[cycle]
+        following_first = first[cycle + 1] if cycle + 1 < cycles else first[cycle]
+        for offset, bit, level2, level1 in (
+            (0.0, previous, second[cycle], first[cycle]),
+            (5e-9, previous, second[cycle], first[cycle]),
+            (5.1e-9, bits[cycle], second[cycle], first[cycle]),
+            (20e-9, bits[cycle], second[cycle], first[cycle]),
+            (20.1e-9, bits[cycle], following, following_first),
+        ):
+            times.append(start + offset)
+            rows.append((bit, level2, level1))
+    bit, level2, level1 = (np.array(column, dtype=float) for column in zip(*rows))
+    zero = np.zeros_like(level1)
+    vectors = {
+        "d": bit * VDD, "db": (1 - bit) * VDD,
+        "xcore.o1p": level1 / 2, "xcore.o1n": -level1 / 2,
+        "xcore.o2p": level2 / 2, "xcore.o2n": -level2 / 2,
+        "xcore.xint1.sump": ota1 + level1 / gain, "xcore.xint1.sumn": zero,
+        "xcore.xint2.sump": zero, "xcore.xint2.sumn": -(ota2 + level2 / gain),
+    }
+    return np.array(times), vectors
+
+
+@pytest.mark.parametrize("comparator, ota1, ota2", [(3e-3, 2e-3, -1e-3), (-4e-3, -1.5e-3, 2.5e-3)])
+def test_trim_block_offsets(comparator, ota1, ota2):
+    import trim
+    time, vectors = synthetic_core(330, comparator, ota1, ota2)
+    bits = core_bench.read_bits(time, vectors, VDD, 64, 256)
+    found = trim.block_offsets(time, vectors, bits, 64)
+    assert abs(found["comp"] - comparator) <= found["comp_resolution"]
+    assert found["comp_resolution"] < 3e-3
+    assert found["ota1"] == pytest.approx(ota1, abs=1e-6)
+    assert found["ota2"] == pytest.approx(ota2, abs=1e-6)

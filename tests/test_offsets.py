@@ -1,0 +1,113 @@
+# =============================================================================
+# tests/test_offsets.py             OTA, comparator offsets and trim code
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from conftest import second_order_loop
+from sdm import offsets
+from sdm.offsets import OffsetError
+
+
+# ----------------------------------------------------------------- comparator
+
+@pytest.mark.parametrize("threshold", [1.3e-3, -2.2e-3])
+def test_clean_comparator(threshold):
+    v2 = np.linspace(-10e-3, 10e-3, 401)[np.random.default_rng(1).permutation(401)]
+    decisions = (v2 > threshold).astype(int)
+    found, resolution = offsets.comparator_offset(v2, decisions)
+    assert found == pytest.approx(threshold, abs=0.03e-3)
+    assert resolution == pytest.approx(0.025e-3)
+
+
+def test_comparator_in_a_loop():
+    for threshold in (3e-3, -4e-3):
+        bits, levels = second_order_loop(np.full(4096, 0.7e-3), comparator_offset=threshold)
+        found, resolution = offsets.comparator_offset(levels, bits)
+        assert found == pytest.approx(threshold, abs=0.1e-3)
+        assert abs(found - threshold) <= resolution
+
+
+def test_one_wrong_decision_does_not_move_the_threshold():
+    v2 = np.linspace(-5e-3, 5e-3, 101)
+    decisions = (v2 > 1e-3).astype(int)
+    decisions[np.argmin(np.abs(v2 - 4e-3))] = 0
+    assert offsets.comparator_offset(v2, decisions)[0] == pytest.approx(1e-3, abs=0.06e-3)
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_decisions_paired_with_the_wrong_cycle_fail(shift):
+    bits, levels = second_order_loop(np.full(330, 0.9e-3), comparator_offset=3e-3)
+    with pytest.raises(OffsetError):
+        offsets.comparator_offset(np.roll(levels[64:320], shift), bits[64:320])
+
+
+def test_reversed_comparator_fails():
+    v2 = np.linspace(-5e-3, 5e-3, 101)
+    with pytest.raises(OffsetError):
+        offsets.comparator_offset(v2, (v2 < 1e-3).astype(int))
+
+
+def test_comparator_needs_both_decisions():
+    with pytest.raises(OffsetError):
+        offsets.comparator_offset([1e-3, 2e-3, 3e-3], [1, 1, 1])
+    with pytest.raises(OffsetError):
+        offsets.comparator_offset([1e-3, 2e-3], [1, 0, 1])
+    with pytest.raises(OffsetError):
+        offsets.comparator_offset([1e-3, np.nan], [1, 0])
+    with pytest.raises(OffsetError):
+        offsets.comparator_offset([1e-3, 2e-3], [2, 0])
+
+
+# ----------------------------------------------------------------- OTA
+
+@pytest.mark.parametrize("gain", [1000.0, -1000.0, 316.0])
+@pytest.mark.parametrize("offset", [2e-3, -1.5e-3])
+def test_ota_offset_fit(gain, offset):
+    output = np.random.default_rng(2).uniform(-0.3, 0.3, 200)
+    summing = offset + output / gain
+    found, found_gain = offsets.ota_offset(summing, output)
+    assert found == pytest.approx(offset, abs=1e-6)
+    assert found_gain == pytest.approx(gain, rel=1e-6)
+
+
+def test_ota_offset_with_known_gain():
+    output = np.array([0.2, -0.1, 0.25])
+    summing = 1e-3 + output / 500
+    assert offsets.ota_offset(summing, output, gain=500)[0] == pytest.approx(1e-3)
+    assert offsets.ota_offset(summing, output, gain=-500)[0] != pytest.approx(1e-3, abs=1e-4)
+
+
+def test_ota_offset_bad_inputs_fail():
+    with pytest.raises(OffsetError):
+        offsets.ota_offset([1e-3, 1e-3, 1e-3], [0.1, 0.1, 0.1])
+    with pytest.raises(OffsetError):
+        offsets.ota_offset([1e-3, 1e-3], [0.1, 0.2, 0.3])
+    with pytest.raises(OffsetError):
+        offsets.ota_offset([1e-3, np.inf], [0.1, 0.2])
+    with pytest.raises(OffsetError):
+        offsets.ota_offset([1e-3, 2e-3], [0.1, 0.2], gain=0)
+
+
+# ----------------------------------------------------------------- trim code
+
+@pytest.mark.parametrize("offset_mv, code", [
+    (3.1, -5), (-1.0, 2), (0.2, 0), (-0.2, 0), (0.4, -1), (30.0, -31), (-30.0, 31),
+])
+def test_trim_code_cancels_the_offset(offset_mv, code):
+    assert offsets.trim_code(offset_mv) == code
+
+
+@pytest.mark.parametrize("code, levels", [
+    (-5, (1, 0, 0, 1, 0, 1)), (22, (0, 1, 0, 1, 1, 0)), (0, (0, 0, 0, 0, 0, 0)), (-31, (1, 1, 1, 1, 1, 1)),
+])
+def test_trim_bits(code, levels):
+    assert offsets.trim_bits(code) == levels
+
+
+def test_trim_bad_values_fail():
+    with pytest.raises(OffsetError):
+        offsets.trim_bits(32)
+    with pytest.raises(OffsetError):
+        offsets.trim_code(float("nan"))

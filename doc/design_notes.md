@@ -1,0 +1,47 @@
+# Design notes
+
+Each entry is a design failure met while building the modulator, with its cause and the fix, or the reason it is still open.
+
+## 1. Analog core, first cut
+
+| Failure | Cause | Fix |
+|---|---|---|
+| OTA1 gain stuck near 46 dB in its integrator | The NMOS devices reach a gm/gds of only 15 to 23 at 0.2 to 0.4 V of Vds for any channel length, so longer sinks, less branch current and a wider input pair each gained 1 to 3 dB | Open in the first cut; see the second cut below |
+| Folding sink at the edge of saturation, 40.7 dB | The first VBNC diode put the folding node at 0.18 V, and the sink's gds rose to 466 uS | The cascode-bias diodes were resized (NMOS 0.5/1.5 um, PMOS 1.0/1.0 um), which puts the folding node at 0.28 V at typical |
+| VBN could not share the IBIAS net | xschem gives one net one port name | VBN has its own diode fed by a PMOS mirror, which also keeps CMFB charge kicks off the mirror gates |
+| No crossover in phase 1 with voltage injection alone | The OTA's gate capacitance is comparable to the Ci path, so the loop gain seen by a series voltage source stayed near 0 dB up to 10 GHz | A current injection at the same break (and at CMC) is added, and the two are combined by Middlebrook's double-injection formula |
+| `.noise` stopped with too many iterations | It ran after the AC and DC analyses, and its input source had no AC value | Noise runs right after the operating point, and the input source's AC value is set by `alter` |
+| Noise referred to the input came out wrong | A loop-injection source kept its AC value during `.noise` | Every injection source defaults to no AC value and is enabled by `alter` for its own run |
+
+## 2. Analog core, second cut
+
+| Failure | Cause | Fix |
+|---|---|---|
+| OTA1 gain 42.5 dB at slow_1p08V_85C | The NMOS side set the output resistance: the sinks had an Early voltage of 1.9 V at 330 uA, and the NMOS cascodes a gm/gds of 9 at 0.17 V of Vds | Sinks at L = 2 um, NMOS cascodes at L = 0.6 um and lower density, output branches from 130 to 65 uA, input pair at L = 0.4 um; gain is 51.8 dB there |
+| Output common mode 40 to 46 mV below VCM | VBN came from a diode at Vds = Vgs with a 40:1 ratio to the sinks, which sit at 0.28 V of Vds | VBN comes from a replica of one output branch: a PMOS at half the tail plus one top source, a cascode at VBNC and one sink finger whose gate is tied to the cascode drain; the error is now within 5 mV |
+| First replica still off by +15 to -26 mV | Its cascode ran in triode and its 5 um sink finger did not match the OTA's 10 um fingers | One 10 um sink finger, a 12 um cascode, and the PMOS sized to the 1/14 ratio |
+| Longer NMOS cascode lifted the folding node to 0.37 V at ss 85 C, with the cascode at 0.12 V of Vds, and gain fell to 41.3 dB | The VBNC diode did not track the cascode | VBNC diode at 1.2/2 um, whose temperature drift follows the cascode; the sinks run at 0.26 to 0.29 V of Vds |
+| Phase-1 margin of 53.9 degrees at slow_1p08V_m40C with the NMOS cascode at L = 0.8 um | Folding-node capacitance | L = 0.6 um and W = 48 um, which gives 59.3 degrees at a cost of 0.7 dB of gain |
+| `noise_inband_uv` read 0.6 to 4 mV | The large inductor of the summing node's DC path let the input pair's gate-current shot noise integrate there (1/f^2), and the input noise was referred through a gain that collapses at low frequency | A noiseless 1 Gohm DC path in the AC deck, and the OTA and bias generators summed at the output and divided by the measured Cs/Ci gain |
+| In-band noise of OTA1 from 1 Hz is 45 to 63 uV, against a thermal budget of 28 uV | Flicker noise of the PMOS input pair dominates; the thermal part alone is 7 to 10 uV | Open: the lower edge of the band and a flicker budget are to be set with the model, which is not built yet |
+| OTA1 gain more than halves before ±0.25 V per side at slow_1p08V_85C (34.7 dB at ±0.25 V, 30.2 dB at ±0.30 V) | The four-device stacks leave saturation at 1.08 V | Open: to be closed with the corners |
+
+## 3. Comparator, clocks, DAC drive and trim array
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 30 of 32 comparator decisions wrong after a full-scale decision of the other sign | The NAND latch loaded the StrongARM outputs directly, and its input capacitance depends on the latch state, so the previous decision skewed the next | Two equal inverters per side between the StrongARM and the latch; no wrong decision at any corner |
+| Comparator testbench counted a missing output edge as a wrong decision when the sign had not changed | The check asked for an edge on every test cycle | An edge is required only where the expected sign changes |
+| Vectors of the comparator testbench lost or misread | In ngspice's control language, vectors made before `linearize` belong to the old plot, `c` is the speed of light, and `>` redirects | Vectors are made after `linearize`, with other names, and comparisons use `gt` and `lt` |
+| Trim charge 51 % low at slow_1p08V_m40C | At 1.08 V and -40 C the mid-rail bottom-plate switches are subthreshold (a 1 um switch at 0.55 V measured 436 kohm NMOS and 310 kohm PMOS) | PMOS wells tied to their own reference net and switches widened to 4 um NMOS and 12 um PMOS; the error is -0.31 % there. The layout needs separate n-wells on VTRIMP, VTRIMN and VCM |
+| 3.4 fC of common-mode charge from the trim array at code 31 | The summing-node switches opened after the VCM bottom-plate switch, so its charge injection reached the summing node | The summing-node switches are gated by the early phase and open first; 0.014 fC remains |
+
+## 4. Whole modulator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Whole-circuit transient at 2.5 s of CPU a clock cycle, eight times the plan's estimate | PSP evaluation of about 360 transistors at every Newton iteration, with a 0.5 ns step limit and tight tolerances everywhere | Wide switches of the first integrator are single devices (sw_nw, sw_pw, sw_tgw) instead of repeated ones, the step limit is 2 ns, and the tolerances are gear with reltol = 2e-3 and trtol = 20; a +0.25 V input then gives a density of 0.746 in 64 cycles, as with reltol = 1e-3 |
+| Transients stopped with "timestep too small, trouble with node ibias" | Loosened vntol and abstol, together with bias lines that swung by 100 to 250 mV each clock edge at start-up and by 20 to 50 mV afterwards | Default vntol and abstol, rshunt = 1 Tohm on every node, 1 pF of MIM decoupling on VBP, VBPC, VBNC and VBN, and 10 pF of source capacitance on the bench's IBIAS pin |
+| Mid-rail transmission gates far too resistive at slow_1p08V_m40C | At 1.08 V and -40 C both devices of a gate at 0.54 V are near threshold, so the input sampling switches of the first integrator are kilo-ohms | Open: the sampling and input switches need boosted gates or their own wells; to be closed with the corners |
+| Startup row read 200 cycles although the settled common modes were within 3 mV from the end of the ramp | The first startup testbench compared the common modes with VCM at every time point, so the switching spikes of every clock edge (-46 to +18 mV on the first integrator) counted as unsettled | Each common mode is read 0.5 ns before the end of phase 1, where the next stage samples it, and before the end of phase 2, where the integration is complete |
+| Transients still stopped at random with "timestep too small, trouble with node ibias", always at or just after a rising edge of CLK | The run fails at every step size, which points to a device evaluation with no solution at the clock breakpoint rather than to the bias node, the first node of the matrix; reltol = 2e-3 made it frequent, reltol = 1e-3 rare | reltol = 1e-3, and 1 pF of pin and wire capacitance on the bench's CLK input, so the clock generator sees a 50 ps RC edge behind the 100 ps ramp; a failing trim sample at typical then ran through. The device is not identified, so the failure can return |
