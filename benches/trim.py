@@ -70,15 +70,18 @@ def main():
         core_bench.print_figure(f"{name}_offset_mv", found[name] * 1e3)
     core_bench.print_figure("comp_resolution_mv", found["comp_resolution"] * 1e3)
 
-    # Rounded code: offset at that code
+    # Rounded code: offset at that code. At code 0 the deck would be the first
+    # one again, and a run of one sample is deterministic, so it is not repeated.
     code = offsets.trim_code(before)
-    cpu_after, time, vectors = transient(settings, "trim_code", code, inner=False)
-    bits = core_bench.read_bits(time, vectors, vdd, warm, reading)
+    cpu_after, cycles = 0.0, CYCLES
+    if code:
+        cpu_after, time, vectors = transient(settings, "trim_code", code, inner=False)
+        bits = core_bench.read_bits(time, vectors, vdd, warm, reading)
+        cycles += CYCLES
     core_bench.print_figure("offset_at_code_mv", sinc2.offset_mv(bits))
     core_bench.print_figure("code", code)
 
     core_bench.print_figure("retries", len(core_bench.RETRIES))
-    cycles = 2 * CYCLES
     core_bench.print_figure("cpu_s_per_cycle", (cpu_before + cpu_after) / cycles)
 
 

@@ -49,7 +49,37 @@ The ports of `sdm_core` are listed below, in their netlist order.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (no block is drawn yet), simulated by `signoff sim signoff/sdm.toml BENCH --corner CORNER` on 2026-12-23, one bench at one corner; the table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C). A figure in bold misses its limit and stands in `signoff/pending`.
+
+| Row | Figure | Limit | typ | slow 85 C | slow -40 C | fast -40 C |
+|---|---|---|---|---|---|---|
+| ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | 53.9 | 51.8 | 54.7 | 56.2 |
+| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | 72.2 | 65.5 | 59.3 | 71.7 |
+| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | 113.9 | 116.6 | 115.4 | 114.5 |
+| ota2_pm | int2_ac.pm_deg | ≥ 55 deg | 63.6 | 61.9 | 59.6 | 63.0 |
+| ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | 95.1 | 96.2 | 106.1 | 96.3 |
+| int1_settling | int1_step.settle_ns | ≤ 12 ns | 9.97 | 9.81 | **12.10** | 8.20 |
+| startup | startup.settle_cycles | ≤ 64 cycles | 0 | 4 | 9 | 0 |
+| function_typ | tone_typ.sndr_db | ≥ 60 dB | 71.8 | | | |
+| power | tone_typ.power_mw | ≤ 3 mW | 1.09 | | | |
+| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | 0.11 | 0.20 | DC_SSC | 0.10 |
+| comp_decision (own) | comp.decision_ns | ≤ 10 ns | 0.68 | 1.91 | 4.85 | 0.50 |
+| comp_wrong (own) | comp.wrong_decisions | 0 | 0 | 0 | 0 | 0 |
+| comp_both_high (own) | comp.both_high | 0 | 0 | 0 | 0 | 0 |
+
+The rows of the real-number model (sndr_model and its 74 dB stretch row, model_agreement), of the model-chosen trim code (offset_after_trim) and of the calibration logic (cal_bench, cal_reset and the three cal_flow rows) have no bench yet. The `trim` bench already runs its five mismatch samples at every corner and prints the offset before trim, the offsets of OTA1, OTA2 and the comparator, and the offset at the code rounded from the transistor reading (`offset_at_code_mv`), which is not the specification's model-chosen code.
+
+Further figures printed by the same runs are listed below.
+
+| Figure | typ | slow 85 C | slow -40 C | fast -40 C |
+|---|---|---|---|---|
+| OTA1 gain at ±0.34 V per side (int1_ac.gain_p034_db), dB | 35.4 | 25.0 | 34.6 | 52.7 |
+| Output common mode at the operating point (int1_ac.out_cm_v), V | 0.597 | 0.537 | 0.536 | 0.655 |
+| OTA1 in-band noise from 1 Hz, input-referred, `.noise` estimate (int1_ac.noise_inband_uv), uV | 59.0 | 59.5 | 45.1 | 63.0 |
+| of which thermal (int1_ac.noise_thermal_uv), uV | 8.3 | 9.7 | 7.0 | 6.8 |
+| kT/C of Cs, same referral (int1_ac.ktc_uv), uV | 16.1 | 16.8 | 13.5 | 14.9 |
+
+ngspice has no periodic noise analysis, so the noise figures are `.noise` estimates of OTA1 and its bias in phase 2, referred to the modulator input through Cs/Ci. Flicker noise of the PMOS input pair dominates the in-band figure.
 
 ## 3. Running it
 
@@ -67,7 +97,27 @@ The project needs these tools on the path: `signoff` (the sign-off command, `sig
 
 ## 4. Simulation time
 
-SIM_TIME
+The whole-circuit transient of `sdm_core` (about 300 PSP transistors) costs far more than the 0.3 s of CPU a clock cycle that the plan assumed. The rates below were measured on this 8-core machine while seven other ngspice runs shared it, with the options of `signoff/sdm.toml` (gear, reltol = 1e-3, trtol = 20, a 2 ns step limit).
+
+| Run | Corner | CPU per clock cycle | Source |
+|---|---|---|---|
+| `tone_typ`, 2112 cycles | typ_1p20V_27C | about 1.2 s | `signoff sim signoff/sdm.toml tone_typ --corner typ_1p20V_27C` (about 42 CPU minutes) |
+| `trim`, samples 1 and 2 | slow_1p08V_m40C, mismatch | 1.56 and 1.58 s | `trim.cpu_s_per_cycle` of `signoff sim signoff/sdm.toml trim --corner slow_1p08V_m40C` |
+| `trim`, 5 samples | fast_1p32V_m40C, mismatch | 1.3 to 3.1 s | the same figure at the fast corner; the highest includes repeated transients |
+
+These rates set the record lengths, which are the shortest that the measurements allow.
+
+| Bench | Record | Cycles per run | Runs in CI |
+|---|---|---|---|
+| `tone_typ` | 64 warm-up cycles, then 2048 for the spectrum (tone in bin 4, 62.5 kHz) | 2112 | 1 |
+| `trim` | 64 warm-up cycles and one 256-cycle sinc2 reading, at code 0 and again at the rounded code when it is not 0 | 322 or 644 | 20 (5 samples at 4 corners) |
+| `dc_transfer` | 64 warm-up cycles and one 256-cycle sinc2 reading at each of three levels | 966 | 4 |
+| `startup` | 32-cycle supply ramp, then 200 cycles | 232 | 4 |
+| `int1_step` | 23 cycles at half rate | 23 | 4 |
+
+That is about 17,000 whole-circuit cycles, or 6 to 8 CPU hours a CI run, so a whole `.ci/run` takes over an hour on 8 cores against the 30 minutes aimed at; the miss is listed in `signoff/pending`. CI_TIME
+
+A transient that stops with "timestep too small" (ngspice's PSP evaluation finds no solution at a clock edge, see `doc/design_notes.md`) is run once more with trtol = 7, and each whole-circuit bench prints the number of such repeats as `retries`.
 
 ## 5. Layout of the repository
 

@@ -45,3 +45,6 @@ Each entry is a design failure met while building the modulator, with its cause 
 | Mid-rail transmission gates far too resistive at slow_1p08V_m40C | At 1.08 V and -40 C both devices of a gate at 0.54 V are near threshold, so the input sampling switches of the first integrator are kilo-ohms | Open: the sampling and input switches need boosted gates or their own wells; to be closed with the corners |
 | Startup row read 200 cycles although the settled common modes were within 3 mV from the end of the ramp | The first startup testbench compared the common modes with VCM at every time point, so the switching spikes of every clock edge (-46 to +18 mV on the first integrator) counted as unsettled | Each common mode is read 0.5 ns before the end of phase 1, where the next stage samples it, and before the end of phase 2, where the integration is complete |
 | Transients still stopped at random with "timestep too small, trouble with node ibias", always at or just after a rising edge of CLK | The run fails at every step size, which points to a device evaluation with no solution at the clock breakpoint rather than to the bias node, the first node of the matrix; reltol = 2e-3 made it frequent, reltol = 1e-3 rare | reltol = 1e-3, and 1 pF of pin and wire capacitance on the bench's CLK input, so the clock generator sees a 50 ps RC edge behind the 100 ps ramp; a failing trim sample at typical then ran through. The device is not identified, so the failure can return |
+| dc_transfer stopped at the operating point of its 0 V deck (gmin and source stepping failed) in the first run | Tight tolerances (reltol = 1e-4) and undecoupled bias lines; the operating point of a circuit with latches has many near-solutions | The operating point converges with reltol = 1e-3, the bias decoupling and the IBIAS source capacitance; the 0 V point then ran at typical |
+| Stalls of the whole-circuit transient could not all be removed by options and loads | See the entry on "timestep too small" above; a failing case passed with the default trtol = 7, with reltol = 1e-4 and with the larger comparator node loads, each on its own | Whole-circuit testbenches run as command benches, and a stalled transient is run once more with trtol = 7; each bench prints the number of such repeats as `retries`, and a second stall fails the run |
+| The comparator's decision time rose from 3.17 to 4.85 ns at slow_1p08V_m40C | The StrongARM output nodes carry 10 fF and the inner nodes 5 fF of estimated wire and buffer load, taken in to ease the stalls | Accepted: the limit is 10 ns |
