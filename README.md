@@ -97,7 +97,7 @@ The project needs these tools on the path: `signoff` (the sign-off command, `sig
 
 ## 4. Simulation time
 
-The whole-circuit transient of `sdm_core` (about 300 PSP transistors) costs far more than the 0.3 s of CPU a clock cycle that the plan assumed. The rates below were measured on this 8-core machine while seven other ngspice runs shared it, with the options of `signoff/sdm.toml` (gear, reltol = 1e-3, trtol = 20, a 2 ns step limit).
+The whole-circuit transient of `sdm_core` (about 300 PSP transistors) costs far more than the 0.3 s of CPU a clock cycle that was budgeted for it. The rates below were measured on this 8-core machine while seven other ngspice runs shared it, with the options of `signoff/sdm.toml` (gear, reltol = 1e-3, trtol = 20, a 2 ns step limit).
 
 | Run | Corner | CPU per clock cycle | Source |
 |---|---|---|---|

@@ -40,7 +40,7 @@ Each entry is a design failure met while building the modulator, with its cause 
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Whole-circuit transient at 2.5 s of CPU a clock cycle, eight times the plan's estimate | PSP evaluation of about 360 transistors at every Newton iteration, with a 0.5 ns step limit and tight tolerances everywhere | Wide switches of the first integrator are single devices (sw_nw, sw_pw, sw_tgw) instead of repeated ones, the step limit is 2 ns, and the tolerances are gear with reltol = 2e-3 and trtol = 20; a +0.25 V input then gives a density of 0.746 in 64 cycles, as with reltol = 1e-3 |
+| Whole-circuit transient at 2.5 s of CPU a clock cycle, eight times the budget of 0.3 s | PSP evaluation of about 360 transistors at every Newton iteration, with a 0.5 ns step limit and tight tolerances everywhere | Wide switches of the first integrator are single devices (sw_nw, sw_pw, sw_tgw) instead of repeated ones, the step limit is 2 ns, and the tolerances are gear with trtol = 20 (reltol = 2e-3 at first, 1e-3 after the stalls below); a +0.25 V input gives a density of 0.746 over 64 cycles with either reltol |
 | Transients stopped with "timestep too small, trouble with node ibias" | Loosened vntol and abstol, together with bias lines that swung by 100 to 250 mV each clock edge at start-up and by 20 to 50 mV afterwards | Default vntol and abstol, rshunt = 1 Tohm on every node, 1 pF of MIM decoupling on VBP, VBPC, VBNC and VBN, and 10 pF of source capacitance on the bench's IBIAS pin |
 | Mid-rail transmission gates far too resistive at slow_1p08V_m40C | At 1.08 V and -40 C both devices of a gate at 0.54 V are near threshold, so the input sampling switches of the first integrator are kilo-ohms | Open: the sampling and input switches need boosted gates or their own wells; to be closed with the corners |
 | Startup row read 200 cycles although the settled common modes were within 3 mV from the end of the ramp | The first startup testbench compared the common modes with VCM at every time point, so the switching spikes of every clock edge (-46 to +18 mV on the first integrator) counted as unsettled | Each common mode is read 0.5 ns before the end of phase 1, where the next stage samples it, and before the end of phase 2, where the integration is complete |
