@@ -48,3 +48,10 @@ Each entry is a design failure met while building the modulator, with its cause 
 | dc_transfer stopped at the operating point of its 0 V deck (gmin and source stepping failed) in the first run | Tight tolerances (reltol = 1e-4) and undecoupled bias lines; the operating point of a circuit with latches has many near-solutions | The operating point converges with reltol = 1e-3, the bias decoupling and the IBIAS source capacitance; the 0 V point then ran at typical |
 | Stalls of the whole-circuit transient could not all be removed by options and loads | See the entry on "timestep too small" above; a failing case passed with the default trtol = 7, with reltol = 1e-4 and with the larger comparator node loads, each on its own | Whole-circuit testbenches run as command benches, and a stalled transient is run once more with trtol = 7; each bench prints the number of such repeats as `retries`, and a second stall fails the run |
 | The comparator's decision time rose from 3.17 to 4.85 ns at slow_1p08V_m40C | The StrongARM output nodes carry 10 fF and the inner nodes 5 fF of estimated wire and buffer load, taken in to ease the stalls | Accepted: the limit is 10 ns |
+
+## 5. Known limits of the first-cut testbenches
+
+| Limit | Reason | What covers it meanwhile |
+|---|---|---|
+| `int1_ac` and `int2_ac` build each integrator's loop from the OTA, CMFB and bias cells with switch transistors and single-plate capacitors of their own, not from `spice/int1.spice` and `spice/int2.spice` | The loop is broken at the OTA gates and at CMC, which the integrator subcircuits do not expose | `int1_step` and the whole-circuit benches use the integrator subcircuits themselves |
+| `tone_typ` counts noise in the in-band bins other than DC (bins 0 and 1) and the tone's three Hann bins, and does not scale for the bins left out | A 2048-point record has only 16 in-band bins | The figure is a short-record check of function against 60 dB; the specification's SNDR rows belong to the model |
