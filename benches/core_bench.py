@@ -16,7 +16,10 @@ from sdm import bitstream  # noqa: E402
 from sdm.offsets import trim_bits  # noqa: E402
 
 PERIOD = 31.25e-9
-WARM_UP = 64
+# The integrators start from the operating point, and the startup bench finds
+# the common modes settled within 9 cycles of a supply ramp at every corner,
+# so 24 cycles are dropped before any reading.
+WARM_UP = 24
 READING = 256
 CORE_FILES = ("spice/int1.spice", "spice/int2.spice", "spice/sdm_core.spice")
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -156,26 +159,31 @@ FAILURE = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) abort
                      re.IGNORECASE | re.MULTILINE)
 
 
-# ngspice's PSP evaluation sometimes finds no solution at a clock edge and stops
-# with "timestep too small" at any step size. Such a deck is run once more with
-# the default truncation tolerance, which passed every case seen here.
-RETRY_OPTIONS = ".option trtol=7"
+# ngspice sometimes stops a whole-circuit transient with "timestep too small"
+# at every step size, while the comparator regenerates (see the design notes).
+# Such a deck is run again with a smaller truncation tolerance, and then once
+# more with a tighter relative tolerance as well, which shortens the steps.
+RETRY_OPTIONS = (".option trtol=7", ".option trtol=7 reltol=1e-4")
 STALL = re.compile(r"timestep too small", re.IGNORECASE)
 
 
 def run_ngspice(deck_path, timeout=3600):
     """Run one deck in batch in its own folder; return the CPU seconds it took.
 
-    A run that stalls is repeated once with RETRY_OPTIONS; the count of such
-    repeats is kept in RETRIES, and a second stall is an error.
+    A run that stalls is repeated with each line of RETRY_OPTIONS in turn,
+    placed after the deck's first include (the corner's header); each repeat
+    is counted in RETRIES, and a stall of the last repeat is an error.
     """
     deck_path = Path(deck_path)
+    original = deck_path.read_text().split("\n")
     cpu, text, code = _run_once(deck_path, timeout)
-    if STALL.search(text):
+    for option in RETRY_OPTIONS:
+        if not STALL.search(text):
+            break
         RETRIES.append(deck_path.name)
-        lines = deck_path.read_text().split("\n")
+        lines = list(original)
         header = next(index for index, line in enumerate(lines) if line.lower().startswith(".include"))
-        lines.insert(header + 1, RETRY_OPTIONS)
+        lines.insert(header + 1, option)
         deck_path.write_text("\n".join(lines))
         more, text, code = _run_once(deck_path, timeout)
         cpu += more

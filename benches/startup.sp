@@ -1,13 +1,13 @@
 * startup: supply ramp with the clock running, integrator common-mode recovery
 * The supply and every bench level rise together in 1 us, and the clock runs
-* 200 cycles more. The clock reaches
+* 128 cycles more, twice the 64 cycles of the startup row. The clock reaches
 * clkgen through two inverters on the ramping supply, as an on-chip driver would.
 
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/sdm_core.spice
 
-.param tclk=31.25n tramp=1u tstop=7.25u
+.param tclk=31.25n tramp=1u tstop=5u
 
 xcore vdd 0 vinp vinn vrefp vrefn vcm vcmi vtrimp vtrimn ibias clk
 + short t5 t4 t3 t2 t1 t0 d db sdm_core
@@ -55,7 +55,7 @@ cdb   db 0 10f
 .control
 set num_threads=1
 save xcore.o1p xcore.o1n xcore.o2p xcore.o2n vcm
-tran 0.2n 7.25u 0 2n
+tran 0.2n 5u 0 2n
 wrdata startup.txt v(xcore.o1p) v(xcore.o1n) v(xcore.o2p) v(xcore.o2n) v(vcm)
 .endc
 .end

@@ -1,7 +1,7 @@
 * tone_typ: whole modulator, -6 dBFS tone, short-record SNDR and power
 * tone bin = 4
 * record cycles = 2048
-* warm-up cycles = 64
+* warm-up cycles = 24
 * CLK rises at n x 31.25 ns and falls 15.625 ns later; D is read 2 ns after each fall.
 * The tone is coherent with the 2048-cycle record: 4 x 32 MHz / 2048 = 62.5 kHz.
 * Every bench source is metered for power, the input pair included.
@@ -61,11 +61,11 @@ cdb   db  0 10f
 set num_threads=1
 save v(d) v(db) vdd_s vcm_s vcmi_s vrefp_s vrefn_s vtrimp_s vtrimn_s vinp_s vinn_s
 + i(vdd) i(vcm) i(vcmi) i(vrp) i(vrn) i(vtp) i(vtn) i(vip) i(vin)
-tran 0.1n 66u 0 2n
+tran 0.1n 64.75u 0 2n
 let psrc = -(v(vdd_s)*i(vdd) + v(vcm_s)*i(vcm) + v(vcmi_s)*i(vcmi) + v(vrefp_s)*i(vrp) + v(vrefn_s)*i(vrn))
 let psig = -(v(vtrimp_s)*i(vtp) + v(vtrimn_s)*i(vtn) + v(vinp_s)*i(vip) + v(vinn_s)*i(vin))
 let ptotal = psrc + psig
-meas tran pavg avg ptotal from=2u to=66u
+meas tran pavg avg ptotal from=0.75u to=64.75u
 let power_mw = pavg*1e3
 echo "power_mw = $&power_mw"
 wrdata bits.txt v(d) v(db)

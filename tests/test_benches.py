@@ -2,6 +2,7 @@
 # tests/test_benches.py             command bench decks, runs and parsing
 # =============================================================================
 
+import os
 import shutil
 import sys
 
@@ -95,6 +96,56 @@ def test_failed_run_raises(tmp_path):
     deck.write_text("broken\nv1 a 0 1\nr1 a 0 {undefined_parameter}\n.control\ntran 1n 10n\n.endc\n.end\n")
     with pytest.raises(BenchError):
         core_bench.run_ngspice(deck)
+
+
+# A stand-in for ngspice that stalls until the deck holds a given option line,
+# so that the repeats of a stalled transient can be counted without a real stall.
+STALLING_NGSPICE = """#!/usr/bin/env python3
+import sys
+from pathlib import Path
+deck = Path(sys.argv[-1]).read_text()
+cure = Path(__file__).with_name("cure").read_text().strip()
+if cure and cure in deck.split("\\n"):
+    print("ran")
+    sys.exit(0)
+print("doAnalyses: TRAN:  Timestep too small; time = 1e-07, timestep = 2.5e-21: trouble with node ibias")
+sys.exit(1)
+"""
+
+
+def stalling_ngspice(tmp_path, monkeypatch, cure):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(STALLING_NGSPICE)
+    program.chmod(0o755)
+    (folder / "cure").write_text(cure)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(core_bench, "RETRIES", [])
+    deck = tmp_path / "core.sp"
+    deck.write_text("* title\n.include header.spice\n.include cells.spice\nv1 a 0 1\n.end\n")
+    return deck
+
+
+@pytest.mark.parametrize("cure, repeats", [
+    (".option trtol=7", 1),
+    (".option trtol=7 reltol=1e-4", 2),
+])
+def test_stalled_run_is_repeated_with_each_option_in_turn(tmp_path, monkeypatch, cure, repeats):
+    deck = stalling_ngspice(tmp_path, monkeypatch, cure)
+    core_bench.run_ngspice(deck)
+    assert core_bench.RETRIES == ["core.sp"] * repeats
+    lines = deck.read_text().split("\n")
+    # The option follows the header, and an earlier repeat's option is gone
+    assert lines[1:4] == [".include header.spice", cure, ".include cells.spice"]
+    assert sum(line.startswith(".option") for line in lines) == 1
+
+
+def test_run_that_stalls_at_every_repeat_fails(tmp_path, monkeypatch):
+    deck = stalling_ngspice(tmp_path, monkeypatch, "")
+    with pytest.raises(BenchError, match="Timestep too small"):
+        core_bench.run_ngspice(deck)
+    assert len(core_bench.RETRIES) == len(core_bench.RETRY_OPTIONS)
 
 
 def test_spiceinit_loads_compiled_models_beside_the_library(tmp_path):
