@@ -160,31 +160,51 @@ FAILURE = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) abort
 
 
 # ngspice sometimes stops a whole-circuit transient with "timestep too small"
-# at every step size, while the comparator regenerates (see the design notes).
-# Such a deck is run again with a smaller truncation tolerance, and then once
-# more with a tighter relative tolerance as well, which shortens the steps.
-RETRY_OPTIONS = (".option trtol=7", ".option trtol=7 reltol=1e-4")
+# at every step size, after a large step through the comparator's regeneration
+# or a clock edge (see the design notes). Such a deck is run again with a step
+# limit of 0.3 ns, shorter than the comparator's regeneration at
+# slow_1p08V_m40C, and then once more at 0.1 ns with a smaller truncation
+# tolerance. Each setting is an option line (or None) and a step limit.
+RETRIES_WITH = ((None, "0.3n"), (".option trtol=7", "0.1n"))
 STALL = re.compile(r"timestep too small", re.IGNORECASE)
+TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s*)$", re.IGNORECASE)
+
+
+def with_retry_settings(lines, option, max_step):
+    """Deck lines with `option` (if any) after the first include and the step
+    limit of every transient analysis set to `max_step`; a deck without either
+    line is an error."""
+    lines = list(lines)
+    header = next((index for index, line in enumerate(lines) if line.lower().startswith(".include")), None)
+    if header is None:
+        raise BenchError("deck has no .include line for the retry option")
+    changed = 0
+    for index, line in enumerate(lines):
+        match = TRAN.match(line.strip())
+        if match:
+            lines[index] = f"{match.group(1)}{max_step}"
+            changed += 1
+    if not changed:
+        raise BenchError("deck has no 'tran TSTEP TSTOP TSTART TMAX' line")
+    if option:
+        lines.insert(header + 1, option)
+    return lines
 
 
 def run_ngspice(deck_path, timeout=3600):
     """Run one deck in batch in its own folder; return the CPU seconds it took.
 
-    A run that stalls is repeated with each line of RETRY_OPTIONS in turn,
-    placed after the deck's first include (the corner's header); each repeat
-    is counted in RETRIES, and a stall of the last repeat is an error.
+    A run that stalls is repeated with each setting of RETRIES_WITH in turn;
+    each repeat is counted in RETRIES, and a stall of the last is an error.
     """
     deck_path = Path(deck_path)
     original = deck_path.read_text().split("\n")
     cpu, text, code = _run_once(deck_path, timeout)
-    for option in RETRY_OPTIONS:
+    for option, max_step in RETRIES_WITH:
         if not STALL.search(text):
             break
         RETRIES.append(deck_path.name)
-        lines = list(original)
-        header = next(index for index, line in enumerate(lines) if line.lower().startswith(".include"))
-        lines.insert(header + 1, option)
-        deck_path.write_text("\n".join(lines))
+        deck_path.write_text("\n".join(with_retry_settings(original, option, max_step)))
         more, text, code = _run_once(deck_path, timeout)
         cpu += more
     failure = FAILURE.search(text)

@@ -98,14 +98,14 @@ def test_failed_run_raises(tmp_path):
         core_bench.run_ngspice(deck)
 
 
-# A stand-in for ngspice that stalls until the deck holds a given option line,
+# A stand-in for ngspice that stalls until an option or transient line holds a given text,
 # so that the repeats of a stalled transient can be counted without a real stall.
 STALLING_NGSPICE = """#!/usr/bin/env python3
 import sys
 from pathlib import Path
 deck = Path(sys.argv[-1]).read_text()
 cure = Path(__file__).with_name("cure").read_text().strip()
-if cure and cure in deck.split("\\n"):
+if any(cure in line for line in deck.split("\\n") if line.startswith((".option", "tran"))):
     print("ran")
     sys.exit(0)
 print("doAnalyses: TRAN:  Timestep too small; time = 1e-07, timestep = 2.5e-21: trouble with node ibias")
@@ -123,29 +123,38 @@ def stalling_ngspice(tmp_path, monkeypatch, cure):
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     monkeypatch.setattr(core_bench, "RETRIES", [])
     deck = tmp_path / "core.sp"
-    deck.write_text("* title\n.include header.spice\n.include cells.spice\nv1 a 0 1\n.end\n")
+    deck.write_text("* title\n.include header.spice\n.include cells.spice\nv1 a 0 1\n"
+                    ".control\ntran 1n 1u 0 2n\n.endc\n.end\n")
     return deck
 
 
-@pytest.mark.parametrize("cure, repeats", [
-    (".option trtol=7", 1),
-    (".option trtol=7 reltol=1e-4", 2),
+@pytest.mark.parametrize("cure, repeats, options", [
+    ("0.3n", 1, []),
+    ("0.1n", 2, [".option trtol=7"]),
 ])
-def test_stalled_run_is_repeated_with_each_option_in_turn(tmp_path, monkeypatch, cure, repeats):
+def test_stalled_run_is_repeated_with_each_setting_in_turn(tmp_path, monkeypatch, cure, repeats, options):
     deck = stalling_ngspice(tmp_path, monkeypatch, cure)
     core_bench.run_ngspice(deck)
     assert core_bench.RETRIES == ["core.sp"] * repeats
     lines = deck.read_text().split("\n")
-    # The option follows the header, and an earlier repeat's option is gone
-    assert lines[1:4] == [".include header.spice", cure, ".include cells.spice"]
-    assert sum(line.startswith(".option") for line in lines) == 1
+    # The repeat's option follows the header, and its step limit is in place
+    assert lines[1:3 + len(options)] == [".include header.spice", *options, ".include cells.spice"]
+    assert [line for line in lines if line.startswith(".option")] == options
+    assert "tran 1n 1u 0 " + cure in lines
 
 
 def test_run_that_stalls_at_every_repeat_fails(tmp_path, monkeypatch):
-    deck = stalling_ngspice(tmp_path, monkeypatch, "")
+    deck = stalling_ngspice(tmp_path, monkeypatch, "never")
     with pytest.raises(BenchError, match="Timestep too small"):
         core_bench.run_ngspice(deck)
-    assert len(core_bench.RETRIES) == len(core_bench.RETRY_OPTIONS)
+    assert len(core_bench.RETRIES) == len(core_bench.RETRIES_WITH)
+
+
+def test_retry_settings_need_a_transient_with_a_step_limit():
+    with pytest.raises(BenchError):
+        core_bench.with_retry_settings(["* t", ".include h.spice", "tran 0.1n 1u"], ".option trtol=7", "0.3n")
+    with pytest.raises(BenchError):
+        core_bench.with_retry_settings(["* t", "tran 0.1n 1u 0 2n"], ".option trtol=7", "0.3n")
 
 
 def test_spiceinit_loads_compiled_models_beside_the_library(tmp_path):

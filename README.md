@@ -109,15 +109,15 @@ These rates set the record lengths, which are the shortest that the measurements
 
 | Bench | Record | Cycles per run | Runs in CI |
 |---|---|---|---|
-| `tone_typ` | 64 warm-up cycles, then 2048 for the spectrum (tone in bin 4, 62.5 kHz) | 2112 | 1 |
-| `trim` | 64 warm-up cycles and one 256-cycle sinc2 reading, at code 0 and again at the rounded code when it is not 0 | 322 or 644 | 20 (5 samples at 4 corners) |
-| `dc_transfer` | 64 warm-up cycles and one 256-cycle sinc2 reading at each of three levels | 966 | 4 |
-| `startup` | 32-cycle supply ramp, then 200 cycles | 232 | 4 |
+| `tone_typ` | 24 warm-up cycles, then 2048 for the spectrum (tone in bin 4, 62.5 kHz) | 2072 | 1 |
+| `trim` | 24 warm-up cycles and one 256-cycle sinc2 reading, at code 0 and again at the rounded code when it is not 0 | 282 or 564 | 20 (5 samples at 4 corners) |
+| `dc_transfer` | 24 warm-up cycles and one 256-cycle sinc2 reading at each of three levels | 846 | 4 |
+| `startup` | 32-cycle supply ramp, then 128 cycles, twice the startup row's 64 | 160 | 4 |
 | `int1_step` | 23 cycles at half rate | 23 | 4 |
 
 That is about 17,000 whole-circuit cycles, or 6 to 8 CPU hours a CI run, so a whole `.ci/run` takes over an hour on 8 cores against the 30 minutes aimed at; the miss is listed in `signoff/pending`. CI_TIME
 
-A transient that stops with "timestep too small" (ngspice's PSP evaluation finds no solution at a clock edge, see `doc/design_notes.md`) is run once more with trtol = 7, and each whole-circuit bench prints the number of such repeats as `retries`.
+A transient that stops with "timestep too small" (after a large step through the comparator's regeneration or a clock edge, see `doc/design_notes.md`) is run again with a 0.3 ns step limit, then with a 0.1 ns limit and trtol = 7, and each whole-circuit bench prints the number of such repeats as `retries`.
 
 ## 5. Layout of the repository
 
