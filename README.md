@@ -49,7 +49,7 @@ The ports of `sdm_core` are listed below, in their netlist order.
 
 ## 2. Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet), simulated by `signoff sim signoff/sdm.toml BENCH --corner CORNER` on 2026-12-23, one bench at one corner; the table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C). A figure in bold misses its limit and stands in `signoff/pending`.
+Every figure below is from the schematic with estimated wire loads (no block is drawn yet), printed by `signoff run signoff/sdm.toml` in the `.ci/run` of commit 18abecb on a clean clone on 2026-12-23 (08:51 to 09:52 UTC, verdict SIGNOFF OPEN); the table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C). A figure in bold misses its limit and stands in `signoff/pending`.
 
 | Row | Figure | Limit | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|---|---|
@@ -58,12 +58,12 @@ Every figure below is from the schematic with estimated wire loads (no block is 
 | ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | 113.9 | 116.6 | 115.4 | 114.5 |
 | ota2_pm | int2_ac.pm_deg | ≥ 55 deg | 63.6 | 61.9 | 59.6 | 63.0 |
 | ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | 95.1 | 96.2 | 106.1 | 96.3 |
-| int1_settling | int1_step.settle_ns | ≤ 12 ns | 9.97 | 9.81 | **12.10** | 8.20 |
+| int1_settling | int1_step.settle_ns | ≤ 12 ns | 9.99 | 9.81 | **12.10** | 8.20 |
 | startup | startup.settle_cycles | ≤ 64 cycles | 0 | 4 | 9 | 0 |
-| function_typ | tone_typ.sndr_db | ≥ 60 dB | 71.8 | | | |
+| function_typ | tone_typ.sndr_db | ≥ 60 dB | 72.2 | | | |
 | power | tone_typ.power_mw | ≤ 3 mW | 1.09 | | | |
-| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | 0.11 | 0.20 | DC_SSC | 0.10 |
-| comp_decision (own) | comp.decision_ns | ≤ 10 ns | 0.68 | 1.91 | 4.85 | 0.50 |
+| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | 0.11 | 0.22 | 0.10 | 0.07 |
+| comp_decision (own) | comp.decision_ns | ≤ 10 ns | 0.88 | 1.91 | 4.85 | 0.50 |
 | comp_wrong (own) | comp.wrong_decisions | 0 | 0 | 0 | 0 | 0 |
 | comp_both_high (own) | comp.both_high | 0 | 0 | 0 | 0 | 0 |
 
@@ -97,13 +97,14 @@ The project needs these tools on the path: `signoff` (the sign-off command, `sig
 
 ## 4. Simulation time
 
-The whole-circuit transient of `sdm_core` (about 300 PSP transistors) costs far more than the 0.3 s of CPU a clock cycle that was budgeted for it. The rates below were measured on this 8-core machine while seven other ngspice runs shared it, with the options of `signoff/sdm.toml` (gear, reltol = 1e-3, trtol = 20, a 2 ns step limit).
+The whole-circuit transient of `sdm_core` (323 PSP transistors) costs far more than the 0.3 s of CPU a clock cycle that was budgeted for it. The rates below come from the `.ci/run` of commit 18abecb named in the results, where up to eight ngspice runs shared this 8-core machine, with the options of `signoff/sdm.toml` (gear, reltol = 1e-3, trtol = 20, a 2 ns step limit). `trim.cpu_s_per_cycle` divides all the CPU time of a sample, repeats of stalled transients included, by the cycles it delivered.
 
 | Run | Corner | CPU per clock cycle | Source |
 |---|---|---|---|
-| `tone_typ`, 2112 cycles | typ_1p20V_27C | about 1.2 s | `signoff sim signoff/sdm.toml tone_typ --corner typ_1p20V_27C` (about 42 CPU minutes) |
-| `trim`, samples 1 and 2 | slow_1p08V_m40C, mismatch | 1.56 and 1.58 s | `trim.cpu_s_per_cycle` of `signoff sim signoff/sdm.toml trim --corner slow_1p08V_m40C` |
-| `trim`, 5 samples | fast_1p32V_m40C, mismatch | 1.3 to 3.1 s | the same figure at the fast corner; the highest includes repeated transients |
+| `tone_typ`, 2072 cycles | typ_1p20V_27C | about 1.1 s | 38 minutes between the run's deck and its finished log; ngspice runs on one thread, so this wall time is its CPU time to within the load of the machine |
+| `trim`, 5 samples | slow_1p08V_m40C, mismatch | 1.06 s for sample 1, which ran without a repeat; 2.07 to 2.70 s for samples 2 to 5, whose stalled transients ran again with the 0.3 ns step limit (the code-0 transients of samples 2, 3 and 5 stalled there too and ran with the 0.1 ns limit) | `trim.cpu_s_per_cycle` |
+| `trim`, 5 samples | typ_1p20V_27C, mismatch | 1.02 to 1.04 s without a repeat, 1.39 and 1.44 s with two | the same figure |
+| `trim`, 5 samples | fast_1p32V_m40C, mismatch | 1.01 to 2.04 s | the same figure |
 
 These rates set the record lengths, which are the shortest that the measurements allow.
 
@@ -115,7 +116,7 @@ These rates set the record lengths, which are the shortest that the measurements
 | `startup` | 32-cycle supply ramp, then 128 cycles, twice the startup row's 64 | 160 | 4 |
 | `int1_step` | 23 cycles at half rate | 23 | 4 |
 
-That is about 17,000 whole-circuit cycles, or 6 to 8 CPU hours a CI run, so a whole `.ci/run` takes over an hour on 8 cores against the 30 minutes aimed at; the miss is listed in `signoff/pending`. CI_TIME
+That is at most about 17,500 whole-circuit cycles, or 5 to 8 CPU hours a CI run with the repeats. The whole `.ci/run` named above took 61 minutes on 8 cores (3644 s from start to end), against the 30 minutes aimed at and within the hard limit of 120; the miss is listed in `signoff/pending`, and the three attempts to shorten it are in `doc/design_notes.md`. In that run 17 of the 50 whole-circuit transients stalled (15 of the 33 of `trim`, 2 of the 12 of `dc_transfer`, none of `startup` and `tone_typ`): 14 ran through with the 0.3 ns step limit, and 3 stalled again and ran through with the 0.1 ns limit.
 
 A transient that stops with "timestep too small" (after a large step through the comparator's regeneration or a clock edge, see `doc/design_notes.md`) is run again with a 0.3 ns step limit, then with a 0.1 ns limit and trtol = 7, and each whole-circuit bench prints the number of such repeats as `retries`.
 
