@@ -163,9 +163,9 @@ FAILURE = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) abort
 # at every step size, after a large step through the comparator's regeneration
 # or a clock edge (see the design notes). Such a deck is run again with a step
 # limit of 0.3 ns, shorter than the comparator's regeneration at
-# slow_1p08V_m40C, and then once more at 0.1 ns with a smaller truncation
+# slow_1p08V_m40C, then at 0.1 ns and at 0.05 ns with a smaller truncation
 # tolerance. Each setting is an option line (or None) and a step limit.
-RETRIES_WITH = ((None, "0.3n"), (".option trtol=7", "0.1n"))
+RETRIES_WITH = ((None, "0.3n"), (".option trtol=7", "0.1n"), (".option trtol=7", "0.05n"))
 STALL = re.compile(r"timestep too small", re.IGNORECASE)
 TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s*)$", re.IGNORECASE)
 

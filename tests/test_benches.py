@@ -131,6 +131,7 @@ def stalling_ngspice(tmp_path, monkeypatch, cure):
 @pytest.mark.parametrize("cure, repeats, options", [
     ("0.3n", 1, []),
     ("0.1n", 2, [".option trtol=7"]),
+    ("0.05n", 3, [".option trtol=7"]),
 ])
 def test_stalled_run_is_repeated_with_each_setting_in_turn(tmp_path, monkeypatch, cure, repeats, options):
     deck = stalling_ngspice(tmp_path, monkeypatch, cure)

@@ -118,7 +118,7 @@ These rates set the record lengths, which are the shortest that the measurements
 
 That is at most about 17,500 whole-circuit cycles, or 5 to 8 CPU hours a CI run with the repeats. The whole `.ci/run` named above took 61 minutes on 8 cores (3644 s from start to end), against the 30 minutes aimed at and within the hard limit of 120; the miss is listed in `signoff/pending`, and the three attempts to shorten it are in `doc/design_notes.md`. In that run 17 of the 50 whole-circuit transients stalled (15 of the 33 of `trim`, 2 of the 12 of `dc_transfer`, none of `startup` and `tone_typ`): 14 ran through with the 0.3 ns step limit, and 3 stalled again and ran through with the 0.1 ns limit.
 
-A transient that stops with "timestep too small" (after a large step through the comparator's regeneration or a clock edge, see `doc/design_notes.md`) is run again with a 0.3 ns step limit, then with a 0.1 ns limit and trtol = 7, and each whole-circuit bench prints the number of such repeats as `retries`.
+A transient that stops with "timestep too small" (after a large step through the comparator's regeneration or a clock edge, see `doc/design_notes.md`) is run again with a 0.3 ns step limit, then with a 0.1 ns and last with a 0.05 ns limit, both with trtol = 7, and each whole-circuit bench prints the number of such repeats as `retries`.
 
 ## 5. Layout of the repository
 

@@ -49,7 +49,7 @@ Each entry is a design failure met while building the modulator, with its cause 
 | Stalls of the whole-circuit transient could not all be removed by options and loads | See the entry on "timestep too small" above; a failing case passed with the default trtol = 7, with reltol = 1e-4 and with the larger comparator node loads, each on its own | Whole-circuit testbenches run as command benches, and a stalled transient is run once more with trtol = 7 (and, since the entry below, a second time with reltol = 1e-4 as well); each bench prints the number of such repeats as `retries`, and a stall of the last repeat fails the run |
 | The comparator's decision time rose from 3.17 to 4.85 ns at slow_1p08V_m40C | The StrongARM output nodes carry 10 fF and the inner nodes 5 fF of estimated wire and buffer load, taken in to ease the stalls | Accepted: the limit is 10 ns |
 | A trim sample at slow_1p08V_m40C with mismatch stopped at 8.097 us with "timestep too small, trouble with node ibias", under trap integration and again in its repeat with trtol = 7 | The deck was run again from 8.0 us with every node saved: at the last accepted point the comparator was regenerating 3.5 ns after P1 rose, and `outn` fell from 0.61 to 0.44 V in one step. Short cuts of `tone_typ` at typ_1p20V_27C that stalled under other options showed the same pattern elsewhere: with chgtol = 1e-13, P1 fell from 1.21 to 0.48 V in one 138 ps step just before the stall at 47.7 ns, and with trtol = 50 or maxord = 1 the stalls fell on CLK rising edges. With `set ngdebug`, ngspice reported node ibias (the first node of the matrix) as NaN during these decks' operating points; it prints ten such warnings at most, so none from the transients were shown. Raising itl4 to 100 left the iteration counts and the stall times of three stalling cuts unchanged. The OSDI load code of ngspice (read in its public source) hands each device the last Newton iterate, so a single NaN iterate after a large step would fail every attempt at a smaller one, which matches the failure at every step size. This cause is inferred, not seen | See the next entry |
-| In the first CI run with the repeats of trtol = 7 and then trtol = 7 with reltol = 1e-4, the +0.25 V deck of `dc_transfer` at slow_1p08V_m40C stalled in all three attempts (the last at its operating point, which reltol = 1e-4 does not reach), so `function_corners` had no figure there | That deck stalls 3.7 to 5.4 ns after CLK rises, in the window where the comparator decides (4.85 ns for 1 mV at this corner), under trtol = 20 (at 8.16 us), trtol = 7 (4.85 us) and trtol = 7 with a 0.5 ns step limit (2.29 us). A stand-alone comparator with its DAC drive at slow_1p08V_m40C, fed a 3 mV sine so that most decisions start near balance, stalled within 25 to 214 cycles under reltol = 2e-3, 1e-3 and 1e-4, trtol = 7 and trap, all with the 2 ns step limit, and ran 2000 cycles without a stall with a 0.3 ns limit. During a near-balanced regeneration the differential is tiny, so the truncation error allows the full 2 ns step, longer than the latch's regeneration time; tolerances do not shorten it, a step limit does | A stalled transient is run again with a 0.3 ns step limit, then with a 0.1 ns limit and trtol = 7; each bench prints its repeats as `retries`. The stalled +0.25 V deck ran through with the 0.3 ns limit (and with a 0.2 ns one) at 1.26 s a cycle against about 1.0 s. The 0.3 ns limit costs 35 % more time points at typical (80-cycle cut of `tone_typ`), so it is not the default. In the CI run of commit 18abecb, 17 of 50 whole-circuit transients stalled; 14 ran through at 0.3 ns and 3 (code-0 transients of `trim` at slow_1p08V_m40C) only at 0.1 ns, so a 0.3 ns limit is not always short enough |
+| In the first CI run with the repeats of trtol = 7 and then trtol = 7 with reltol = 1e-4, the +0.25 V deck of `dc_transfer` at slow_1p08V_m40C stalled in all three attempts (the last at its operating point, which reltol = 1e-4 does not reach), so `function_corners` had no figure there | That deck stalls 3.7 to 5.4 ns after CLK rises, in the window where the comparator decides (4.85 ns for 1 mV at this corner), under trtol = 20 (at 8.16 us), trtol = 7 (4.85 us) and trtol = 7 with a 0.5 ns step limit (2.29 us). A stand-alone comparator with its DAC drive at slow_1p08V_m40C, fed a 3 mV sine so that most decisions start near balance, stalled within 25 to 214 cycles under reltol = 2e-3, 1e-3 and 1e-4, trtol = 7 and trap, all with the 2 ns step limit, and ran 2000 cycles without a stall with a 0.3 ns limit. During a near-balanced regeneration the differential is tiny, so the truncation error allows the full 2 ns step, longer than the latch's regeneration time; tolerances do not shorten it, a step limit does | A stalled transient is run again with a 0.3 ns step limit, then with a 0.1 ns limit and trtol = 7 (since the entry below, then also at 0.05 ns); each bench prints its repeats as `retries`. The stalled +0.25 V deck ran through with the 0.3 ns limit (and with a 0.2 ns one) at 1.26 s a cycle against about 1.0 s. The 0.3 ns limit costs 35 % more time points at typical (80-cycle cut of `tone_typ`), so it is not the default. In the CI run of commit 18abecb, 17 of 50 whole-circuit transients stalled; 14 ran through at 0.3 ns and 3 (code-0 transients of `trim` at slow_1p08V_m40C) only at 0.1 ns, so a 0.3 ns limit is not always short enough; a third repeat at 0.05 ns with trtol = 7 now follows the one at 0.1 ns, and a stall of all three fails the run |
 | Whole `.ci/run` over an hour on 8 cores, against the 30 minutes aimed at | An 80-cycle cut of `tone_typ` at typ_1p20V_27C, run alone with `rusage all`, took 82 s: 13,671 time points (23 % rejected), 4.3 Newton iterations a point, and 90 % of the time in loading the 323 PSP transistors (1.25 ms an iteration). About half the points fall in the 2 ns after each clock edge, where the clock generator's chains and the switches fire one after another with 30 to 50 ps steps | Three attempts, none enough. (1) The first cut's single wide switches, 2 ns step limit and gear with trtol = 20: from 2.5 to about 1.2 s a cycle (entry above). (2) Trap integration: the 80-cycle cut took 40 % fewer points, and `trim` at slow_1p08V_m40C ran at 1.0 s a cycle against 1.56 s with gear, but one of its five samples and the tone run stalled, the sample in both repeats, so trap was not taken; with gear, reltol = 2e-3, trtol = 50, maxord = 1 and chgtol = 1e-13 each stalled within the 80-cycle cut, and vntol = 1e-5 with abstol = 1e-10 saved no time points. (3) Warm-up from 64 to 24 cycles and the startup record from 200 to 128 cycles after the ramp: about 12 % fewer whole-circuit cycles. Open in `signoff/pending`: a two-fold gain needs fewer transistors or fewer time points in the whole-circuit runs |
 
 ## 5. Known limits of the first-cut testbenches
