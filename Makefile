@@ -10,7 +10,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
 # ----------------------------------------------------------------- targets
-.PHONY: all netlists test typ clean
+.PHONY: all netlists layout test typ speed offset-before clean
 
 all: netlists
 
@@ -25,11 +25,36 @@ build/%.spice: cells/%.sch | build $(HOME)/.xschem
 build $(HOME)/.xschem:
 	mkdir -p $@
 
+layout: build/int1.gds
+
+# The script reads the device sizes from the leaf netlists.
+build/int1.gds: layout/int1.py spice/int1.spice $(NETLISTS) | build
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=$@ -r $<
+
 test:
 	python3 -m pytest -q tests
 
+# 1050 whole-circuit cycles at 0.3 to 1.1 s of CPU each, by machine
 typ: netlists
+	@echo "tone_typ: 1050 whole-circuit cycles, about 5 to 20 minutes of CPU on one core"
 	signoff sim signoff/sdm.toml tone_typ --corner typ_1p20V_27C
+
+# CPU per whole-circuit cycle against the first transistor landing, each run alone
+SPEED_BASE := 0c6385f
+speed: netlists
+	cd benches && python3 speed.py $(SPEED_BASE) 80
+
+# 256-cycle offset at code 0 besides the in-situ offsets, 5 samples at each corner
+offset-before: netlists
+	@echo "trim with TRIM_BEFORE=1: 20 samples of about 600 whole-circuit cycles each"
+	for corner in typ_1p20V_27C slow_1p08V_85C slow_1p08V_m40C fast_1p32V_m40C; do \
+	  TRIM_BEFORE=1 signoff sim signoff/sdm.toml trim --corner $$corner || exit 1; \
+	done
+
+# Outside CI, with its results written to doc/crossings.md
+.PHONY: crossings
+crossings: netlists
+	python3 benches/crossings.py
 
 clean:
 	rm -rf build

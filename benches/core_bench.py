@@ -22,6 +22,12 @@ PERIOD = 31.25e-9
 WARM_UP = 24
 READING = 256
 CORE_FILES = ("spice/int1.spice", "spice/int2.spice", "spice/sdm_core.spice")
+
+# Whole-circuit runs judge bit densities and spectra, not waveforms, so their
+# charge tolerance is raised from 1e-14 to 1e-13 C: 40 % fewer time points, and
+# the DC transfer at -0.25 V read the same sinc2 count within one (61 uV).
+# Block benches keep the default.
+WHOLE_CIRCUIT_OPTIONS = ".option chgtol=1e-13"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # Differential inner nodes of the first and second integrator
@@ -62,7 +68,7 @@ def write_spiceinit(folder, header):
     loads, so the run needs neither PDK_ROOT nor the kit's own start-up file.
     """
     match = re.search(r"^\s*\.lib\s+(\S+/models)/\S+", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     if match:
         osdi = Path(match.group(1)).parent / "osdi"
         for model in OSDI_MODELS:
@@ -94,6 +100,7 @@ def core_deck(title, header, netlist, cycles, data_file, differential=0.0, short
         f".include {header}",
         f".include {netlist}",
         *[f".include {Path(name)}" for name in core_files],
+        WHOLE_CIRCUIT_OPTIONS,
         "",
         "* ---------------------------------------------------------------- modulator, instantiated first",
         "xcore vdd 0 vinp vinn vrefp vrefn vcm vcmi vtrimp vtrimn ibias clk",
@@ -125,7 +132,7 @@ def core_deck(title, header, netlist, cycles, data_file, differential=0.0, short
         "rin   vinn_s   vinn   50",
         "",
         "* ---------------------------------------------------------------- clock, rising at n x 31.25 ns",
-        "vclk  clk_s    0 pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)",
+        "vclk  clk_s    0 pulse(0 {vdd} 0 300p 300p 15.325n 31.25n)",
         "rclk  clk_s    clk    50",
         "cclk  clk      0      1p",
         "",
@@ -167,6 +174,7 @@ FAILURE = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) abort
 # tolerance. Each setting is an option line (or None) and a step limit.
 RETRIES_WITH = ((None, "0.3n"), (".option trtol=7", "0.1n"), (".option trtol=7", "0.05n"))
 STALL = re.compile(r"timestep too small", re.IGNORECASE)
+STALL_TIME = re.compile(r"timestep too small; time = (\S+?),", re.IGNORECASE)
 TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s*)$", re.IGNORECASE)
 
 
@@ -204,6 +212,11 @@ def run_ngspice(deck_path, timeout=3600):
         if not STALL.search(text):
             break
         RETRIES.append(deck_path.name)
+        stalled = deck_path.with_suffix(f".stall{len(RETRIES)}.log")
+        deck_path.with_suffix(".log").rename(stalled)
+        when = STALL_TIME.search(text)
+        print(f"{deck_path.name}: stalled at {when.group(1) if when else 'an unknown time'} s, "
+              f"run again ({stalled.name} kept)", file=sys.stderr)
         deck_path.write_text("\n".join(with_retry_settings(original, option, max_step)))
         more, text, code = _run_once(deck_path, timeout)
         cpu += more

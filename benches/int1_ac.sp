@@ -1,174 +1,93 @@
-* int1_ac.sp   first integrator loop gain
+* int1_ac: first integrator loop gain, gain table and noise in both phases
 *
 * ==============================================================================
-* int1_ac.sp                  first integrator loop gain, both phases
+* int1_ac.sp                  deck template of the int1_ac command bench
 * ==============================================================================
+* benches/int1_ac.py fills in the @NAME@ fields: the corner's header and
+* cells, the integrator with its loop broken at the OTA gates and at CMC
+* (int1_open), the second integrator with DC paths added (int2_held), the
+* sampling capacitor of int1 alone (int1_cs), and the two instance lines.
 
-* ------------------------------------------------------------ integrator loop
-* The switches are held in one phase by static gate levels. The loop is broken
-* at the OTA gates (series injection, gate impedance is capacitive only) and at
-* the CMFB gate. CMC gets its DC level through a 1 TH inductor. The summing
-* nodes get theirs through noiseless 1 Gohm resistors instead: an inductor
-* there resonates with Ci below 1 Hz and lets the input pair's gate-current
-* noise integrate on the node, which swamps .noise. With about 3.5 pF on the
-* node the resistor's corner lies near 50 Hz, far below the band, and it is
-* open against Ci at every AC frequency used below.
-.subckt int1_ac_loop vdd vss vcm vcmi vin dacp dacn ph1 ph1b ph2 ph2b injd injc inji injci dx
+.include @HEADER@
+.include @NETLIST@
+
+@SUBCIRCUITS@
+
+* ------------------------------------------------------------ one frozen copy
+* int1 as drawn, biased by its own bias cell and loaded by int2, which samples
+* its output in phase 1. The switches are held by static clock levels.
+.subckt int1_ac_copy vdd vss vcm vcmi vin vrefp vrefn vtrimp vtrimn
++ p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb injd inji injc injci dx
 xbias vdd vss ibias vbp vbpc vbnc vbn bias
 ibias vdd ibias 10u
-
-* sampling caps, bottom plate to input in phase 1 and to the DAC level in phase 2
-xcsp tsp bsp cap_cmim w=25.78u l=25.78u
-xcsn tsn bsn cap_cmim w=25.78u l=25.78u
-xs1pn vin ph1 bsp vss sg13_lv_nmos w=10u l=0.13u ng=1
-xs1pp vin ph1b bsp vdd sg13_lv_pmos w=20u l=0.13u ng=1
-xs1nn vin ph1 bsn vss sg13_lv_nmos w=10u l=0.13u ng=1
-xs1np vin ph1b bsn vdd sg13_lv_pmos w=20u l=0.13u ng=1
-xs2pn dacp ph2 bsp vss sg13_lv_nmos w=10u l=0.13u ng=1
-xs2pp dacp ph2b bsp vdd sg13_lv_pmos w=20u l=0.13u ng=1
-xs2nn dacn ph2 bsn vss sg13_lv_nmos w=10u l=0.13u ng=1
-xs2np dacn ph2b bsn vdd sg13_lv_pmos w=20u l=0.13u ng=1
-xs3p vcmi ph1 tsp vss sg13_lv_nmos w=10u l=0.13u ng=1
-xs3n vcmi ph1 tsn vss sg13_lv_nmos w=10u l=0.13u ng=1
-xs4p sump ph2 tsp vss sg13_lv_nmos w=10u l=0.13u ng=1
-xs4n sumn ph2 tsn vss sg13_lv_nmos w=10u l=0.13u ng=1
-
-* integrating caps
-xcip sump outn cap_cmim w=36.45u l=36.45u
-xcin sumn outp cap_cmim w=36.45u l=36.45u
-
-* OTA with differential injection at its gates and CM injection at CMC.
-* The gates are capacitive and comparable to the Ci path at the crossover, so
-* voltage injection alone overstates the loop gain: each break also takes a
-* current injection, and the two are combined after Middlebrook.
-einjp xp sump injd 0 0.5
-einjn xn sumn injd 0 -0.5
-vmp xp gp 0
-vmn xn gn 0
-ginjp 0 xp inji 0 0.5
-ginjn 0 xn inji 0 -0.5
-einjc xc cmcf injc 0 1
-vmc xc cmcg 0
-ginjc 0 xc injci 0 1
-xota vdd vss gp gn outp outn cmcg vbp vbpc vbnc ota1
-xcmfb vdd vss outp outn cmcf vcm vbn ph1 ph1b ph2 ph2b cmfb_sc
-
-* DC paths: VCM - VCMI across each Ci, plus the swept output offset dx
-vcip outn m0p {vdd/2 - 0.3}
-exp m1p m0p dx 0 1
-rp m1p sump 1G noisy=0
-vcin outp m0n {vdd/2 - 0.3}
-exn m1n m0n dx 0 -1
-rn m1n sumn 1G noisy=0
-ecm cmdc 0 value={v(vbn) + (v(outp) + v(outn))/2 - v(vcm)}
-lcm cmdc cmcf 1T
-
-* next stage sampling, 0.25 pF per side, on the output in phase 1 only
-xc2p t2p b2p cap_cmim w=12.88u l=12.88u
-xc2n t2n b2n cap_cmim w=12.88u l=12.88u
-xl1pn outp ph1 b2p vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xl1pp outp ph1b b2p vdd sg13_lv_pmos w=5u l=0.13u ng=1
-xl1nn outn ph1 b2n vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xl1np outn ph1b b2n vdd sg13_lv_pmos w=5u l=0.13u ng=1
-xl2pn dacp ph2 b2p vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xl2pp dacp ph2b b2p vdd sg13_lv_pmos w=5u l=0.13u ng=1
-xl2nn dacn ph2 b2n vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xl2np dacn ph2b b2n vdd sg13_lv_pmos w=5u l=0.13u ng=1
-xl3p vcmi ph1 t2p vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xl3n vcmi ph1 t2n vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xl4p vcmi ph2 t2p vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xl4n vcmi ph2 t2n vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+@INT1@
+@INT2@
 .ends
 
 * ------------------------------------------------------------ bench levels
-vdd   vdd   0 {vdd}
-vcm   vcm   0 {vdd/2}
-vcmi  vcmi  0 0.3
-rin   vcm   vin 50
-vrp   dacp1 0 {vdd/2 + 0.25}
-vrn   dacn1 0 {vdd/2 - 0.25}
-vrp2  dacp2 0 dc {vdd/2 + 0.25} ac 0
-vrn2  dacn2 0 {vdd/2 - 0.25}
-vinjd injd  0 dc 0 ac 0
-vinjc injc  0 dc 0 ac 0
-vinji inji  0 dc 0 ac 0
+vdd   vdd    0 {vdd}
+vcm   vcm    0 {vdd/2}
+vcmi  vcmi   0 0.3
+rin   vcm    vin 50
+vrp   vrefp  0 dc {vdd/2 + 0.25} ac 0
+vrn   vrefn  0 {vdd/2 - 0.25}
+vtp   vtrimp 0 {vdd/2 + 0.03125}
+vtn   vtrimn 0 {vdd/2 - 0.03125}
+vinjd injd   0 dc 0 ac 0
+vinji inji   0 dc 0 ac 0
+vinjc injc   0 dc 0 ac 0
 vinjci injci 0 dc 0 ac 0
-vdx   dx    0 0
+vdx   dx     0 0
 
-* phase 1 copy (xa) and phase 2 copy (xb)
-xa vdd 0 vcm vcmi vin dacp1 dacn1 vdd 0 0 vdd injd injc inji injci dx int1_ac_loop
-xb vdd 0 vcm vcmi vin dacp2 dacn2 0 vdd vdd 0 injd injc inji injci dx int1_ac_loop
+* phase 1 copy (xa): P1, P1E high, DAC switches open
+xa vdd 0 vcm vcmi vin vrefp vrefn vtrimp vtrimn
++ vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd injd inji injc injci dx int1_ac_copy
+* phase 2 copy (xb): P2, P2E high, D = 1 so BPP takes VREFP
+xb vdd 0 vcm vcmi vin vrefp vrefn vtrimp vtrimn
++ 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd injd inji injc injci dx int1_ac_copy
 
+* sampling capacitor of one side, for kT/C
 vct ct 0 dc 0 ac 1
-xct ct 0 cap_cmim w=25.78u l=25.78u
-btk tkel 0 v=temper+273.15
+xct ct 0 int1_cs
+
 .control
 set num_threads=1
 op
 let out_cm_v = (v(xb.outp) + v(xb.outn))/2
 echo "out_cm_v = $&out_cm_v"
-let cmc_v = v(xb.cmcg)
+let cmc_v = v(xb.xint1.cmc)
 echo "cmc_v = $&cmc_v"
 
-* OTA noise in phase 2, a .noise estimate
-* Output noise of OTA1 and the bias cell, channel and flicker, 1 Hz to
-* 250 kHz, referred to the modulator input by the mid-band gain Cs/Ci from
-* the P-side DAC level. Switch noise is the kT/C term and is left out, and so
-* is gate-current shot noise, which the modulator loop refers through
-* 1/(fs Cs), about 31 kohm, where it is negligible. Noise folded by sampling
-* is not included.
-alter vrp2 acmag=1
-ac lin 1 100k 100k
-let cs_ci = abs(v(xb.outp) - v(xb.outn))
-noise v(xb.outp, xb.outn) vrp2 dec 20 1 250k 1
-setplot noise2
-let thermal_sq = 0
-let flicker_sq = 0
-let terms = 0
-foreach dev xota.xm0 xota.xm1 xota.xm2 xota.xm7 xota.xm8 xota.xm9 xota.xm10 xbias.xm2 xbias.xm4 xbias.xm5 xbias.xm7
-  foreach gen idid ididedge igig rgate rsource rdrain rbulk rwell rjund rjuns
-    unlet part
-    let part = onoise_total_n.xb.{$dev}.nsg13_lv_pmos_{$gen}
-    let thermal_sq = thermal_sq + part^2
-    let terms = terms + 1 + 0*part
-  end
-  unlet part
-  let part = onoise_total_n.xb.{$dev}.nsg13_lv_pmos_flicker
-  let flicker_sq = flicker_sq + part^2
-  let terms = terms + 1 + 0*part
-end
-foreach dev xota.xm3 xota.xm4 xota.xm5 xota.xm6 xbias.xm0 xbias.xm1 xbias.xm3 xbias.xm6 xbias.xm8 xbias.xm9
-  foreach gen idid ididedge igig rgate rsource rdrain rbulk rwell rjund rjuns
-    unlet part
-    let part = onoise_total_n.xb.{$dev}.nsg13_lv_nmos_{$gen}
-    let thermal_sq = thermal_sq + part^2
-    let terms = terms + 1 + 0*part
-  end
-  unlet part
-  let part = onoise_total_n.xb.{$dev}.nsg13_lv_nmos_flicker
-  let flicker_sq = flicker_sq + part^2
-  let terms = terms + 1 + 0*part
-end
-let noise_thermal_uv = sqrt(thermal_sq)*1e6/ac1.cs_ci
-let noise_inband_uv = sqrt(thermal_sq + flicker_sq)*1e6/ac1.cs_ci
-let gain_cs_ci = ac1.cs_ci
-echo "gain_cs_ci = $&gain_cs_ci"
-echo "noise_thermal_uv = $&noise_thermal_uv"
-* every generator must have been found, or no figure is printed
-if terms = 231
-  echo "noise_inband_uv = $&noise_inband_uv"
-else
-  echo "noise terms found: $&terms of 231"
-end
-alter vrp2 acmag=0
+* ------------------------------------------------------------ noise, phase 2
+* Noise of every device on the top plates of Cs, whose voltage at the end of
+* phase 2 sets the charge that they keep. Over the gain from a source in
+* series with the OTA gates it is referred to the gates. The sweep reaches
+* 100 GHz, past the top-plate switch's corner, so that the white part is
+* whole. Noise runs right after the operating point.
+alter vinjd acmag=1
+noise v(xb.xint1.tpp, xb.xint1.tpn) vinjd dec 20 100 100G 1
+setplot noise1
+write noise.raw
 
-* differential loop in both phases: voltage, then current injection
+* ------------------------------------------------------------ summing-node transfers
+* gate injection: output and summing node of both copies
+ac lin 1 100k 100k
+write transfer.raw v(xb.outp) v(xb.outn) v(xb.xint1.sump) v(xb.xint1.sumn) v(xa.outp) v(xa.outn) v(xa.xint1.sump) v(xa.xint1.sumn)
+alter vinjd acmag=0
+* DAC drive on the P-side sampling capacitor, phase 2
+alter vrp acmag=1
+ac lin 1 100k 100k
+write dac.raw v(xb.outp) v(xb.outn) v(xb.xint1.sump) v(xb.xint1.sumn) v(vrefp)
+alter vrp acmag=0
+
+* ------------------------------------------------------------ differential loop, both phases
+* voltage injection, then current injection, combined after Middlebrook
 alter vinjd acmag=1
 ac dec 40 1k 10G
-let tva = -(v(xa.sump) - v(xa.sumn))/(v(xa.gp) - v(xa.gn))
-let tvb = -(v(xb.sump) - v(xb.sumn))/(v(xb.gp) - v(xb.gn))
-let ga = (v(xa.outp) - v(xa.outn))/(v(xa.gp) - v(xa.gn))
-let gb = (v(xb.outp) - v(xb.outn))/(v(xb.gp) - v(xb.gn))
+let tva = -(v(xa.xint1.sump) - v(xa.xint1.sumn))/(v(xa.xint1.gatep) - v(xa.xint1.gaten))
+let tvb = -(v(xb.xint1.sump) - v(xb.xint1.sumn))/(v(xb.xint1.gatep) - v(xb.xint1.gaten))
+let ga = (v(xa.outp) - v(xa.outn))/(v(xa.xint1.gatep) - v(xa.xint1.gaten))
+let gb = (v(xb.outp) - v(xb.outn))/(v(xb.xint1.gatep) - v(xb.xint1.gaten))
 let gadb = db(ga)
 let gbdb = db(gb)
 meas ac gain_a find gadb at=1k
@@ -179,8 +98,8 @@ set plotv = $curplot
 alter vinjd acmag=0
 alter vinji acmag=1
 ac dec 40 1k 10G
-let tia = (e.xa.einjp#branch - e.xa.einjn#branch)/(v.xa.vmp#branch - v.xa.vmn#branch)
-let tib = (e.xb.einjp#branch - e.xb.einjn#branch)/(v.xb.vmp#branch - v.xb.vmn#branch)
+let tia = (e.xa.xint1.einjp#branch - e.xa.xint1.einjn#branch)/(v.xa.xint1.vgatep#branch - v.xa.xint1.vgaten#branch)
+let tib = (e.xb.xint1.einjp#branch - e.xb.xint1.einjn#branch)/(v.xb.xint1.vgatep#branch - v.xb.xint1.vgaten#branch)
 let tva = {$plotv}.tva
 let tvb = {$plotv}.tvb
 let ta = (tva*tia - 1)/(tva + tia + 2)
@@ -203,19 +122,19 @@ echo "pm_p2_deg = $&pm_b"
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "ugf_p1_mhz = $&ugf_p1_mhz"
-
-* common-mode loop in both phases: voltage, then current injection
 alter vinji acmag=0
+
+* ------------------------------------------------------------ common-mode loop, both phases
 alter vinjc acmag=1
 ac dec 40 1k 10G
-let cva = -v(xa.cmcf)/v(xa.cmcg)
-let cvb = -v(xb.cmcf)/v(xb.cmcg)
+let cva = -v(xa.xint1.cmc)/v(xa.xint1.gatec)
+let cvb = -v(xb.xint1.cmc)/v(xb.xint1.gatec)
 set plotc = $curplot
 alter vinjc acmag=0
 alter vinjci acmag=1
 ac dec 40 1k 10G
-let cia = e.xa.einjc#branch/v.xa.vmc#branch
-let cib = e.xb.einjc#branch/v.xb.vmc#branch
+let cia = e.xa.xint1.einjc#branch/v.xa.xint1.vgatec#branch
+let cib = e.xb.xint1.einjc#branch/v.xb.xint1.vgatec#branch
 let cva = {$plotc}.cva
 let cvb = {$plotc}.cvb
 let ca = (cva*cia - 1)/(cva + cia + 2)
@@ -238,29 +157,13 @@ echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 alter vinjci acmag=0
 
-* gain against output level, phase 2 copy
-dc vdx -0.40 0.40 0.005
-let vod = v(xb.outp) - v(xb.outn)
-let vid = v(xb.gp) - v(xb.gn)
-let adc = deriv(vod)/deriv(vid)
-let adcdb = db(adc)
-meas dc gain_p034_db find adcdb when vod=0.68
-meas dc gain_m034_db find adcdb when vod=-0.68
-echo "gain_p034_db = $&gain_p034_db"
-echo "gain_m034_db = $&gain_m034_db"
-
-* measured Cs and temperature at this corner, for kT/C
-let tkv = v(tkel)[0]
-set tks = $&tkv
+* ------------------------------------------------------------ sampling capacitor
 ac lin 1 1meg 1meg
-let cs_val = abs(imag(i(vct)))/(2*pi*1e6)
-let cs_pf = cs_val*1e12
+let cs_pf = abs(imag(i(vct)))/(2*pi*1e6)*1e12
 echo "cs_pf = $&cs_pf"
 
-* kT/C of both sides and both phases, in band: sqrt(4kT/(Cs OSR))
-let ktc_uv = sqrt(4*1.380649e-23*$tks/(cs_val*64))*1e6
-echo "ktc_uv = $&ktc_uv"
-
-
+* ------------------------------------------------------------ gain against output level, phase 2
+dc vdx -0.6 0.6 0.005
+write level.raw v(xb.outp) v(xb.outn) v(xb.xint1.gatep) v(xb.xint1.gaten)
 .endc
 .end

@@ -13,13 +13,13 @@
 
 * ---------------------------------------------------------------- circuit under test and its load
 xbias vdd 0 ibias vbp vbpc vbnc vbn bias
-xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
+xclk  vdd 0 clk p1 p1b p1e p2 p2b p2e clkgen
 xdac  vdd 0 p2 dd ddb dp dpb dn dnb dacdrv
 xint1 vdd 0 vinp vinn vrefp vrefn vcm vcmi vtrimp vtrimn vbp vbpc vbnc vbn
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb short shortb t5 t4 t3 t2 t1 t0
++ p1 p1b p1e p2 p2b p2e dp dpb dn dnb short shortb t5 t4 t3 t2 t1 t0
 + o1p o1n int1
 xint2 vdd 0 o1p o1n vrefp vrefn vcm vcmi vbp vbpc vbnc vbn
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb o2p o2n int2
++ p1 p1b p1e p2 p2b p2e dp dpb dn dnb o2p o2n int2
 
 * ---------------------------------------------------------------- supply and references
 vdd   vdd_s    0 {vdd}

@@ -7,6 +7,9 @@
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/sdm_core.spice
 
+* densities and spectra only, so a looser charge tolerance than the block benches
+.option chgtol=1e-13
+
 .param tclk=31.25n tramp=1u tstop=5u
 
 xcore vdd 0 vinp vinn vrefp vrefn vcm vcmi vtrimp vtrimn ibias clk
@@ -34,7 +37,7 @@ rib   vdd ibias 10meg
 cib   ibias 0 10p
 
 * ---------------------------------------------------------------- clock through a driver on the same supply
-vck   ck_s 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+vck   ck_s 0 pulse(0 {vdd} 0 300p 300p {tclk/2-300p} {tclk})
 rck   ck_s ck_in 50
 cck   ck_in 0 1p
 xck1  ck_in ck_mid vdd 0 inv

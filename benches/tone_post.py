@@ -8,16 +8,18 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sdm import bitstream, spectrum  # noqa: E402
+from sdm import bitstream, ideal, spectrum  # noqa: E402
 from sdm.bitstream import WaveformError  # noqa: E402
+from sdm.ideal import LoopError  # noqa: E402
 from sdm.spectrum import SpectrumError  # noqa: E402
 
 DECK = ROOT / "benches" / "tone_typ.sp"
 PERIOD = 31.25e-9
-RECORD = 2048
 
 
 class DeckError(ValueError):
@@ -37,15 +39,24 @@ def deck_setting(text, name, default=None):
 
 
 def measure(deck, data, vdd):
+    """SNDR of the transistor bitstream and of the ideal loop fed the same samples."""
     text = Path(deck).read_text()
     tone_bin = deck_setting(text, "tone bin")
     warm_up = deck_setting(text, "warm-up cycles")
-    record = deck_setting(text, "record cycles", RECORD)
+    record = deck_setting(text, "record cycles")
+    amplitude = deck_setting(text, "tone amplitude mv") * 1e-3
 
     time, (d, db) = bitstream.read_wrdata(data, 2)
     at = bitstream.clock_falling_edges(warm_up, record, PERIOD, 2e-9)
     bits = bitstream.bits(time, d, db, at, vdd / 2)
-    return spectrum.sndr_db(2.0 * bits - 1, tone_bin)
+
+    # Cs opens at the falling edge of CLK, so cycle k samples the tone at (k + 1/2) T
+    sampled = bitstream.clock_falling_edges(0, warm_up + record, PERIOD)
+    frequency = spectrum.coherent_frequency(record, tone_bin, 1 / PERIOD)
+    inputs = 2 * amplitude * np.sin(2 * np.pi * frequency * sampled)
+    reference, _ = ideal.loop(inputs)
+    return (spectrum.sndr_db(2.0 * bits - 1, tone_bin),
+            spectrum.sndr_db(2.0 * reference[warm_up:] - 1, tone_bin))
 
 
 def main():
@@ -53,12 +64,14 @@ def main():
     vdd = os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
         raise DeckError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    print(f"sndr_db = {measure(DECK, Path(folder) / 'bits.txt', float(vdd)):.6g}")
+    sndr, ideal_sndr = measure(DECK, Path(folder) / "bits.txt", float(vdd))
+    print(f"sndr_db = {sndr:.6g}")
+    print(f"ideal_sndr_db = {ideal_sndr:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (DeckError, WaveformError, SpectrumError, OSError, ValueError) as error:
+    except (DeckError, WaveformError, SpectrumError, LoopError, OSError, ValueError) as error:
         print(f"tone_post: {error}", file=sys.stderr)
         sys.exit(1)

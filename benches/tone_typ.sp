@@ -1,16 +1,20 @@
 * tone_typ: whole modulator, -6 dBFS tone, short-record SNDR and power
-* tone bin = 4
-* record cycles = 2048
+* tone bin = 3
+* record cycles = 1024
 * warm-up cycles = 24
+* tone amplitude mv = 125
 * CLK rises at n x 31.25 ns and falls 15.625 ns later; D is read 2 ns after each fall.
-* The tone is coherent with the 2048-cycle record: 4 x 32 MHz / 2048 = 62.5 kHz.
+* The tone is coherent with the 1024-cycle record: 3 x 32 MHz / 1024 = 93.75 kHz.
 * Every bench source is metered for power, the input pair included.
 
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/sdm_core.spice
 
-.param tclk=31.25n fin=62.5k ain=0.125
+* densities and spectra only, so a looser charge tolerance than the block benches
+.option chgtol=1e-13
+
+.param tclk=31.25n fin=93.75k ain=0.125
 
 xcore vdd 0 vinp vinn vrefp vrefn vcm vcmi vtrimp vtrimn ibias clk
 + short t5 t4 t3 t2 t1 t0 d db sdm_core
@@ -39,7 +43,7 @@ vip   vinp_s  0 sin({vdd/2} {ain} {fin})
 rip   vinp_s  vinp 50
 vin   vinn_s  0 sin({vdd/2} {-ain} {fin})
 rin   vinn_s  vinn 50
-vclk  clk_s   0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+vclk  clk_s   0 pulse(0 {vdd} 0 300p 300p {tclk/2-300p} {tclk})
 rclk  clk_s   clk 50
 cclk  clk     0   1p
 
@@ -61,11 +65,11 @@ cdb   db  0 10f
 set num_threads=1
 save v(d) v(db) vdd_s vcm_s vcmi_s vrefp_s vrefn_s vtrimp_s vtrimn_s vinp_s vinn_s
 + i(vdd) i(vcm) i(vcmi) i(vrp) i(vrn) i(vtp) i(vtn) i(vip) i(vin)
-tran 0.1n 64.75u 0 2n
+tran 0.1n 32.8125u 0 2n
 let psrc = -(v(vdd_s)*i(vdd) + v(vcm_s)*i(vcm) + v(vcmi_s)*i(vcmi) + v(vrefp_s)*i(vrp) + v(vrefn_s)*i(vrn))
 let psig = -(v(vtrimp_s)*i(vtp) + v(vtrimn_s)*i(vtn) + v(vinp_s)*i(vip) + v(vinn_s)*i(vin))
 let ptotal = psrc + psig
-meas tran pavg avg ptotal from=0.75u to=64.75u
+meas tran pavg avg ptotal from=0.75u to=32.8125u
 let power_mw = pavg*1e3
 echo "power_mw = $&power_mw"
 wrdata bits.txt v(d) v(db)

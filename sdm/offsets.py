@@ -87,6 +87,31 @@ def ota_offset(summing, output, gain=None):
     return float(intercept), float(1 / slope)
 
 
+# ----------------------------------------------------------------- whole loop
+
+def charge_balance_offset(first, bits, gain=0.5, level=0.5):
+    """Input-referred offset of the first integrator by charge balance.
+
+    With the inputs shorted, each cycle moves v1 by gain × (Vos - y[n]),
+    where y is +level for a one and -level for a zero. `first` holds v1 at
+    the same phase before each of the N decisions in `bits` and once after
+    the last (N + 1 samples), so Vos = (v1[N] - v1[0]) / (gain × N) + mean(y).
+    Switch charge injection, OTA offset and trim charge all land in Vos.
+    """
+    first = np.asarray(first, dtype=float)
+    bits = np.asarray(bits)
+    if first.ndim != 1 or bits.ndim != 1 or bits.size < 1 or first.size != bits.size + 1:
+        raise OffsetError(f"{first.size} v1 samples against {bits.size} decisions (need one more)")
+    if not np.all(np.isfinite(first)):
+        raise OffsetError("v1 samples not finite")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise OffsetError("decisions other than 0 and 1")
+    if not (np.isfinite(gain) and gain > 0):
+        raise OffsetError(f"integrator gain {gain} is not usable")
+    feedback = np.where(bits == 1, level, -level)
+    return float((first[-1] - first[0]) / (gain * bits.size) + feedback.mean())
+
+
 # ----------------------------------------------------------------- trim
 
 def trim_code(offset_mv):

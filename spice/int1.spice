@@ -7,21 +7,26 @@
 * follows VINP - VINN: v1[n+1] = v1[n] + 0.5 (u[n] - y[n]).
 
 .subckt int1 VDD VSS VINP VINN VREFP VREFN VCM VCMI VTRIMP VTRIMN VBP VBPC VBNC VBN
-+ P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB SHORT SHORTB T5 T4 T3 T2 T1 T0
++ P1 P1B P1E P2 P2B P2E DP DPB DN DNB SHORT SHORTB T5 T4 T3 T2 T1 T0
 + OUTP OUTN
 
 * ---------------------------------------------------------------- input short
-* static gates, so two wide gates in series with sampling cost no clock power
-xsip1 VINP VIP SHORTB SHORT VDD VSS sw_tgw
-xsip2 VINP VIP SHORTB SHORT VDD VSS sw_tgw
-xsin1 VINN VIN SHORTB SHORT VDD VSS sw_tgw
-xsin2 VINN VIN SHORTB SHORT VDD VSS sw_tgw
-xscp  VCM  VIP SHORT SHORTB VDD VSS sw_tg
-xscn  VCM  VIN SHORT SHORTB VDD VSS sw_tg
+* Static gates, two in parallel in series with sampling, so the path settles
+* in phase 1 at ss, -40 C, where each wide gate is 1.25 kohm at mid-rail.
+xsip1 VINP VIP SHORTB SHORT VSS sw_tgw
+xsip2 VINP VIP SHORTB SHORT VSS sw_tgw
+xsin1 VINN VIN SHORTB SHORT VSS sw_tgw
+xsin2 VINN VIN SHORTB SHORT VSS sw_tgw
+* With the inputs shorted Cs settles through these, so they match the input
+* pair: one sw_tg (4 kohm there) left 10 % of the last DAC level on Cs.
+xscp1 VCM  VIP SHORT SHORTB VSS sw_tgw
+xscp2 VCM  VIP SHORT SHORTB VSS sw_tgw
+xscn1 VCM  VIN SHORT SHORTB VSS sw_tgw
+xscn2 VCM  VIN SHORT SHORTB VSS sw_tgw
 
 * ---------------------------------------------------------------- sampling, bottom plates
-xsmp VIP BPP P1 P1B VDD VSS sw_tgw
-xsmn VIN BPN P1 P1B VDD VSS sw_tgw
+xsmp VIP BPP P1 P1B VSS sw_tgw
+xsmn VIN BPN P1 P1B VSS sw_tgw
 
 * ---------------------------------------------------------------- DAC, bottom plates
 * VREFP sits 0.25 V above mid-rail and VREFN below, so one device type each
@@ -66,7 +71,7 @@ xcin8 SUMN OUTN cap_cmim w=12.86u l=12.86u m=1
 * ---------------------------------------------------------------- amplifier, CMFB, trim
 xota  VDD VSS SUMP SUMN OUTN OUTP CMC VBP VBPC VBNC ota1
 xcmfb VDD VSS OUTP OUTN CMC VCM VBN P1 P1B P2 P2B cmfb_sc
-xtrim VDD VSS SUMP SUMN VTRIMP VTRIMN VCM VCMI P1 P1B P1E P1EB P2 P2B P2E P2EB
+xtrim VDD VSS SUMP SUMN VTRIMP VTRIMN VCM VCMI P1 P1B P1E P2 P2B P2E
 + T5 T4 T3 T2 T1 T0 trim_dac
 
 * ---------------------------------------------------------------- wire loads, estimated

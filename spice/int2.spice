@@ -5,7 +5,7 @@
 * first integrator's output in phase 1, while that output holds.
 
 .subckt int2 VDD VSS VINP VINN VREFP VREFN VCM VCMI VBP VBPC VBNC VBN
-+ P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB OUTP OUTN
++ P1 P1B P1E P2 P2B P2E DP DPB DN DNB OUTP OUTN
 
 * ---------------------------------------------------------------- sampling, bottom plates
 xsmp VINP BPP P1 P1B VDD VSS sw_tg

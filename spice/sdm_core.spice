@@ -9,15 +9,15 @@
 
 * ---------------------------------------------------------------- bias and clocks
 xbias VDD VSS IBIAS VBP VBPC VBNC VBN bias
-xclk  VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB clkgen
+xclk  VDD VSS CLK P1 P1B P1E P2 P2B P2E clkgen
 xshb  SHORT SHORTB VDD VSS inv
 
 * ---------------------------------------------------------------- loop filter
 xint1 VDD VSS VINP VINN VREFP VREFN VCM VCMI VTRIMP VTRIMN VBP VBPC VBNC VBN
-+ P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB SHORT SHORTB T5 T4 T3 T2 T1 T0
++ P1 P1B P1E P2 P2B P2E DP DPB DN DNB SHORT SHORTB T5 T4 T3 T2 T1 T0
 + O1P O1N int1
 xint2 VDD VSS O1P O1N VREFP VREFN VCM VCMI VBP VBPC VBNC VBN
-+ P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB O2P O2N int2
++ P1 P1B P1E P2 P2B P2E DP DPB DN DNB O2P O2N int2
 
 * ---------------------------------------------------------------- quantizer and DAC drive
 * the comparator evaluates through phase 1, while v2 holds

@@ -11,6 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from sdm import ideal  # noqa: E402
+
 CASES = Path(__file__).resolve().parent / "cases"
 
 
@@ -26,17 +28,8 @@ def first_order_loop(inputs):
 
 
 def second_order_loop(inputs, comparator_offset=0.0):
-    """Bits and comparator inputs of the ideal Boser-Wooley loop with half-gain branches."""
-    first = second = 0.0
-    bits = np.empty(len(inputs), dtype=int)
-    second_levels = np.empty(len(inputs))
-    for index, value in enumerate(inputs):
-        second_levels[index] = second
-        bit = second > comparator_offset
-        bits[index] = bit
-        feedback = 0.5 if bit else -0.5
-        first, second = first + 0.5 * (value - feedback), second + 0.5 * (first - feedback)
-    return bits, second_levels
+    """Bits and comparator inputs of the ideal loop, with a comparator offset."""
+    return ideal.loop(inputs, threshold=comparator_offset)
 
 
 @pytest.fixture

@@ -196,48 +196,73 @@ def write_bitstream(path, bits, clash_cycle=None):
     path.write_text("\n".join(rows) + "\n")
 
 
-def tone_bits(cycles, warm_up, tone_bin, record=2048):
-    time = np.arange(cycles) - warm_up
-    bits, _ = second_order_loop(0.25 * np.sin(2 * np.pi * tone_bin * time / record))
+RECORD = 1024
+DECK_TEXT = "* tone bin = 3\n* record cycles = 1024\n* warm-up cycles = 24\n* tone amplitude mv = 125\n"
+
+
+def tone_bits(cycles, tone_bin=3, amplitude=0.25, record=RECORD):
+    """Ideal-loop bits for the bench's tone, sampled at the falling edges."""
+    sampled = np.arange(cycles) + 0.5
+    bits, _ = second_order_loop(amplitude * np.sin(2 * np.pi * tone_bin * sampled / record))
     return bits
 
 
 def test_tone_post_reads_deck_settings(tmp_path):
-    bits = tone_bits(2112 + 2, 64, 4)
+    bits = tone_bits(24 + RECORD + 2)
     write_bitstream(tmp_path / "bits.txt", bits)
     deck = tmp_path / "tone.sp"
-    deck.write_text("* tone\n* tone bin = 4\n* warm-up cycles = 64\n.end\n")
-    expected = spectrum.sndr_db(2.0 * bits[64:64 + 2048] - 1, 4)
-    assert tone_post.measure(deck, tmp_path / "bits.txt", VDD) == pytest.approx(expected, abs=1e-9)
+    deck.write_text("* tone\n" + DECK_TEXT + ".end\n")
+    expected = spectrum.sndr_db(2.0 * bits[24:24 + RECORD] - 1, 3)
+    sndr, ideal_sndr = tone_post.measure(deck, tmp_path / "bits.txt", VDD)
+    assert sndr == pytest.approx(expected, abs=1e-9)
+    # the bitstream is the ideal loop's own, so both figures agree
+    assert ideal_sndr == pytest.approx(expected, abs=1e-9)
+
+
+def test_ideal_loop_sees_the_stated_amplitude(tmp_path):
+    bits = tone_bits(24 + RECORD + 2, amplitude=0.125)
+    write_bitstream(tmp_path / "bits.txt", bits)
+    deck = tmp_path / "tone.sp"
+    deck.write_text(DECK_TEXT)
+    sndr, ideal_sndr = tone_post.measure(deck, tmp_path / "bits.txt", VDD)
+    assert ideal_sndr - sndr > 3
 
 
 def test_tone_post_warm_up_is_not_off_by_a_cycle(tmp_path):
-    bits = tone_bits(2112 + 2, 64, 4)
+    bits = tone_bits(24 + RECORD + 2)
     write_bitstream(tmp_path / "bits.txt", bits)
     deck = tmp_path / "tone.sp"
-    deck.write_text("* tone bin = 4\n* warm-up cycles = 63\n")
-    shifted = spectrum.sndr_db(2.0 * bits[63:63 + 2048] - 1, 4)
-    assert tone_post.measure(deck, tmp_path / "bits.txt", VDD) == pytest.approx(shifted, abs=1e-9)
+    deck.write_text(DECK_TEXT.replace("warm-up cycles = 24", "warm-up cycles = 23"))
+    shifted = spectrum.sndr_db(2.0 * bits[23:23 + RECORD] - 1, 3)
+    assert tone_post.measure(deck, tmp_path / "bits.txt", VDD)[0] == pytest.approx(shifted, abs=1e-9)
 
 
-@pytest.mark.parametrize("text", ["* tone bin = 4\n", "* warm-up cycles = 64\n", "* tone bin = 4\n* tone bin = 5\n* warm-up cycles = 64\n"])
-def test_tone_post_needs_both_deck_lines(tmp_path, text):
-    write_bitstream(tmp_path / "bits.txt", tone_bits(2114, 64, 4))
+@pytest.mark.parametrize("drop", ["tone bin", "record cycles", "warm-up cycles", "tone amplitude mv"])
+def test_tone_post_needs_every_deck_line(tmp_path, drop):
+    write_bitstream(tmp_path / "bits.txt", tone_bits(24 + RECORD + 2))
     deck = tmp_path / "tone.sp"
-    deck.write_text(text)
+    deck.write_text("".join(line + "\n" for line in DECK_TEXT.splitlines() if drop not in line))
+    with pytest.raises(tone_post.DeckError):
+        tone_post.measure(deck, tmp_path / "bits.txt", VDD)
+
+
+def test_tone_post_stated_twice_fails(tmp_path):
+    write_bitstream(tmp_path / "bits.txt", tone_bits(24 + RECORD + 2))
+    deck = tmp_path / "tone.sp"
+    deck.write_text(DECK_TEXT + "* tone bin = 5\n")
     with pytest.raises(tone_post.DeckError):
         tone_post.measure(deck, tmp_path / "bits.txt", VDD)
 
 
 def test_tone_post_bad_bitstreams_fail(tmp_path):
     deck = tmp_path / "tone.sp"
-    deck.write_text("* tone bin = 4\n* warm-up cycles = 64\n")
+    deck.write_text(DECK_TEXT)
     with pytest.raises(WaveformError):
         tone_post.measure(deck, tmp_path / "bits.txt", VDD)
-    write_bitstream(tmp_path / "bits.txt", tone_bits(2000, 64, 4))
+    write_bitstream(tmp_path / "bits.txt", tone_bits(1000))
     with pytest.raises(WaveformError):
         tone_post.measure(deck, tmp_path / "bits.txt", VDD)
-    write_bitstream(tmp_path / "bits.txt", tone_bits(2114, 64, 4), clash_cycle=1000)
+    write_bitstream(tmp_path / "bits.txt", tone_bits(24 + RECORD + 2), clash_cycle=500)
     with pytest.raises(WaveformError):
         tone_post.measure(deck, tmp_path / "bits.txt", VDD)
 

@@ -111,3 +111,41 @@ def test_trim_bad_values_fail():
         offsets.trim_bits(32)
     with pytest.raises(OffsetError):
         offsets.trim_code(float("nan"))
+
+
+# ----------------------------------------------------------------- charge balance
+
+def first_stage_loop(offset, cycles, gain=0.5):
+    """v1 before each decision and after the last, and the bits, of the ideal loop."""
+    first = second = 0.013
+    states, bits = [first], []
+    for _ in range(cycles):
+        bit = int(second > 0)
+        feedback = 0.5 if bit else -0.5
+        first, second = first + gain * (offset - feedback), second + 0.5 * (first - feedback)
+        states.append(first)
+        bits.append(bit)
+    return np.array(states), np.array(bits)
+
+
+@pytest.mark.parametrize("offset", [3.1e-3, -12.4e-3])
+def test_charge_balance_finds_the_offset_in_16_cycles(offset):
+    states, bits = first_stage_loop(offset, 16)
+    assert offsets.charge_balance_offset(states, bits) == pytest.approx(offset, abs=1e-9)
+
+
+def test_charge_balance_uses_the_integrator_gain():
+    states, bits = first_stage_loop(2e-3, 16, gain=0.25)
+    assert offsets.charge_balance_offset(states, bits, gain=0.25) == pytest.approx(2e-3, abs=1e-9)
+    assert offsets.charge_balance_offset(states, bits, gain=0.5) != pytest.approx(2e-3, abs=0.5e-3)
+
+
+def test_charge_balance_needs_one_more_state_than_decisions():
+    states, bits = first_stage_loop(1e-3, 16)
+    with pytest.raises(OffsetError):
+        offsets.charge_balance_offset(states[:-1], bits)
+    with pytest.raises(OffsetError):
+        offsets.charge_balance_offset(states, np.where(bits == 1, 2, 0))
+    with pytest.raises(OffsetError):
+        offsets.charge_balance_offset(np.full(17, np.nan), bits)
+
