@@ -24,10 +24,12 @@ READING = 256
 CORE_FILES = ("spice/int1.spice", "spice/int2.spice", "spice/sdm_core.spice")
 
 # Whole-circuit runs judge bit densities and spectra, not waveforms, so their
-# charge tolerance is raised from 1e-14 to 1e-13 C: 40 % fewer time points, and
-# the DC transfer at -0.25 V read the same sinc2 count within one (61 uV).
-# Block benches keep the default.
-WHOLE_CIRCUIT_OPTIONS = ".option chgtol=1e-13"
+# charge tolerance is raised from 1e-14 to 1e-12 C and the step held to 1 ns:
+# 40 % fewer time points, and the DC transfer at -0.25, 0 and +0.25 V read the
+# same sinc2 counts within one (61 uV) as with the defaults and a 2 ns step.
+# Block benches keep the defaults.
+WHOLE_CIRCUIT_OPTIONS = ".option chgtol=1e-12"
+MAX_STEP = "1n"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # Differential inner nodes of the first and second integrator
@@ -149,7 +151,7 @@ def core_deck(title, header, netlist, cycles, data_file, differential=0.0, short
         ".control",
         "set num_threads=1",
         f"save {' '.join(saves)}",
-        f"tran 0.1n {stop:.6g} 0 2n",
+        f"tran 0.1n {stop:.6g} 0 {MAX_STEP}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data_file} {' '.join(saves)}",

@@ -9,6 +9,17 @@
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 
+* Surroundings on their schematics: the drawn block's own configuration lists
+* only the first integrator and its leaf cells.
+.include $ROOT/build/bias.spice
+.include $ROOT/build/clkgen.spice
+.include $ROOT/build/dacdrv.spice
+.include $ROOT/build/ota2.spice
+.include $ROOT/build/cmfb_sc2.spice
+.include $ROOT/build/sw_n.spice
+.include $ROOT/build/sw_p.spice
+.include $ROOT/build/sw_tg.spice
+
 .param tck=62.5n
 
 * ---------------------------------------------------------------- circuit under test and its load
@@ -41,10 +52,13 @@ rib   vdd ibias 10meg
 cib   ibias 0 10p
 
 * ---------------------------------------------------------------- full-scale input and DAC pattern
-* input changes in mid phase 2, D in mid phase 1, each ahead of its use
-vip   vinp_s 0 pulse({vdd/2+0.25} {vdd/2-0.25} {0.75*tck} 100p 100p {tck-100p} {2*tck})
+* The input moves 2 ns into phase 2, once Cs has let go of it, with 1 ns
+* ramps: a 100 ps edge in mid phase 2 kicked the settling output by 1 mV
+* through the open sampling gate, which a band-limited input never does.
+* D changes in mid phase 1, as the comparator's does.
+vip   vinp_s 0 pulse({vdd/2+0.25} {vdd/2-0.25} {0.5*tck+2n} 1n 1n {tck-1n} {2*tck})
 rip   vinp_s vinp 50
-vin   vinn_s 0 pulse({vdd/2-0.25} {vdd/2+0.25} {0.75*tck} 100p 100p {tck-100p} {2*tck})
+vin   vinn_s 0 pulse({vdd/2-0.25} {vdd/2+0.25} {0.5*tck+2n} 1n 1n {tck-1n} {2*tck})
 rin   vinn_s vinn 50
 vd    dd_s   0 pulse(0 {vdd} {1.25*tck} 100p 100p {tck-100p} {2*tck})
 rd    dd_s   dd 50

@@ -8,7 +8,7 @@
 .include $ROOT/spice/sdm_core.spice
 
 * densities and spectra only, so a looser charge tolerance than the block benches
-.option chgtol=1e-13
+.option chgtol=1e-12
 
 .param tclk=31.25n tramp=1u tstop=5u
 
@@ -58,7 +58,7 @@ cdb   db 0 10f
 .control
 set num_threads=1
 save xcore.o1p xcore.o1n xcore.o2p xcore.o2n vcm
-tran 0.2n 5u 0 2n
+tran 0.2n 5u 0 1n
 wrdata startup.txt v(xcore.o1p) v(xcore.o1n) v(xcore.o2p) v(xcore.o2n) v(vcm)
 .endc
 .end

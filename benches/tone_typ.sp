@@ -12,7 +12,7 @@
 .include $ROOT/spice/sdm_core.spice
 
 * densities and spectra only, so a looser charge tolerance than the block benches
-.option chgtol=1e-13
+.option chgtol=1e-12
 
 .param tclk=31.25n fin=93.75k ain=0.125
 
@@ -65,7 +65,7 @@ cdb   db  0 10f
 set num_threads=1
 save v(d) v(db) vdd_s vcm_s vcmi_s vrefp_s vrefn_s vtrimp_s vtrimn_s vinp_s vinn_s
 + i(vdd) i(vcm) i(vcmi) i(vrp) i(vrn) i(vtp) i(vtn) i(vip) i(vin)
-tran 0.1n 32.8125u 0 2n
+tran 0.1n 32.8125u 0 1n
 let psrc = -(v(vdd_s)*i(vdd) + v(vcm_s)*i(vcm) + v(vcmi_s)*i(vcmi) + v(vrefp_s)*i(vrp) + v(vrefn_s)*i(vrn))
 let psig = -(v(vtrimp_s)*i(vtp) + v(vtrimn_s)*i(vtn) + v(vinp_s)*i(vip) + v(vinn_s)*i(vin))
 let ptotal = psrc + psig

@@ -104,7 +104,3 @@ C {lab_pin.sym} 1220 570 0 0 {name=l53 lab=VBN}
 C {lab_pin.sym} 1220 630 0 0 {name=l54 lab=RBN}
 C {lab_pin.sym} 1180 600 0 0 {name=l55 lab=P2}
 C {lab_pin.sym} 1220 600 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-T {CMC wire estimate} 1640 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 570 0 0 {name=l57 lab=CMC}
-C {lab_pin.sym} 1600 630 0 0 {name=l58 lab=VSS}

@@ -99,32 +99,19 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -760 -300 0 0 {name=M7 l=0.7u w=110u ng=11 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -300 0 1 {name=M8 l=0.7u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -760 -400 0 0 {name=M9 l=0.8u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -400 0 1 {name=M10 l=0.8u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -540 -170 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 540 -170 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -500 20 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 500 20 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 60 -270 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} -100 -400 0 0 {name=l1 lab=VBP}
 C {lab_wire.sym} 0 -335 0 0 {name=l2 lab=TAIL}
-C {lab_pin.sym} 60 -240 0 0 {name=l3 lab=VSS}
 C {lab_wire.sym} -330 -10 0 0 {name=l4 lab=FP}
 C {lab_wire.sym} 330 -10 0 1 {name=l5 lab=FN}
-C {lab_pin.sym} -500 50 0 0 {name=l6 lab=VSS}
-C {lab_pin.sym} 500 50 0 0 {name=l7 lab=VSS}
 C {lab_wire.sym} -740 -350 0 0 {name=l8 lab=TP}
-C {lab_pin.sym} -540 -140 0 0 {name=l9 lab=VSS}
 C {lab_wire.sym} 740 -350 0 1 {name=l10 lab=TN}
 C {lab_pin.sym} 840 -400 0 1 {name=l11 lab=VBP}
 C {lab_pin.sym} 840 -300 0 1 {name=l12 lab=VBPC}
 C {lab_pin.sym} 840 -120 0 1 {name=l13 lab=VBNC}
 C {lab_pin.sym} 840 100 0 1 {name=l14 lab=CMC}
-C {lab_pin.sym} 540 -140 0 0 {name=l15 lab=VSS}
 T {M0: tail, 583 uA at typ} 100 -420 0 0 0.2 0.2 {}
-T {tail wire estimate} 80 -345 0 0 0.2 0.2 {}
 T {M1, M2: input pair, 4.8 mS at ss 85C; 576 um2 each} -200 -140 0 0 0.2 0.2 {}
 T {keeps 1/f noise low, and L 0.6 adds gain} -200 -120 0 0 0.2 0.2 {}
-T {folding node wire estimate} -480 55 0 0 0.2 0.2 {}
-T {folding node wire estimate} 520 55 0 0 0.2 0.2 {}
 T {M9: top source, 122 uA at typ} -610 -455 0 0 0.2 0.2 {}
 T {L 0.8 for 1/f noise and output resistance} -610 -437 0 0 0.2 0.2 {}
 T {M7: PMOS cascode, L 0.7} -610 -355 0 0 0.2 0.2 {}
@@ -133,7 +120,6 @@ T {M5: NMOS cascode, L 1.1 for gain} -610 -80 0 0 0.2 0.2 {}
 T {Vds 0.26 V at ss 85C} -610 -62 0 0 0.2 0.2 {}
 T {M3: folding sink, L 2 in 10 um fingers} -610 140 0 0 0.2 0.2 {}
 T {like the VBN replica of bias} -610 158 0 0 0.2 0.2 {}
-T {output wire estimate} -520 -135 0 0 0.2 0.2 {}
 T {M10: top source, 122 uA at typ} 282 -455 0 0 0.2 0.2 {}
 T {L 0.8 for 1/f noise and output resistance} 282 -437 0 0 0.2 0.2 {}
 T {M8: PMOS cascode, L 0.7} 426 -355 0 0 0.2 0.2 {}
@@ -142,4 +128,3 @@ T {M6: NMOS cascode, L 1.1 for gain} 354 -80 0 0 0.2 0.2 {}
 T {Vds 0.26 V at ss 85C} 354 -62 0 0 0.2 0.2 {}
 T {M4: folding sink, L 2 in 10 um fingers} 306 140 0 0 0.2 0.2 {}
 T {like the VBN replica of bias} 306 158 0 0 0.2 0.2 {}
-T {output wire estimate} 560 -135 0 0 0.2 0.2 {}

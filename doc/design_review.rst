@@ -103,3 +103,78 @@ fix taken into the plan, and the bench or run that covers it. A bench marked
      - An own row compares the model's offset before trim with the
        transistors' per sample.
      - ``trim`` prints the transistor side; the model side is not built.
+
+3. Findings on the first transistor landing
+==========================================
+
+The first landing (whole modulator on first-cut transistors, working at
+typical) was reviewed by reading its netlists, benches and waveforms and by a
+fresh-clone CI run on a slower machine. The table below lists each finding,
+the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - An 80-cycle cut of ``tone_typ`` took 82 s of CPU on one machine and
+       281 s on another; a CI run on the slower one had done 12 of 20 trim
+       samples after 66 minutes. 178 of 323 transistors were trim and clock
+       logic, and a CI run held about 17,500 whole-circuit cycles.
+     - high
+     - Static trim code switches (52 transistors), a clock generator of one
+       NOR and four inverters a phase (26), a looser charge tolerance and a
+       1 ns step in the whole-circuit decks only, pivot thresholds that remove
+       the stalls at clock edges, an in-situ trim transient of 41 cycles
+       with one 282-cycle reading at the chosen code, and a 1024-cycle tone
+       record: 11,534 whole-circuit cycles a run before repeats.
+     - ``make speed`` (ratio in the README), ``retries`` of every
+       whole-circuit bench, the simulation CPU that ``.ci/run`` prints.
+       Remaining stalls in the comparator's regeneration are listed open.
+   * - R11
+     - ``int1_ac`` divided the output noise by Cs/Ci and so referred OTA1's
+       noise about 3.2 times over, and did not fold the white part.
+     - high
+     - 1/f part referred like offset, by (Cs + Ctop)/Cs, from 977 Hz to
+       250 kHz; white part folded from the closed-loop bandwidth (an
+       estimate); breakdown by device group beside kT/C. Own rows hold all
+       added noise to 25 uV at slow hot and 30 uV elsewhere, OTA1 to 18 uV
+       at slow hot.
+     - ``int1_ac`` on the extracted integrator at every corner;
+       ``tests/test_noise.py`` for the referral arithmetic.
+   * - R12
+     - OTA1's gain fell from 51.8 dB at the common mode to 25.0 dB at
+       ±0.34 V per side at slow hot.
+     - medium
+     - Input pair 960/0.6 um and NMOS cascodes 220/1.1 um: at least 55 dB at
+       the common mode at every corner. ``int1_ac`` prints the gain from the
+       common mode to ±0.36 V per side in 0.02 V steps for the model. The
+       gain at ±0.34 V per side stays low at slow hot and is listed in the
+       design notes.
+     - ``int1_ac`` at every corner and at the crossings.
+   * - R13
+     - A 2048-point SNDR of the ideal loop spreads from 62.6 to 76.4 dB with
+       start state and phase, so 72.2 dB on transistors showed only that the
+       modulator converts.
+     - medium
+     - ``tone_typ`` (now 1024 cycles) also prints ``ideal_sndr_db``, the
+       SNDR of the ideal loop fed the same samples over the same record.
+     - ``tone_typ``; ``tests/test_ideal.py`` and ``tests/test_benches.py``.
+   * - R14
+     - No bench showed the trim array's step and range on transistors, and
+       the mid-rail switches at slow cold were listed open.
+     - medium
+     - ``trim_step`` prints the trim at codes ±1, ±16 and ±31 by charge
+       balance, with own rows on step and range. ``switch_ron`` prints the
+       input switches' resistance against the 0.15 ns budget; the wide
+       gates' PMOS wells sit on their input side, and the VCM ties are as
+       wide as the input switches, which removed a 10 % DAC memory on Cs in
+       the shorted-input transient. The budget is still missed at slow cold
+       and listed open.
+     - ``trim_step`` and ``switch_ron`` at every corner; ``trim``.
+

@@ -74,13 +74,4 @@ xcmfb VDD VSS OUTP OUTN CMC VCM VBN P1 P1B P2 P2B cmfb_sc
 xtrim VDD VSS SUMP SUMN VTRIMP VTRIMN VCM VCMI P1 P1B P1E P2 P2B P2E
 + T5 T4 T3 T2 T1 T0 trim_dac
 
-* ---------------------------------------------------------------- wire loads, estimated
-xwsp SUMP VSS cparasitic c=15f
-xwsn SUMN VSS cparasitic c=15f
-xwtp TPP  VSS cparasitic c=10f
-xwtn TPN  VSS cparasitic c=10f
-xwbp BPP  VSS cparasitic c=10f
-xwbn BPN  VSS cparasitic c=10f
-xwop OUTP VSS cparasitic c=20f
-xwon OUTN VSS cparasitic c=20f
 .ends int1

@@ -58,3 +58,23 @@ Each entry is a design failure met while building the modulator, with its cause 
 |---|---|---|
 | `int1_ac` and `int2_ac` build each integrator's loop from the OTA, CMFB and bias cells with switch transistors and single-plate capacitors of their own, not from `spice/int1.spice` and `spice/int2.spice` | The loop is broken at the OTA gates and at CMC, which the integrator subcircuits do not expose | `int1_step` and the whole-circuit benches use the integrator subcircuits themselves |
 | `tone_typ` counts noise in the in-band bins other than DC (bins 0 and 1) and the tone's three Hann bins, and does not scale for the bins left out | A 2048-point record has only 16 in-band bins | The figure is a short-record check of function against 60 dB; the specification's SNDR rows belong to the model |
+
+## 6. Whole-circuit cost, stalls and the in-situ offsets
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Whole-circuit transient at 1.1 s of CPU a cycle (80-cycle cut of `tone_typ`, 10,484 time points, 93 s) | 178 of the 323 transistors were the clocked trim array (96) and the clock generator (82), and most time points fell in the 2 ns after each clock edge, where the generator's chains fired in turn | Trim code switches made static (52 transistors, only the shared top and bottom switches clocked), clock generator reduced to one NOR and four inverters a phase (26 transistors), P1EB and P2EB removed. 7,895 points and 41 s for the same cut |
+| Still 99 time points a cycle, 19 % of them rejected | Charge truncation error on the small switch and gate nodes set 10 to 30 ps steps through every edge | Whole-circuit decks only: chgtol 1e-13 instead of 1e-14 and a 300 ps bench clock edge. 4,629 points, 26 s. The DC transfer at -0.25 V read the same sinc2 count within one (61 uV) with either tolerance; block benches keep the default |
+| "Timestep too small" at the first step after a rising clock edge, deterministic for a given deck | The PSP evaluations were wrapped with floating-point traps: in the failed step every node of the first Newton iterate sat at 1e4 to 1e7 V, so the linear solve itself had failed, and the NaN that followed was then handed to every shorter retry (the OSDI load starts from the last iterate). The sparse solver kept its pivot order and accepted pivots down to 1e-13 | pivrel = 0.1 and pivtol = 1e-10 in every simulation. Four decks that stalled deterministically (DC transfer at +0.25 V and 0 V at typical, a `tone_typ` cut with looser tolerances, a trim sample at slow_1p08V_m40C) then ran through; the per-iteration cost did not change |
+| Stalls 1.5 to 5 ns after a rising edge at slow_1p08V_m40C remain (3 in 10 trim transients of one run) | Same signature (every node at kV in one iterate), inside the comparator's regeneration: a cross-coupled pair whose gm exceeds gds + C/h makes the Jacobian nearly singular for step sizes near C/(gm - gds), about 0.1 ns | Open. Tried: a clock made by a smooth source without breakpoints (stalled within 10 cycles at typical), guard breakpoints 0.6 ns apart in the decision window (52 % more points), step limits of 1 ns and 0.5 ns (18 % and 61 % more points, one deck each, not enough to show the rate). A stalled transient is still run again at 0.3, 0.1 and 0.05 ns; `retries` counts them |
+| In-situ whole offset 7.06 mV where the trimmed reading showed about 0 (slow_1p08V_m40C, sample 1) | With the inputs shorted, Cs settled through the small VCM tie (sw_tg, about 4 kohm at mid-rail there), so 10 % of the last DAC level stayed on Cs and the 16-cycle charge balance read that memory as offset | The VCM ties are two sw_tgw in parallel, as the input switches are |
+| The wide transmission gate measured 4.35 kohm at 0.54 V, ss, 1.08 V, -40 C | Its PMOS well sat at VDD, so the PMOS carried 0.54 V of body bias at mid-rail, and both devices were below threshold | PMOS well tied to terminal A of the gate (the input side), 1.25 kohm there. Still eight times the plan's switch R × Cs of 0.15 ns at that corner, listed open |
+| OTA1 noise referred 3.2 times over | Output noise divided by Cs/Ci, the gain of a continuous-time amplifier | 1/f part referred by (Cs + Ctop)/Cs from the phase-1 and phase-2 summing-node gains, white part folded from the top-plate noise over the closed-loop band |
+| White noise bandwidth read 3.6 GHz | A series gate source reaches the summing node through a capacitive divider at every frequency | Each device's own noise integrated on the Cs top plates to 100 GHz |
+| CM loop gain -6 dB flat at ff, 1.08 V, 85 C, and gain read 0.3 dB high at slow hot | The larger input pair's gate leakage (about 0.4 nA) moved the summing nodes by up to 0.38 V through the 1 Gohm DC paths of `int1_ac` | 1 TH inductor DC paths; gate-current noise left out of the noise sums |
+| OTA1 settling 12.0 ns at slow_1p08V_m40C | Slew limited by the 56 uA top sources on the rising output | Top sources at 122 uA (typical) with L = 0.8 um: 8.98 ns |
+| OTA1 gain stuck near 53 dB at slow hot | NMOS stack headroom at 1.08 V | Input pair 960/0.6 um, NMOS cascodes 220/1.1 um: 55.2 dB, and the 1/f noise halved |
+| Sinks at L = 3 um with a matching replica moved OTA2's output common mode by +19 mV and the start-up to 128 cycles at slow hot | OTA2's 2 um sinks no longer matched the shared replica | Sinks kept at L = 2 um in 10 um fingers |
+| OTA1 gain at ±0.34 V per side only 26.8 dB at slow_1p08V_85C | Four-device stacks leave saturation at 1.08 V | Open; the model takes the whole curve |
+| First trim step bench: the two code-0 readings differed by 0.42 mV | The integrator common mode starts at the supply and needs about 20 cycles at ss, -40 C | 24 warm-up cycles and the own row `trim_code0_repeat` |
+| Trim at +31 and -31 differed by 0.23 mV | The finite-gain leak grows with the mean of v1, which drifted 60 mV at ±31 | Code order -16, +31, -31, +16, with v1 centred first |
