@@ -126,6 +126,7 @@ def crossing_config(config, crossings=CROSSINGS, benches=BENCHES):
         table_text("[models]", config.get("models", {})),
         table_text("[spice]", config.get("spice", {})),
         table_text("[library]", config["library"]),
+        *[table_text("[[cell]]", cell) for cell in config.get("cell", [])],
     ]
     for crossing in crossings:
         corner = {"name": crossing.name, "process": crossing.process, "vdd": crossing.vdd, "temp": crossing.temp}
@@ -247,7 +248,8 @@ def document(config, outcomes, started, ended, crossings=CROSSINGS, benches=BENC
         "The signed-off corners pair slow transistors with wcs passives and fast transistors with bcs "
         "passives. Before the corners count as closed, the shortest testbench of each block is run once "
         "at the crossings that the supply and temperature ranges allow. These runs are made outside CI, "
-        "on the schematics with estimated wire loads.",
+        "with the first integrator on its extraction wherever its configuration lists it, and the other "
+        "blocks on their schematics with estimated wire loads.",
         "",
         "## 1. Crossings",
         "",
