@@ -15,21 +15,21 @@ The signal path and the blocks that build it are shown below.
  CLK ─►[clkgen]─► P1, P2 and early phases          IBIAS ─►[bias]─► VBP, VBPC, VBNC, VBN
 ```
 
-The leaf cells are xschem schematics in `cells/`, and the levels above them are hand-written SPICE in `spice/`.
+The leaf cells are xschem schematics in `cells/`, the levels above them are hand-written SPICE in `spice/`, and the first integrator is drawn by `layout/int1.py`.
 
 | Block | File | Contents |
 |---|---|---|
 | sdm_core | `spice/sdm_core.spice` | Analog top: bias, clock generator, both integrators, comparator, DAC drive |
-| int1 | `spice/int1.spice` | First integrator: ota1, cmfb_sc, Cs 4 × 250 fF and Ci 8 × 250 fF per side, sampling, DAC and top-plate switches, input short, trim array |
+| int1 | `spice/int1.spice`, `layout/int1.py` | First integrator: ota1, cmfb_sc, Cs 4 × 250 fF and Ci 8 × 250 fF per side, sampling, DAC and top-plate switches, input short, trim array; drawn and extracted |
 | int2 | `spice/int2.spice` | Second integrator: ota2, cmfb_sc2, Cs 250 fF and Ci 2 × 250 fF per side |
-| ota1, ota2 | `cells/ota1.sch`, `cells/ota2.sch` | Folded cascode, PMOS input pair, NMOS folding sinks driven by the CMFB; ota2 is ota1 at 0.3 times the width |
+| ota1, ota2 | `cells/ota1.sch`, `cells/ota2.sch` | Folded cascode, PMOS input pair, NMOS folding sinks driven by the CMFB; ota1 has a 960/0.6 um input pair and draws about 1 mW |
 | cmfb_sc, cmfb_sc2 | `cells/cmfb_sc.sch`, `cells/cmfb_sc2.sch` | Switched-capacitor CMFB, sense caps of 200 fF and 50 fF |
 | bias | `cells/bias.sch` | Mirrors of the 10 uA bench current, VBN from a replica of one output branch |
 | comp | `cells/comp.sch` | NMOS-input StrongARM, outputs precharged high, buffered into a NAND SR latch |
-| clkgen | `cells/clkgen.sch` | Non-overlapping two-phase generator with early phases and complements |
+| clkgen | `cells/clkgen.sch` | One NOR and four inverters a phase: early phase, complement and late phase |
 | dacdrv | `cells/dacdrv.sch` | DAC switch drives P2 AND D and P2 AND DB |
-| trim_dac | `cells/trim_dac.sch` | Sign and 5-bit magnitude, cap_cmim units of 10 fF switched between VTRIMP and VTRIMN |
-| switches | `cells/sw_*.sch`, `cells/inv.sch` | NMOS, PMOS and transmission-gate switches, static inverter |
+| trim_dac | `cells/trim_dac.sch` | Sign and 5-bit magnitude of 10 fF cap_cmim units; the code switches are static, and only the shared top-plate and bottom-plate switches of each side are clocked |
+| switches | `cells/sw_*.sch`, `cells/inv.sch` | NMOS, PMOS and transmission-gate switches, static inverter; the wide gate sw_tgw has its PMOS well on its input side |
 
 The ports of `sdm_core` are listed below, in their netlist order.
 
@@ -49,37 +49,38 @@ The ports of `sdm_core` are listed below, in their netlist order.
 
 ## 2. Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet), printed by `signoff run signoff/sdm.toml` in the `.ci/run` of commit 18abecb on a clean clone on 2026-12-23 (08:51 to 09:52 UTC, verdict SIGNOFF OPEN); the table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C). A figure in bold misses its limit and stands in `signoff/pending`.
+The figures below come from the `.ci/run` of commit 86dfd72 on a clean clone with an empty HOME (started 18:56 UTC on 2026-12-23), except where a row names another run. The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from. A figure in bold misses its limit and stands in `signoff/pending`.
 
-| Row | Figure | Limit | typ | slow 85 C | slow -40 C | fast -40 C |
-|---|---|---|---|---|---|---|
-| ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | 53.9 | 51.8 | 54.7 | 56.2 |
-| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | 72.2 | 65.5 | 59.3 | 71.7 |
-| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | 113.9 | 116.6 | 115.4 | 114.5 |
-| ota2_pm | int2_ac.pm_deg | ≥ 55 deg | 63.6 | 61.9 | 59.6 | 63.0 |
-| ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | 95.1 | 96.2 | 106.1 | 96.3 |
-| int1_settling | int1_step.settle_ns | ≤ 12 ns | 9.99 | 9.81 | **12.10** | 8.20 |
-| startup | startup.settle_cycles | ≤ 64 cycles | 0 | 4 | 9 | 0 |
-| function_typ | tone_typ.sndr_db | ≥ 60 dB | 72.2 | | | |
-| power | tone_typ.power_mw | ≤ 3 mW | 1.09 | | | |
-| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | 0.11 | 0.22 | 0.10 | 0.07 |
-| comp_decision (own) | comp.decision_ns | ≤ 10 ns | 0.88 | 1.91 | 4.85 | 0.50 |
-| comp_wrong (own) | comp.wrong_decisions | 0 | 0 | 0 | 0 | 0 |
-| comp_both_high (own) | comp.both_high | 0 | 0 | 0 | 0 | 0 |
+| Row | Figure | Limit | From | typ | slow 85 C | slow -40 C | fast -40 C |
+|---|---|---|---|---|---|---|---|
+| ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | extraction | 57.2 | 55.2 | 58.1 | 59.4 |
+| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 65.8 | 66.6 | 63.1 | 65.3 |
+| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.9 | 120.5 | 108.7 |
+| int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.80 | 9.86 | 8.20 |
+| int1_settling_extracted | int1_step.settle_ns (signoff/int1.toml) | ≤ 12 ns | extraction | 8.97 | 11.80 | 9.86 | 8.20 |
+| ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic (1) | 62.7 | 61.0 | 58.6 | 62.2 |
+| ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic (1) | 97.8 | 98.8 | 108.4 | 99.0 |
+| startup | startup.settle_cycles | ≤ 64 cycles | schematic (2) | 3 | 11 | 12 | 2 |
+| function_typ | tone_typ.sndr_db | ≥ 60 dB | schematic | 74.3 | | | |
+| power | tone_typ.power_mw | ≤ 3 mW | schematic | 1.42 | | | |
+| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | schematic | 0.07 | 0.15 | (3) | (3) |
+| added_noise (own) | int1_ac.noise_total_uv | ≤ 30 uV, ≤ 25 uV at slow 85 C | extraction, `.noise` estimate | 18.8 | 19.6 | 15.7 | 17.2 |
+| trim_step (own) | trim_step.trim_step_mv | 0.55 to 0.70 mV | extraction | **0.740** | **0.725** | 0.684 | **0.756** |
+| trim_range (own) | trim_step.trim_range_mv | ≥ 18 mV | extraction | 22.6 | 22.1 | 20.9 | 23.1 |
+| comp_decision (own) | comp.decision_ns | ≤ 10 ns | schematic | 0.88 | 1.91 | 4.85 | 0.50 |
+| input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic (4) | 0.150 | **0.428** | **1.566** | 0.067 |
 
-The rows of the real-number model (sndr_model and its 74 dB stretch row, model_agreement), of the model-chosen trim code (offset_after_trim) and of the calibration logic (cal_bench, cal_reset and the three cal_flow rows) have no bench yet. The `trim` bench already runs its five mismatch samples at every corner and prints the offset before trim, the offsets of OTA1, OTA2 and the comparator, and the offset at the code rounded from the transistor reading (`offset_at_code_mv`), which is not the specification's model-chosen code.
+(1) From `signoff sim signoff/sdm.toml int2_ac` on commit 9f7985e, which resized ota2's sinks after the CI run above. (2) typ, slow -40 C and fast -40 C from the CI run of 86dfd72; slow 85 C from `signoff sim signoff/sdm.toml startup` on commit 9f7985e, where the CI run had read 128 cycles (the second integrator's common mode settled 21.9 mV from VCM) before the ota2 change. (3) Still running when this table was written; the CI run of the final commit prints them. (4) From `signoff sim signoff/sdm.toml switch_ron` on commit 9f7985e; the row was added after it.
 
-Further figures printed by the same runs are listed below.
+"Extraction" means the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics; "schematic" means every block on its schematic. The drawn block has no estimated wire loads any more, and the whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) simulate its schematic without them, because its extraction holds 686 transistors against 107 and would more than triple their CPU; that stands in `signoff/pending`. The trim step on the extraction is 12 to 20 % above the 0.625 mV of the schematic (0.605 to 0.62 mV), which points at wiring capacitance on the trim units' top plates; it stands in `signoff/pending`.
 
-| Figure | typ | slow 85 C | slow -40 C | fast -40 C |
-|---|---|---|---|---|
-| OTA1 gain at ±0.34 V per side (int1_ac.gain_p034_db), dB | 35.4 | 25.0 | 34.6 | 52.7 |
-| Output common mode at the operating point (int1_ac.out_cm_v), V | 0.597 | 0.537 | 0.536 | 0.655 |
-| OTA1 in-band noise from 1 Hz, input-referred, `.noise` estimate (int1_ac.noise_inband_uv), uV | 59.0 | 59.5 | 45.1 | 63.0 |
-| of which thermal (int1_ac.noise_thermal_uv), uV | 8.3 | 9.7 | 7.0 | 6.8 |
-| kT/C of Cs, same referral (int1_ac.ktc_uv), uV | 16.1 | 16.8 | 13.5 | 14.9 |
+`tone_typ` prints beside its SNDR the SNDR of the ideal loop fed the same input samples over the same 1024-cycle record (`ideal_sndr_db`, 73.9 dB in the run above). A record this short spreads the ideal loop's SNDR over 62 to 79 dB with the start state and tone phase, so `function_typ` shows that the modulator converts, not how well; the specification's SNDR belongs to the model.
 
-ngspice has no periodic noise analysis, so the noise figures are `.noise` estimates of OTA1 and its bias in phase 2, referred to the modulator input through Cs/Ci. Flicker noise of the PMOS input pair dominates the in-band figure.
+The rows of the real-number model (sndr_model and its stretch row, model_agreement), of the model-chosen trim code (offset_after_trim) and of the calibration logic (cal_bench, cal_reset and the three cal_flow rows) have no bench yet. The `trim` bench runs five mismatch samples at every corner: a 41-cycle transient at code 0 gives the first integrator's whole input-referred offset by charge balance (`whole_offset_mv`) and the offsets of OTA1, OTA2 and the comparator, and a 282-cycle transient at the code that the whole offset gives reads the offset there over the 256-cycle sinc2 average (`offset_at_code_mv`). In the run above the offsets at that code were -1.04 to +0.24 mV; where the 16-cycle whole offset and the trimmed reading disagree by a step or more the charge balance read up to 1 mV off.
+
+ngspice has no periodic noise analysis, so the noise figures are `.noise` estimates of the first integrator frozen in phase 2: the 1/f part referred like an offset, by (Cs + Ctop)/Cs, and the white part folded from the closed-loop noise bandwidth, both integrated from 977 Hz to 250 kHz, beside the kT/C of Cs.
+
+The first integrator's layout passes DRC and LVS in `signoff run signoff/int1.toml` (SIGNOFF PASS in the CI run above), its area is 1.019e5 um2, and its planted fault (a trim unit of bit 3 moved to bit 4) is caught by LVS. A picture is in `doc/int1_layout.png`.
 
 ## 3. Running it
 
@@ -87,38 +88,37 @@ The modulator's whole-circuit tone testbench at the typical corner is run with:
 
     make typ
 
-The tests are run as CI runs them (build from source, unit tests, then `signoff run` on every configuration in `signoff/`) with:
+It simulates 1050 whole-circuit cycles, about 5.5 minutes of CPU at the 0.31 s a cycle measured here and about 19 minutes on a machine 3.4 times slower, and says so before it starts. The tests are run as CI runs them (build from source, unit tests, then `signoff run` on every configuration in `signoff/`) with:
 
     bash .ci/run
 
-Its test step is `make test`, the project's pytest suite for the measurement code in `sdm/`.
+Its test step is `make test`, the project's pytest suite for the measurement code in `sdm/` and the bench scripts. Other targets are listed below.
 
-The project needs these tools on the path: `signoff` (the sign-off command, `signoff help`), ngspice, xschem, make and Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS from `signoff` counts as signed off.
+| Target | Runs |
+|---|---|
+| `make layout` | `layout/int1.py` in KLayout, writing `build/int1.gds` |
+| `make speed` | the 80-cycle cut of `tone_typ` on commit 0c6385f and on the working tree, each alone, and their CPU ratio |
+| `make crossings` | each block's shortest bench at the corner crossings, writing `doc/crossings.md` |
+| `make offset-before` | `trim` with the 256-cycle reading at code 0 as well, 5 samples at each corner |
+
+The project needs these tools on the path: `signoff` (the sign-off command, `signoff help`), ngspice, xschem, KLayout, make and Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS from `signoff` counts as signed off.
 
 ## 4. Simulation time
 
-The whole-circuit transient of `sdm_core` (323 PSP transistors) costs far more than the 0.3 s of CPU a clock cycle that was budgeted for it. The rates below come from the `.ci/run` of commit 18abecb named in the results, where up to eight ngspice runs shared this 8-core machine, with the options of `signoff/sdm.toml` (gear, reltol = 1e-3, trtol = 20, a 2 ns step limit). `trim.cpu_s_per_cycle` divides all the CPU time of a sample, repeats of stalled transients included, by the cycles it delivered.
+`make speed` on the tree of the commit that set the whole-circuit tolerances below (run 19:53 to 19:57 UTC on 2026-12-23, with one other simulation running beside it) ran the 80-cycle cut of `tone_typ` at typ_1p20V_27C on commit 0c6385f (323 transistors, 10,484 time points, 104.8 s of CPU) and on the new tree (231 transistors, 4,612 time points, 24.5 s), one after the other: a ratio of 0.23, or 0.31 s of CPU a cycle. The gain comes from the static trim switches and the shorter clock generator, from a charge tolerance of 3e-13 C with a 1 ns step limit in the whole-circuit decks only, and from 300 ps bench clock edges.
 
-| Run | Corner | CPU per clock cycle | Source |
-|---|---|---|---|
-| `tone_typ`, 2072 cycles | typ_1p20V_27C | about 1.1 s | 38 minutes between the run's deck and its finished log; ngspice runs on one thread, so this wall time is its CPU time to within the load of the machine |
-| `trim`, 5 samples | slow_1p08V_m40C, mismatch | 1.06 s for sample 1, which ran without a repeat; 2.07 to 2.70 s for samples 2 to 5, whose stalled transients ran again with the 0.3 ns step limit (the code-0 transients of samples 2, 3 and 5 stalled there too and ran with the 0.1 ns limit) | `trim.cpu_s_per_cycle` |
-| `trim`, 5 samples | typ_1p20V_27C, mismatch | 1.02 to 1.04 s without a repeat, 1.39 and 1.44 s with two | the same figure |
-| `trim`, 5 samples | fast_1p32V_m40C, mismatch | 1.01 to 2.04 s | the same figure |
-
-These rates set the record lengths, which are the shortest that the measurements allow.
+The record lengths are the shortest that the measurements allow.
 
 | Bench | Record | Cycles per run | Runs in CI |
 |---|---|---|---|
-| `tone_typ` | 24 warm-up cycles, then 2048 for the spectrum (tone in bin 4, 62.5 kHz) | 2072 | 1 |
-| `trim` | 24 warm-up cycles and one 256-cycle sinc2 reading, at code 0 and again at the rounded code when it is not 0 | 282 or 564 | 20 (5 samples at 4 corners) |
+| `tone_typ` | 24 warm-up cycles, then 1024 for the spectrum (tone in bin 3, 93.75 kHz) | 1050 | 1 |
+| `trim` | 24 warm-up cycles and 16 in situ at code 0, then 24 and a 256-cycle sinc2 reading at the chosen code | 41 + 282 | 20 (5 samples at 4 corners) |
 | `dc_transfer` | 24 warm-up cycles and one 256-cycle sinc2 reading at each of three levels | 846 | 4 |
 | `startup` | 32-cycle supply ramp, then 128 cycles, twice the startup row's 64 | 160 | 4 |
-| `int1_step` | 23 cycles at half rate | 23 | 4 |
 
-That is at most about 17,500 whole-circuit cycles, or 5 to 8 CPU hours a CI run with the repeats. The whole `.ci/run` named above took 61 minutes on 8 cores (3644 s from start to end), against the 30 minutes aimed at and within the hard limit of 120; the miss is listed in `signoff/pending`, and the three attempts to shorten it are in `doc/design_notes.md`. In that run 17 of the 50 whole-circuit transients stalled (15 of the 33 of `trim`, 2 of the 12 of `dc_transfer`, none of `startup` and `tone_typ`): 14 ran through with the 0.3 ns step limit, and 3 stalled again and ran through with the 0.1 ns limit.
+That is 11,534 whole-circuit cycles a CI run before repeats. No planted fault reruns a whole-circuit bench: the OTA1 fault reruns `int1_ac` and the layout fault reruns LVS. `.ci/run` prints the CPU of all its simulations at the end.
 
-A transient that stops with "timestep too small" (after a large step through the comparator's regeneration or a clock edge, see `doc/design_notes.md`) is run again with a 0.3 ns step limit, then with a 0.1 ns and last with a 0.05 ns limit, both with trtol = 7, and each whole-circuit bench prints the number of such repeats as `retries`.
+A transient that stops with "timestep too small" is run again with a 0.3 ns step limit, then with 0.1 ns and last with 0.05 ns, and each whole-circuit bench prints its repeats as `retries`. The pivot settings in every simulation removed the stalls at clock edges, but stalls in the comparator's regeneration remain, mostly at slow_1p08V_m40C (`doc/design_notes.md`, section 6); they are listed in `signoff/pending`.
 
 ## 5. Layout of the repository
 
@@ -126,8 +126,9 @@ A transient that stops with "timestep too small" (after a large step through the
 |---|---|
 | `cells/` | xschem leaf cells |
 | `spice/` | hand-written SPICE levels above the cells |
+| `layout/` | KLayout Python script of the first integrator |
 | `benches/` | ngspice testbenches and the scripts that measure them |
-| `sdm/` | measurement code: bitstream sampling, sinc2, SNDR, settling, offsets, start-up count |
-| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `sdm/` | measurement code: bitstream sampling, sinc2, SNDR, ideal loop, settling, offsets, noise referral, trim step, start-up count |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes, crossings and the layout picture |

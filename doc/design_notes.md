@@ -64,9 +64,9 @@ Each entry is a design failure met while building the modulator, with its cause 
 | Failure | Cause | Fix |
 |---|---|---|
 | Whole-circuit transient at 1.1 s of CPU a cycle (80-cycle cut of `tone_typ`, 10,484 time points, 93 s) | 178 of the 323 transistors were the clocked trim array (96) and the clock generator (82), and most time points fell in the 2 ns after each clock edge, where the generator's chains fired in turn | Trim code switches made static (52 transistors, only the shared top and bottom switches clocked), clock generator reduced to one NOR and four inverters a phase (26 transistors), P1EB and P2EB removed. 7,895 points and 41 s for the same cut |
-| Still 99 time points a cycle, 19 % of them rejected | Charge truncation error on the small switch and gate nodes set 10 to 30 ps steps through every edge | Whole-circuit decks only: chgtol 1e-13 instead of 1e-14 and a 300 ps bench clock edge. 4,629 points, 26 s. The DC transfer at -0.25 V read the same sinc2 count within one (61 uV) with either tolerance; block benches keep the default |
+| Still 99 time points a cycle, 19 % of them rejected | Charge truncation error on the small switch and gate nodes set 10 to 30 ps steps through every edge | Whole-circuit decks only: a 300 ps bench clock edge, chgtol 3e-13 instead of 1e-14 and a 1 ns step limit. At 1e-12 C the DC transfer at -0.25, 0 and +0.25 V read the same sinc2 counts within one (61 uV) as with the defaults, but stalled more (next rows); block benches keep the defaults |
 | "Timestep too small" at the first step after a rising clock edge, deterministic for a given deck | The PSP evaluations were wrapped with floating-point traps: in the failed step every node of the first Newton iterate sat at 1e4 to 1e7 V, so the linear solve itself had failed, and the NaN that followed was then handed to every shorter retry (the OSDI load starts from the last iterate). The sparse solver kept its pivot order and accepted pivots down to 1e-13 | pivrel = 0.1 and pivtol = 1e-10 in every simulation. Four decks that stalled deterministically (DC transfer at +0.25 V and 0 V at typical, a `tone_typ` cut with looser tolerances, a trim sample at slow_1p08V_m40C) then ran through; the per-iteration cost did not change |
-| Stalls 1.5 to 5 ns after a rising edge at slow_1p08V_m40C remain (3 in 10 trim transients of one run) | Same signature (every node at kV in one iterate), inside the comparator's regeneration: a cross-coupled pair whose gm exceeds gds + C/h makes the Jacobian nearly singular for step sizes near C/(gm - gds), about 0.1 ns | Open. Tried: a clock made by a smooth source without breakpoints (stalled within 10 cycles at typical), guard breakpoints 0.6 ns apart in the decision window (52 % more points), step limits of 1 ns and 0.5 ns (18 % and 61 % more points, one deck each, not enough to show the rate). A stalled transient is still run again at 0.3, 0.1 and 0.05 ns; `retries` counts them |
+| Stalls 1 to 5 ns after a rising edge remain, most at slow_1p08V_m40C | Same signature (every node at kV in one iterate), inside the comparator's regeneration: a cross-coupled pair whose gm exceeds gds + C/h makes the Jacobian nearly singular for steps near C/(gm - gds), about 0.1 ns. A looser charge tolerance lets the solver take such steps | Open. Tried: a clock from a smooth source without breakpoints (stalled within 10 cycles at typical), guard breakpoints 0.6 ns apart in the decision window (about half again as many points), and four tolerance settings on the five 282-cycle trim transients of slow_1p08V_m40C: chgtol 1e-13 with a 2 ns step stalled 1 of 5, 3e-13 with 1 ns 1 of 5, 1e-13 with 1 ns 2 of 5, 1e-12 with 1 ns 4 of 5. 3e-13 with 1 ns is taken; a stalled transient is still run again at 0.3, 0.1 and 0.05 ns, and `retries` counts them |
 | In-situ whole offset 7.06 mV where the trimmed reading showed about 0 (slow_1p08V_m40C, sample 1) | With the inputs shorted, Cs settled through the small VCM tie (sw_tg, about 4 kohm at mid-rail there), so 10 % of the last DAC level stayed on Cs and the 16-cycle charge balance read that memory as offset | The VCM ties are two sw_tgw in parallel, as the input switches are |
 | The wide transmission gate measured 4.35 kohm at 0.54 V, ss, 1.08 V, -40 C | Its PMOS well sat at VDD, so the PMOS carried 0.54 V of body bias at mid-rail, and both devices were below threshold | PMOS well tied to terminal A of the gate (the input side), 1.25 kohm there. Still eight times the plan's switch R × Cs of 0.15 ns at that corner, listed open |
 | OTA1 noise referred 3.2 times over | Output noise divided by Cs/Ci, the gain of a continuous-time amplifier | 1/f part referred by (Cs + Ctop)/Cs from the phase-1 and phase-2 summing-node gains, white part folded from the top-plate noise over the closed-loop band |
