@@ -78,3 +78,4 @@ Each entry is a design failure met while building the modulator, with its cause 
 | OTA1 gain at ±0.34 V per side only 26.8 dB at slow_1p08V_85C | Four-device stacks leave saturation at 1.08 V | Open; the model takes the whole curve |
 | First trim step bench: the two code-0 readings differed by 0.42 mV | The integrator common mode starts at the supply and needs about 20 cycles at ss, -40 C | 24 warm-up cycles and the own row `trim_code0_repeat` |
 | Trim at +31 and -31 differed by 0.23 mV | The finite-gain leak grows with the mean of v1, which drifted 60 mV at ±31 | Code order -16, +31, -31, +16, with v1 centred first |
+| Start-up read 128 cycles at slow_1p08V_85C in CI: the second integrator's common mode settled 21.9 mV from VCM | ota1's resize moved the VBN replica (bias M7 from 10.5 to 9.5 um), which ota2's switched-capacitor CMFB uses as its reference, so ota2's sinks no longer matched their current | Sinks at 50 um: slow hot met, but fast_1p32V_m40C ended at -20.2 mV (128 cycles); at 46 um typical ends at -18 mV and wanders over the band (123 cycles). Open: the CMFB needs its own reference or more loop gain |
