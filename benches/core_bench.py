@@ -24,12 +24,12 @@ READING = 256
 CORE_FILES = ("spice/int1.spice", "spice/int2.spice", "spice/sdm_core.spice")
 
 # Whole-circuit runs judge bit densities and spectra, not waveforms, so their
-# charge tolerance is raised from 1e-14 to 3e-13 C and the step held to 1 ns:
-# about 40 % fewer time points. At 1e-12 C the DC transfer read the same sinc2
-# counts within one (61 uV) as with the defaults, but four of five trim
-# transients at slow_1p08V_m40C stalled against one at 3e-13 C (design notes).
-# Block benches keep the defaults.
-WHOLE_CIRCUIT_OPTIONS = ".option chgtol=3e-13"
+# charge tolerance is raised from 1e-14 to 1e-13 C and the step held to 1 ns.
+# At 3e-13 C the truncation test no longer saw the comparator's small output
+# nodes: the solver took 0.5 to 1 ns steps through a regeneration, damped it,
+# and left the latch balanced for a whole phase (D and DB both low). Block
+# benches keep the defaults.
+WHOLE_CIRCUIT_OPTIONS = ".option chgtol=1e-13"
 MAX_STEP = "1n"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 

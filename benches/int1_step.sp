@@ -68,6 +68,12 @@ vclk  clk_s  0 pulse(0 {vdd} 0 100p 100p {tck/2-100p} {tck})
 rclk  clk_s  clk 50
 cclk  clk    0   1p
 
+* ---------------------------------------------------------------- time grid of the timed windows
+* Breakpoints every 100 ps through phase-2 windows 20 and 21 hold the step
+* there, while the warm-up before them runs at the 1 ns limit.
+vgrid grid   0   pulse(0 1 1270n 100p 100p 100p 400p)
+rgrid grid   0   1k
+
 * ---------------------------------------------------------------- control levels, trim code 0
 vlow  low_s 0 0
 vhigh high_s 0 {vdd}
@@ -83,7 +89,7 @@ rt0   low_s t0 1k
 .control
 set num_threads=1
 save o1p o1n p2
-tran 20p 1.45u 0 100p
+tran 20p 1.38u 0 1n
 wrdata step.txt v(o1p) v(o1n) v(p2)
 .endc
 .end

@@ -12,7 +12,7 @@
 .include $ROOT/spice/sdm_core.spice
 
 * densities and spectra only, so a looser charge tolerance than the block benches
-.option chgtol=3e-13
+.option chgtol=1e-13
 
 .param tclk=31.25n fin=93.75k ain=0.125
 
