@@ -78,7 +78,7 @@ def flatten(subcircuits, name, prefix="", nets=None, found=None):
     return found
 
 
-LEAVES = ["ota1", "cmfb_sc", "trim_dac", "sw_tgw", "sw_tg", "sw_nw", "sw_pw"]
+LEAVES = ["ota1", "cmfb_sc", "trim_dac", "sw_tgw", "sw_tg", "sw_nw", "sw_pw", "sw_boot"]
 SUBCIRCUITS = read_subcircuits(["spice/int1.spice"] + [f"build/{leaf}.spice" for leaf in LEAVES])
 DEVICES = flatten(SUBCIRCUITS, "int1")
 PORTS = SUBCIRCUITS["int1"]["ports"]
@@ -264,10 +264,12 @@ class Row:
 TRACKS = {
     "A": ["VDD", "VBP", "xota.TP", "OUTP", "VBPC", "xota.TAIL", "VBNC", "OUTN", "xota.TN"],
     "B": ["SUMP", "xota.FP", "VSS", "xota.TAIL", "CMC", "xota.FN", "SUMN", "VDD"],
-    "C": ["SHORTB", "DN", "DP", "P1", "P2", "P1E", "P2E", "VSS",
+    "C": ["SHORTB", "DN", "DP", "P1", "P2", "P1E", "P2E",
+          "xsmp.X", "xsmp.N", "xsmp.CT", "xsmp.CB", "xsmp.G", "VSS",
           "VIP", "VINP", "BPP", "TPP", "SUMP", "OUTP", "xcmfb.RTP", "xcmfb.RBP", "VREFN", "CMC", "VBN",
           "VCMI", "VCM", "VREFP", "xcmfb.RBN", "xcmfb.RTN", "OUTN", "SUMN", "TPN", "BPN", "VINN", "VIN",
-          "VDD", "P1B", "P2B", "DPB", "DNB", "SHORT"],
+          "VDD", "xsmn.G", "xsmn.CB", "xsmn.CT", "xsmn.N", "xsmn.X",
+          "P1B", "P2B", "DPB", "DNB", "SHORT"],
     "D": ["P1B", "P2B", "T0", "T1", "T2", "T3", "T4", "T5", "VDD",
           "VTRIMP", "xtrim.selp", "xtrim.botp", "xtrim.topp", "SUMP", "VCMI", "VSS", "VCM", "SUMN",
           "xtrim.topn", "xtrim.botn", "xtrim.seln", "VTRIMN",
@@ -310,22 +312,42 @@ pair.well([("xota.XM1", 2, "xota.TAIL"), ("xota.XM1", half), ("xota.XM2", half),
 
 # ---------------------------------------------------------------- switches and CMFB
 # P-side switches left, N-side mirrored right, the CMFB between: mirror symmetry
-names = ["xsip1.XM1", "xsip2.XM1", "xscp1.XM1", "xscp2.XM1", "xsmp.XM1", "xdpn.XM1", "xtcp.XM1", "xtsp.XM1",
-         "xcmfb.XM0", "xcmfb.XM2", "xcmfb.XM3", "xcmfb.XM5", "xcmfb.XM11", "xcmfb.XM9", "xcmfb.XM8",
-         "xcmfb.XM6", "xtsn.XM1", "xtcn.XM1", "xdnn.XM1", "xsmn.XM1", "xscn2.XM1", "xscn1.XM1",
-         "xsin2.XM1", "xsin1.XM1"]
+BOOT_N = ["XMS", "XMI", "XMB", "XMND", "XMC", "XMOF"]
+names = (["xsip1.XM1", "xsip2.XM1", "xscp1.XM1", "xscp2.XM1"] + [f"xsmp.{name}" for name in BOOT_N]
+         + ["xdpn.XM1", "xtcp.XM1", "xtsp.XM1",
+            "xcmfb.XM0", "xcmfb.XM2", "xcmfb.XM3", "xcmfb.XM5", "xcmfb.XM11", "xcmfb.XM9", "xcmfb.XM8",
+            "xcmfb.XM6", "xtsn.XM1", "xtcn.XM1", "xdnn.XM1"]
+         + [f"xsmn.{name}" for name in reversed(BOOT_N)]
+         + ["xscn2.XM1", "xscn1.XM1", "xsin2.XM1", "xsin1.XM1"])
 switch_n = Row(False, "C", 0, names)
 switch_n.base = pair.top + 4900
 switch_n.well(names)
 
-# each transmission gate's PMOS in a well of its own bulk, the DAC and CMFB PMOS on VDD
-groups = [["xsip1.XM2", "xsip2.XM2"], ["xscp1.XM2", "xscp2.XM2"], ["xsmp.XM2"],
+# each transmission gate's PMOS in a well of its own bulk, the DAC and CMFB PMOS
+# on VDD; the bootstrap PMOS sit in a well on their boost capacitor's top plate
+BOOT_P = ["XMT", "XMNP", "XMP"]
+groups = [["xsip1.XM2", "xsip2.XM2"], ["xscp1.XM2", "xscp2.XM2"], [f"xsmp.{name}" for name in BOOT_P],
           ["xdpp.XM1", "xcmfb.XM1", "xcmfb.XM4", "xcmfb.XM10", "xcmfb.XM7", "xdnp.XM1"],
-          ["xsmn.XM2"], ["xscn2.XM2", "xscn1.XM2"], ["xsin2.XM2", "xsin1.XM2"]]
+          [f"xsmn.{name}" for name in reversed(BOOT_P)], ["xscn2.XM2", "xscn1.XM2"], ["xsin2.XM2", "xsin1.XM2"]]
 switch_p = Row(True, "C", 500, sum(groups, []))
 switch_p.over(open_channel("C", switch_n))
 for group in groups:
     switch_p.well(group)
+
+# boost capacitors beyond the switch rows, over channel C, plates down to it
+boost_x = (max(switch_n.cursor, switch_p.cursor) + 4000) // 1000 * 1000
+boost_y = CHANNELS["C"] + len(TRACKS["C"]) * TRACK + 2000
+for side in ["xsmp", "xsmn"]:
+    unit = DEVICES[f"{side}.XCB"]
+    pcell("cmim", {"w": size(unit["w"]), "l": size(unit["l"])}, boost_x, boost_y)
+    island = boost_x + 2000
+    topvia(island, boost_y - 1120)
+    strap("tm1", island, boost_y - 1750, island, boost_y + 1000, 820)
+    via(island, boost_y - 1120, "m3", "m5")
+    STUBS.append(("C", unit["top"], island, boost_y - 1120))
+    via(island + 2000, boost_y - 300, "m3", "m5")
+    STUBS.append(("C", unit["bottom"], island + 2000, boost_y - 300))
+    boost_x += unit["w"] + 4000
 
 # ---------------------------------------------------------------- trim switches
 # P side left, N side mirrored right, each PMOS in the well of its bulk net

@@ -25,8 +25,10 @@ xscn1 VCM  VIN SHORT SHORTB VSS sw_tgw
 xscn2 VCM  VIN SHORT SHORTB VSS sw_tgw
 
 * ---------------------------------------------------------------- sampling, bottom plates
-xsmp VIP BPP P1 P1B VSS sw_tgw
-xsmn VIN BPN P1 P1B VSS sw_tgw
+* Bootstrapped gates: a static gate at mid-rail was 1.4 kohm at ss, -40 C,
+* 1.08 V. They open on P1B, after the top plates have opened on P1E.
+xsmp VIP BPP P1E P1B VDD VSS sw_boot
+xsmn VIN BPN P1E P1B VDD VSS sw_boot
 
 * ---------------------------------------------------------------- DAC, bottom plates
 * VREFP sits 0.25 V above mid-rail and VREFN below, so one device type each

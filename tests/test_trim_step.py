@@ -297,7 +297,7 @@ def run_switch_deck(folder, cells):
 
 @pytest.mark.parametrize("slope", ["400", "-400"])
 def test_switch_deck_takes_the_worst_end(tmp_path, slope):
-    cells = (CASES / "switch_stub.spice").read_text().replace("400 * (v(A)", f"{slope} * (v(A)")
+    cells = (CASES / "switch_stub.spice").read_text().replace("400 * (v(A) - 0.6)", f"{slope} * (v(A) - 0.6)")
     figures, _ = run_switch_deck(tmp_path, cells)
     cs = 4 * 12.86 ** 2 * 1.5e-3
     assert float(figures["cs_pf"]) == pytest.approx(cs, rel=1e-4)
@@ -307,6 +307,7 @@ def test_switch_deck_takes_the_worst_end(tmp_path, slope):
     assert float(figures["r_path_max_ohm"]) == pytest.approx(450, rel=1e-3)
     assert float(figures["rc_sample_ns"]) == pytest.approx(300 * cs * 1e-3, rel=1e-3)
     assert float(figures["rc_path_ns"]) == pytest.approx(450 * cs * 1e-3, rel=1e-3)
+    assert float(figures["boost_vgs_min_v"]) == pytest.approx(1.2, rel=1e-3)
 
 
 def test_switch_deck_fails_without_the_switch(tmp_path):

@@ -29,7 +29,7 @@ The leaf cells are xschem schematics in `cells/`, the levels above them are hand
 | clkgen | `cells/clkgen.sch` | One NOR and four inverters a phase: early phase, complement and late phase |
 | dacdrv | `cells/dacdrv.sch` | DAC switch drives P2 AND D and P2 AND DB |
 | trim_dac | `cells/trim_dac.sch` | Sign and 5-bit magnitude of 10 fF cap_cmim units; the code switches are static, and only the shared top-plate and bottom-plate switches of each side are clocked |
-| switches | `cells/sw_*.sch`, `cells/inv.sch` | NMOS, PMOS and transmission-gate switches, static inverter; the wide gate sw_tgw has its PMOS well on its input side |
+| switches | `cells/sw_*.sch`, `cells/inv.sch` | NMOS, PMOS and transmission-gate switches, static inverter; the wide gate sw_tgw has its PMOS well on its input side, and sw_boot is the first integrator's bootstrapped input sampling gate |
 
 The ports of `sdm_core` are listed below, in their netlist order.
 
@@ -68,9 +68,9 @@ The figures below come from the `.ci/run` of commit 86dfd72 on a clean clone wit
 | trim_step (own) | trim_step.trim_step_mv | 0.55 to 0.70 mV | extraction | **0.740** | **0.725** | 0.684 | **0.756** |
 | trim_range (own) | trim_step.trim_range_mv | ≥ 18 mV | extraction | 22.6 | 22.1 | 20.9 | 23.1 |
 | comp_decision (own) | comp.decision_ns | ≤ 10 ns | schematic | 0.88 | 1.91 | 4.85 | 0.50 |
-| input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic (4) | 0.150 | **0.428** | **1.566** | 0.067 |
+| input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic (4) | 0.057 | 0.091 | 0.093 | 0.040 |
 
-(1) From `signoff sim signoff/sdm.toml int2_ac` on commit 3004c07, which resized ota2's sinks after the CI run above. (2) From `signoff sim signoff/sdm.toml startup` on the final commit, with ota2's sinks at 46 um; the CI run of 86dfd72 read 3, 128, 12 and 2 cycles with the first-cut sinks (the second integrator's common mode 21.9 mV from VCM at slow 85 C), and 50 um sinks gave 7, 11, 14 and 128. The row stands in `signoff/pending`. (3) That CI run was stopped before these finished; the CI run of the final commit prints them. (4) From `signoff sim signoff/sdm.toml switch_ron` on commit 9f7985e; the row was added after it.
+(1) From `signoff sim signoff/sdm.toml int2_ac` on commit 3004c07, which resized ota2's sinks after the CI run above. (2) From `signoff sim signoff/sdm.toml startup` on the final commit, with ota2's sinks at 46 um; the CI run of 86dfd72 read 3, 128, 12 and 2 cycles with the first-cut sinks (the second integrator's common mode 21.9 mV from VCM at slow 85 C), and 50 um sinks gave 7, 11, 14 and 128. The row stands in `signoff/pending`. (3) That CI run was stopped before these finished; the CI run of the final commit prints them. (4) From `signoff sim signoff/sdm.toml switch_ron` at each corner on the tree of the bootstrapped sampling gate (sw_boot); the transmission gate before it read 0.150, 0.428, 1.566 and 0.067 ns.
 
 "Extraction" means the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics; "schematic" means every block on its schematic. The drawn block has no estimated wire loads any more, and the whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) simulate its schematic without them, because its extraction holds 686 transistors against 107 and would more than triple their CPU; that stands in `signoff/pending`. The trim step on the extraction is 12 to 20 % above the 0.625 mV of the schematic (0.605 to 0.62 mV), which points at wiring capacitance on the trim units' top plates; it stands in `signoff/pending`.
 

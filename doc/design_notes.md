@@ -79,3 +79,18 @@ Each entry is a design failure met while building the modulator, with its cause 
 | First trim step bench: the two code-0 readings differed by 0.42 mV | The integrator common mode starts at the supply and needs about 20 cycles at ss, -40 C | 24 warm-up cycles and the own row `trim_code0_repeat` |
 | Trim at +31 and -31 differed by 0.23 mV | The finite-gain leak grows with the mean of v1, which drifted 60 mV at ±31 | Code order -16, +31, -31, +16, with v1 centred first |
 | Start-up read 128 cycles at slow_1p08V_85C in CI: the second integrator's common mode settled 21.9 mV from VCM | ota1's resize moved the VBN replica (bias M7 from 10.5 to 9.5 um), which ota2's switched-capacitor CMFB uses as its reference, so ota2's sinks no longer matched their current | Sinks at 50 um: slow hot met, but fast_1p32V_m40C ended at -20.2 mV (128 cycles); at 46 um typical ends at -18 mV and wanders over the band (123 cycles). Open: the CMFB needs its own reference or more loop gain |
+
+## 7. Bootstrapped input sampling gate
+
+The input sampling gates of the first integrator are sw_boot cells: an NMOS switch whose gate is lifted to VDD above its input by a 340 fF boost capacitor, charged to VDD in phase 2. Figures of this section come from `signoff sim signoff/sdm.toml switch_ron` at each corner on this tree unless a row names another run.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Sampling gate R × Cs of 0.150, 0.428, 1.566 and 0.067 ns (typical, slow hot, slow cold, fast cold) against 0.15 ns | The wide transmission gate at mid-rail had both devices near threshold at 1.08 V, 1.4 kohm at slow_1p08V_m40C | Bootstrapped NMOS gate, 24 um switch: 0.057, 0.091, 0.093 and 0.040 ns, the boosted Vgs at least 0.88 V |
+| Gate never turned on at slow_1p08V_m40C with a PMOS pulling the pass device's gate (node N) down on P1B | A PMOS stops at its threshold, so N stayed near 0.5 V and the pass PMOS from the top plate to G was off at 1.08 V | NMOS pull-down (MND) to the capacitor's bottom plate |
+| 1.65 V across MND's gate oxide at fast_1p32V_m40C for about 40 ps at turn-on (transient of the cell alone with the bench clock, VIN = VCM + 0.25 V, a design deck not kept) | The boost capacitor and its plates float with only about 30 fF to ground, so charging G (about 90 fF) dragged both plates down until MI clamped the bottom plate to the input, which reached -0.38 V. A larger capacitor (21 um) and a wider MI did not help | MND switched on P1E, so N falls while MB still holds the bottom plate, and the pass PMOS narrowed to 0.8 um, so that G charges slower than MI clamps. The bottom plate dips to -0.07 V and no oxide sees more than 1.39 V in that deck, against 1.37 V of clock overshoot on the phases themselves |
+| Boosted Vgs fell from 1.04 to 0.81 V with an NMOS from the bottom plate to the input on P1 | It lifted the top plate above VDD before G had risen, and the charging PMOS MT, whose gate is G, fed the charge back to VDD | Removed; MI alone, gated by G, connects the bottom plate |
+| `switch_ron` transient stalled at the turn-off edge at slow_1p08V_m40C at reltol = 1e-3, and its operating point failed at 1e-4 | G falls by 1.9 V in 50 ps at that edge | The transient runs at reltol = 1e-4 from zero (uic), and the first cycle settles the clock generator and the boost capacitor |
+
+The n+ drains on G and the n-well of the boost PMOS sit at up to VDD + VIN (1.95 V at 1.32 V) against the substrate. That is a junction to the substrate only, whose breakdown is far above it; no gate oxide and no drain-to-source path carries more than VDD plus the edge transients above.
+
