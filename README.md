@@ -57,7 +57,7 @@ The figures below come from the `.ci/run` of commit 86dfd72 on a clean clone wit
 | ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 65.8 | 66.6 | 63.1 | 65.3 |
 | ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.9 | 120.5 | 108.7 |
 | int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.80 | 9.86 | 8.20 |
-| int1_settling_extracted | int1_step.settle_ns (signoff/int1.toml) | ≤ 12 ns | extraction | 8.97 | 11.80 | 9.86 | 8.20 |
+| int1_settling_extracted | int1_step.settle_ns (signoff/int1.toml) | ≤ 12 ns | extraction (5) | 10.24 | 11.70 | 9.83 | 8.25 |
 | ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic (1) | 63.1 | 61.4 | 59.0 | 62.6 |
 | ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic (1) | 97.0 | 98.2 | 108.1 | 98.1 |
 | startup | startup.settle_cycles | ≤ 64 cycles | schematic (2) | **123** | 10 | 13 | 7 |
@@ -70,7 +70,7 @@ The figures below come from the `.ci/run` of commit 86dfd72 on a clean clone wit
 | comp_decision (own) | comp.decision_ns | ≤ 10 ns | schematic | 0.88 | 1.91 | 4.85 | 0.50 |
 | input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic (4) | 0.057 | 0.091 | 0.093 | 0.040 |
 
-(1) From `signoff sim signoff/sdm.toml int2_ac` on commit 3004c07, which resized ota2's sinks after the CI run above. (2) From `signoff sim signoff/sdm.toml startup` on the final commit, with ota2's sinks at 46 um; the CI run of 86dfd72 read 3, 128, 12 and 2 cycles with the first-cut sinks (the second integrator's common mode 21.9 mV from VCM at slow 85 C), and 50 um sinks gave 7, 11, 14 and 128. The row stands in `signoff/pending`. (3) That CI run was stopped before these finished; the CI run of the final commit prints them. (4) From `signoff sim signoff/sdm.toml switch_ron` at each corner on the tree of the bootstrapped sampling gate (sw_boot); the transmission gate before it read 0.150, 0.428, 1.566 and 0.067 ns.
+(1) From `signoff sim signoff/sdm.toml int2_ac` on commit 3004c07, which resized ota2's sinks after the CI run above. (2) From `signoff sim signoff/sdm.toml startup` on the final commit, with ota2's sinks at 46 um; the CI run of 86dfd72 read 3, 128, 12 and 2 cycles with the first-cut sinks (the second integrator's common mode 21.9 mV from VCM at slow 85 C), and 50 um sinks gave 7, 11, 14 and 128. The row stands in `signoff/pending`. (3) That CI run was stopped before these finished; the CI run of the final commit prints them. (4) From `signoff sim signoff/sdm.toml switch_ron` at each corner on the tree of the bootstrapped sampling gate (sw_boot); the transmission gate before it read 0.150, 0.428, 1.566 and 0.067 ns. (5) From `signoff run signoff/int1.toml` on the same tree; the typical figure was 8.97 ns before, and the difference is the band edge, not the settling (see `doc/design_notes.md`, section 7).
 
 "Extraction" means the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics; "schematic" means every block on its schematic. The drawn block has no estimated wire loads any more, and the whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) simulate its schematic without them, because its extraction holds 686 transistors against 107 and would more than triple their CPU; that stands in `signoff/pending`. The trim step on the extraction is 12 to 20 % above the 0.625 mV of the schematic (0.605 to 0.62 mV), which points at wiring capacitance on the trim units' top plates; it stands in `signoff/pending`.
 

@@ -90,6 +90,7 @@ The input sampling gates of the first integrator are sw_boot cells: an NMOS swit
 | Gate never turned on at slow_1p08V_m40C with a PMOS pulling the pass device's gate (node N) down on P1B | A PMOS stops at its threshold, so N stayed near 0.5 V and the pass PMOS from the top plate to G was off at 1.08 V | NMOS pull-down (MND) to the capacitor's bottom plate |
 | 1.65 V across MND's gate oxide at fast_1p32V_m40C for about 40 ps at turn-on (transient of the cell alone with the bench clock, VIN = VCM + 0.25 V, a design deck not kept) | The boost capacitor and its plates float with only about 30 fF to ground, so charging G (about 90 fF) dragged both plates down until MI clamped the bottom plate to the input, which reached -0.38 V. A larger capacitor (21 um) and a wider MI did not help | MND switched on P1E, so N falls while MB still holds the bottom plate, and the pass PMOS narrowed to 0.8 um, so that G charges slower than MI clamps. The bottom plate dips to -0.07 V and no oxide sees more than 1.39 V in that deck, against 1.37 V of clock overshoot on the phases themselves |
 | Boosted Vgs fell from 1.04 to 0.81 V with an NMOS from the bottom plate to the input on P1 | It lifted the top plate above VDD before G had risen, and the charging PMOS MT, whose gate is G, fed the charge back to VDD | Removed; MI alone, gated by G, connects the bottom plate |
+| `int1_settling_extracted` at typ_1p20V_27C read 10.24 ns against 8.97 ns before (`signoff run signoff/int1.toml` on this tree and on its parent) | The up-step undershoots by about 0.5 mV near 10 ns into phase 2 on both trees, and the 0.1 % band is 0.503 mV: the new tree reaches -0.516 mV there, the old one -0.496 mV. The waveforms differ by under 30 uV | None needed: the other corners moved by 0.1 ns or less (11.70, 9.83 and 8.25 ns), all within 12 ns |
 | `switch_ron` transient stalled at the turn-off edge at slow_1p08V_m40C at reltol = 1e-3, and its operating point failed at 1e-4 | G falls by 1.9 V in 50 ps at that edge | The transient runs at reltol = 1e-4 from zero (uic), and the first cycle settles the clock generator and the boost capacitor |
 
 The n+ drains on G and the n-well of the boost PMOS sit at up to VDD + VIN (1.95 V at 1.32 V) against the substrate. That is a junction to the substrate only, whose breakdown is far above it; no gate oxide and no drain-to-source path carries more than VDD plus the edge transients above.
