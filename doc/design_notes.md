@@ -82,3 +82,19 @@ Each entry is a design failure met while building the modulator, with its cause 
 | `dc_transfer` at typ_1p20V_27C failed in CI with D and DB both low at 5.486 us (-0.25 V deck, 2 of 256 samples) | With chgtol at 3e-13 C the charge floor of the truncation test was about 25 times the charge of the comparator's 20 fF output nodes, so the solver took 0.5 to 1 ns steps through a regeneration that began from a 31 mV difference. Gear damped it, outn and outp sat at 0.61 V for the rest of phase 1, both set inputs of the SR latch were active, and the latch itself then balanced at 0.585 V on reset (deck rerun with the comparator nodes saved) | chgtol 1e-13 C in every whole-circuit deck. The same deck then read -249.57 mV with 1e-13, 3e-14 and 1e-14 C, at 113, 139 and 153 s of CPU against 95 s at 3e-13 C |
 | Stalls at clock edges and in regenerations after the pivot fix (10 of 20 trim samples repeated at least once in the CI run of 3004c07) | A trim deck of slow_1p08V_m40C that stalls 1.3 ns after the first rising edge was run with the PSP evaluation wrapped. The point before was accepted after about 40 iterations, then the first Newton update of a 0.32 ns step put the comparator's isn at -1697 V, outn at +627 V and outp at -319 V (nodes named by matching the solution vector against a full save). The latch was half resolved, so its loop gm met 1.5 C/h of gear. Newton then wandered up to 1e11 V within about 100 iterations, the PSP code returned NaN, and every shorter step began from that NaN | Open. Measured on this deck without effect: reltol, trtol, pivrel, pivtol, rshunt, itl4 (4 to 8), trap integration (the same deck and two typical trim decks also stalled under trap). KLU, gmin = 1e-10 or 1e-9, maxord = 1, abstol and vntol each moved this stall, but gmin = 1e-9 stalled another deck. At chgtol 1e-13 C, three typical trim decks that stalled at 3e-13 C ran through, and two of the corners' decks still stalled. The repeats at 0.3, 0.1 and 0.05 ns stay |
 | `int1_step` at 275 s of CPU a corner on the extraction, twice in every CI run (both configurations) | A 100 ps step limit over all 23 cycles, of which only phase-2 windows 20 and 21 are timed | 1 ns limit, with breakpoints every 100 ps from 1270 ns to the end at 1380 ns: 170 s against 275 s in one run at slow_1p08V_m40C, settling 9.868 against 9.858 ns, steps within 0.5 mV |
+
+## 7. Bootstrapped input sampling gate
+
+The input sampling gates of the first integrator are sw_boot cells: an NMOS switch whose gate is lifted to VDD above its input by a 340 fF boost capacitor, charged to VDD in phase 2. Figures of this section come from `signoff sim signoff/sdm.toml switch_ron` at each corner on this tree unless a row names another run.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Sampling gate R × Cs of 0.150, 0.428, 1.566 and 0.067 ns (typical, slow hot, slow cold, fast cold) against 0.15 ns | The wide transmission gate at mid-rail had both devices near threshold at 1.08 V, 1.4 kohm at slow_1p08V_m40C | Bootstrapped NMOS gate, 24 um switch: 0.057, 0.091, 0.093 and 0.040 ns, the boosted Vgs at least 0.88 V |
+| Gate never turned on at slow_1p08V_m40C with a PMOS pulling the pass device's gate (node N) down on P1B | A PMOS stops at its threshold, so N stayed near 0.5 V and the pass PMOS from the top plate to G was off at 1.08 V | NMOS pull-down (MND) to the capacitor's bottom plate |
+| 1.65 V across MND's gate oxide at fast_1p32V_m40C for about 40 ps at turn-on (transient of the cell alone with the bench clock, VIN = VCM + 0.25 V, a design deck not kept) | The boost capacitor and its plates float with only about 30 fF to ground, so charging G (about 90 fF) dragged both plates down until MI clamped the bottom plate to the input, which reached -0.38 V. A larger capacitor (21 um) and a wider MI did not help | MND switched on P1E, so N falls while MB still holds the bottom plate, and the pass PMOS narrowed to 0.8 um, so that G charges slower than MI clamps. The bottom plate dips to -0.07 V and no oxide sees more than 1.39 V in that deck, against 1.37 V of clock overshoot on the phases themselves |
+| Boosted Vgs fell from 1.04 to 0.81 V with an NMOS from the bottom plate to the input on P1 | It lifted the top plate above VDD before G had risen, and the charging PMOS MT, whose gate is G, fed the charge back to VDD | Removed; MI alone, gated by G, connects the bottom plate |
+| `int1_settling_extracted` at typ_1p20V_27C read 10.24 ns against 8.97 ns before (`signoff run signoff/int1.toml` on this tree and on its parent) | The up-step undershoots by about 0.5 mV near 10 ns into phase 2 on both trees, and the 0.1 % band is 0.503 mV: the new tree reaches -0.516 mV there, the old one -0.496 mV. The waveforms differ by under 30 uV | None needed: the other corners moved by 0.1 ns or less (11.70, 9.83 and 8.25 ns), all within 12 ns |
+| `switch_ron` transient stalled at the turn-off edge at slow_1p08V_m40C at reltol = 1e-3, and its operating point failed at 1e-4 | G falls by 1.9 V in 50 ps at that edge | The transient runs at reltol = 1e-4 from zero (uic), and the first cycle settles the clock generator and the boost capacitor |
+
+The n+ drains on G and the n-well of the boost PMOS sit at up to VDD + VIN (1.95 V at 1.32 V) against the substrate. That is a junction to the substrate only, whose breakdown is far above it; no gate oxide and no drain-to-source path carries more than VDD plus the edge transients above.
+
