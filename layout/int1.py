@@ -261,6 +261,7 @@ class Row:
 # Tracks are listed bottom-up. Clocks and code lines keep to the edge of a
 # channel next to the row that they drive, and the rest mirror about a quiet
 # net in the middle, so that both halves of a pair see the same neighbours.
+# The trim bottom plates run in channel D alone, between static nets.
 TRACKS = {
     "A": ["VDD", "VBP", "xota.TP", "OUTP", "VBPC", "xota.TAIL", "VBNC", "OUTN", "xota.TN"],
     "B": ["SUMP", "xota.FP", "VSS", "xota.TAIL", "CMC", "xota.FN", "SUMN", "VDD"],
@@ -269,12 +270,12 @@ TRACKS = {
           "VCMI", "VCM", "VREFP", "xcmfb.RBN", "xcmfb.RTN", "OUTN", "SUMN", "TPN", "BPN", "VINN", "VIN",
           "VDD", "P1B", "P2B", "DPB", "DNB", "SHORT"],
     "D": ["P1B", "P2B", "T0", "T1", "T2", "T3", "T4", "T5", "VDD",
-          "VTRIMP", "xtrim.selp", "xtrim.botp", "xtrim.topp", "SUMP", "VCMI", "VSS", "VCM", "SUMN",
-          "xtrim.topn", "xtrim.botn", "xtrim.seln", "VTRIMN",
+          "xtrim.botp", "xtrim.selp", "VTRIMP", "xtrim.topp", "SUMP", "VCMI", "VSS", "VCM", "SUMN",
+          "xtrim.topn", "VTRIMN", "xtrim.seln", "xtrim.botn",
           "xtrim.t0b", "xtrim.t1b", "xtrim.t2b", "xtrim.t3b", "xtrim.t4b", "xtrim.t5b", "P1", "P2", "P1E", "P2E"],
-    "E": ["xtrim.topp0", "xtrim.topp1", "xtrim.topp2", "xtrim.topp3", "xtrim.topp4", "xtrim.botp",
+    "E": ["xtrim.topp0", "xtrim.topp1", "xtrim.topp2", "xtrim.topp3", "xtrim.topp4",
           "xcmfb.RTP", "xcmfb.RBP", "TPP", "BPP", "SUMP", "OUTP", "VSS", "OUTN", "SUMN", "BPN", "TPN",
-          "xcmfb.RBN", "xcmfb.RTN", "xtrim.botn", "xtrim.topn4", "xtrim.topn3", "xtrim.topn2", "xtrim.topn1",
+          "xcmfb.RBN", "xcmfb.RTN", "xtrim.topn4", "xtrim.topn3", "xtrim.topn2", "xtrim.topn1",
           "xtrim.topn0", "CMC"],
 }
 CHANNELS = {}
@@ -441,17 +442,27 @@ for name in ["xcmfb.XC1", "xcmfb.XC0", "xcmfb.XC2", "xcmfb.XC3"]:
 # ---------------------------------------------------------------- trim array
 # Per side, binary groups in rows: bit 4 in the outer rows about the centre,
 # bit 3 and the small bits in the inner rows, dummies all round and in the
-# one spare place. The bottom plates share one Metal5 plate; each group's top
-# plates leave through a hole in it to a Metal4 strap underneath.
+# one spare place. Each group's top plate drops from its first unit on a
+# TopMetal1 flag into a gap between rows and leaves on a Metal4 strap to its
+# line beside the array. The bottom plates are joined by a Metal5 bar along
+# each row and one down the far end, where they leave on a Metal3 line
+# straight down to channel D, away from the top-plate lines.
+#
+# Every top-plate wire near bottom-plate metal adds to its group. A Metal5
+# sheet under the whole array, with the straps under it, added 12 to 20 % to
+# the trim step, so the bars stay clear of the flags, the TopMetal1 joints
+# and the straps, and only the kit's 0.6 um plate rims remain beside the units.
 TRIM = DEVICES["xtrim.XCUP0_0"]["w"]
-TRIM_GAP, TRIM_ROW = 3400, 4000
+TRIM_GAP, TRIM_ROW = 3400, 8000
 TRIM_PATTERN = [[4] * 8, [3] * 8, [2, 2, 1, 0, None, 1, 2, 2], [4] * 8]
+TRIM_EXITS = [[-1], [-1], [-1, -1, -1, 1, 1], [1]]     # each group's gap: -1 below its row, 1 above
+TRIM_BARS = [-1, 1, 1, -1, -1, 1]                       # each row's bar, dummy rows included
+TRIM_LEVELS = [2900, 4000, 5100]                        # strap heights in a gap, from its bottom
 
 
 def trim_side(side, origin, sign):
     """One side's array; u runs from its lines (at origin) into the array, sign gives the direction."""
-    nets = [f"xtrim.bot{side}"] + [f"xtrim.top{side}{bit}" for bit in range(5)]
-    lines = {net: origin + sign * k * 1000 for k, net in enumerate(nets)}
+    lines = {f"xtrim.top{side}{bit}": origin + sign * (bit + 1) * 1000 for bit in range(5)}
     start = origin + sign * 6500
     pitch = TRIM + TRIM_GAP
 
@@ -462,51 +473,88 @@ def trim_side(side, origin, sign):
         """Near edge of a column's MIM, on the lines' side."""
         return TRIM_GAP + index * pitch
 
+    def centre(index):
+        return u(column(index) + TRIM // 2)
+
     def place(index, row_y):
         near = u(column(index))
         mim(near if sign > 0 else near - TRIM, row_y, TRIM)
 
-    def landing(index, row_y, level, net):
-        """TopVia1 in the gap before a column, and a TopMetal1 flag from it onto the unit's top plate."""
-        near = column(index)
-        topvia(u(near - 1120), level)
-        box("tm1", u(near - 1750), min(level - 820, row_y + 400),
-            u(near + 1000), max(level + 820, row_y + TRIM - 400))
-        if net:
-            left, right = sorted((u(near - 1640), u(near - 600)))
-            holes.insert(pya.Box(left, level - 520, right, level + 520))
-            via(u(near - 1120), level, "m4", "m5")
-            strap("m4", u(near - 1120), level, lines[net], level, 145)
-            line(net, lines[net], level)
+    def flag(x, row_y, level):
+        """TopVia1 at level and a TopMetal1 flag from it onto the unit above or below."""
+        topvia(x, level)
+        if level < row_y:
+            box("tm1", x - 820, level - 630, x + 820, row_y + 1000)
+        else:
+            box("tm1", x - 820, row_y + TRIM - 1000, x + 820, level + 630)
 
-    holes = pya.Region()
-    rows_y = [ARRAY_BASE + k * (TRIM + TRIM_ROW) for k in range(len(TRIM_PATTERN) + 2)]
-    for row_y in (rows_y[0], rows_y[-1]):
-        for position in range(10):
-            place(position, row_y)
-            landing(position, row_y, row_y + 1000, None)
-    for row_y, pattern in zip(rows_y[1:-1], TRIM_PATTERN):
+    def tie_side(index, row_y, outward):
+        """A dummy's top plate onto its bottom plate through a TopVia1 beside it, outward along u."""
+        edge = column(index) + (TRIM if outward > 0 else 0)
+        middle = row_y + TRIM // 2
+        topvia(u(edge + outward * 1120), middle)
+        strap("tm1", u(edge - outward * 1000), middle, u(edge + outward * 1750), middle, 820)
+        strap("m5", u(edge + outward * 1120), middle, u(edge + outward * 400), middle, 310)
+
+    # 2 um above the other arrays, to keep the lowest bar off channel E's N top plates
+    rows_y = [ARRAY_BASE + 2000 + k * (TRIM + TRIM_ROW) for k in range(len(TRIM_PATTERN) + 2)]
+    breaks = {row: [] for row in range(len(rows_y))}
+
+    # dummy rows, tied to their bars below and above the array
+    for position in range(10):
+        flag(centre(position), rows_y[0], rows_y[0] - 1120)
+        flag(centre(position), rows_y[-1], rows_y[-1] + TRIM + 1120)
+        place(position, rows_y[0])
+        place(position, rows_y[-1])
+
+    # groups; a gap's straps take the levels in the order that they come
+    taken = {}
+    for row, (row_y, pattern, exits) in enumerate(zip(rows_y[1:-1], TRIM_PATTERN, TRIM_EXITS), 1):
         bits = [None] + pattern + [None]
-        segment = 0
+        exits = iter(exits)
         for position, bit in enumerate(bits):
             place(position, row_y)
-            if bit is not None and bits[position - 1] == bit:
+            if bit is None:
+                if position == 0:
+                    tie_side(position, row_y, -1)
+                elif position == len(bits) - 1:
+                    tie_side(position, row_y, 1)
+                else:
+                    flag(centre(position), row_y, row_y - 1120 if TRIM_BARS[row] < 0 else row_y + TRIM + 1120)
+                continue
+            if bits[position - 1] == bit:
                 strap("tm1", u(column(position) - TRIM_GAP - 1000), row_y + TRIM // 2,
                       u(column(position) + 1000), row_y + TRIM // 2, 820)
                 continue
-            if bit is None:
-                landing(position, row_y, row_y + 1000, None)
-                continue
-            landing(position, row_y, row_y + 1000 + segment * 700, f"xtrim.top{side}{bit}")
-            segment += 1
+            way = next(exits)
+            gap = row - 1 if way < 0 else row
+            level = rows_y[gap] + TRIM + TRIM_LEVELS[len(taken.setdefault(gap, []))]
+            taken[gap].append(level)
+            if way == TRIM_BARS[row]:
+                breaks[row].append(centre(position))
+            net = f"xtrim.top{side}{bit}"
+            x = centre(position)
+            flag(x, row_y, level)
+            via(x, level, "m4", "m5")
+            strap("m4", x, level, lines[net], level, 145)
+            line(net, lines[net], level)
 
-    plate = pya.Region(pya.Box(min(u(0), u(column(10) + 600 - TRIM_GAP)), rows_y[0] - 600,
-                               max(u(0), u(column(10) + 600 - TRIM_GAP)), rows_y[-1] + TRIM + 600))
-    top.shapes(index["m5"]).insert(plate - holes)
-    via(u(300), rows_y[0] + 1000, "m4", "m5")
-    strap("m4", u(300), rows_y[0] + 1000, lines[nets[0]], rows_y[0] + 1000, 145)
-    line(nets[0], lines[nets[0]], rows_y[0] + 1000)
-    return u(column(10) + 600 - TRIM_GAP)
+    # bars, broken under the flags that cross them; the plate rims bridge the breaks
+    bars = pya.Region()
+    for row, row_y in enumerate(rows_y):
+        edge = row_y if TRIM_BARS[row] < 0 else row_y + TRIM
+        low, high = sorted((edge + TRIM_BARS[row] * 400, edge + TRIM_BARS[row] * 1430))
+        bars.insert(pya.Box(u(column(0) - 600), low, u(column(10)), high))
+        for x in breaks[row]:
+            bars -= pya.Region(pya.Box(x - 1500, low, x + 1500, high))
+    bars.insert(pya.Box(u(column(9) + TRIM + 400), rows_y[0] - 1430, u(column(10)), rows_y[-1] + TRIM + 1430))
+    top.shapes(index["m5"]).insert(bars.merged())
+
+    # bottom plates down from the far end
+    exit_x = u(column(10) - 700)
+    via(exit_x, rows_y[0] + TRIM // 2, "m3", "m5")
+    STUBS.append(("D", f"xtrim.bot{side}", exit_x, rows_y[0] + TRIM // 2))
+    return u(column(10))
 
 
 trim_start = (cursor + 1000) // 1000 * 1000
@@ -518,8 +566,8 @@ trim_side("n", (trim_end + trim_end - trim_start + 4000) // 1000 * 1000, -1)
 # block's left edge. Spines are listed from the edge inwards, mirrored about
 # VSS like the tracks.
 SPINES = ["P1B", "P2B", "P1", "P2", "P1E", "P2E", "VDD",
-          "xtrim.botp", "xcmfb.RTP", "xcmfb.RBP", "BPP", "TPP", "OUTP", "SUMP", "VSS",
-          "SUMN", "OUTN", "TPN", "BPN", "xcmfb.RBN", "xcmfb.RTN", "xtrim.botn",
+          "xcmfb.RTP", "xcmfb.RBP", "BPP", "TPP", "OUTP", "SUMP", "VSS",
+          "SUMN", "OUTN", "TPN", "BPN", "xcmfb.RBN", "xcmfb.RTN",
           "VCM", "CMC", "xota.TAIL", "VCMI"]
 PAIRS = [("SUMP", "SUMN"), ("OUTP", "OUTN"), ("TPP", "TPN"), ("BPP", "BPN"), ("xota.FP", "xota.FN"),
          ("xtrim.topp", "xtrim.topn"), ("xcmfb.RTP", "xcmfb.RTN"), ("xcmfb.RBP", "xcmfb.RBN")]

@@ -65,14 +65,14 @@ The figures below come from the `.ci/run` of commit 86dfd72 on a clean clone wit
 | power | tone_typ.power_mw | ≤ 3 mW | schematic | 1.42 | | | |
 | function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | schematic | 0.07 | 0.15 | (3) | (3) |
 | added_noise (own) | int1_ac.noise_total_uv | ≤ 30 uV, ≤ 25 uV at slow 85 C | extraction, `.noise` estimate | 18.8 | 19.6 | 15.7 | 17.2 |
-| trim_step (own) | trim_step.trim_step_mv | 0.55 to 0.70 mV | extraction | **0.740** | **0.725** | 0.684 | **0.756** |
-| trim_range (own) | trim_step.trim_range_mv | ≥ 18 mV | extraction | 22.6 | 22.1 | 20.9 | 23.1 |
+| trim_step (own) | trim_step.trim_step_mv | 0.55 to 0.70 mV | extraction (5) | 0.635 | 0.631 | 0.607 | 0.640 |
+| trim_range (own) | trim_step.trim_range_mv | ≥ 18 mV | extraction (5) | 19.7 | 19.6 | 18.8 | 19.8 |
 | comp_decision (own) | comp.decision_ns | ≤ 10 ns | schematic | 0.88 | 1.91 | 4.85 | 0.50 |
 | input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic (4) | 0.150 | **0.428** | **1.566** | 0.067 |
 
-(1) From `signoff sim signoff/sdm.toml int2_ac` on commit 3004c07, which resized ota2's sinks after the CI run above. (2) From `signoff sim signoff/sdm.toml startup` on the final commit, with ota2's sinks at 46 um; the CI run of 86dfd72 read 3, 128, 12 and 2 cycles with the first-cut sinks (the second integrator's common mode 21.9 mV from VCM at slow 85 C), and 50 um sinks gave 7, 11, 14 and 128. The row stands in `signoff/pending`. (3) That CI run was stopped before these finished; the CI run of the final commit prints them. (4) From `signoff sim signoff/sdm.toml switch_ron` on commit 9f7985e; the row was added after it.
+(1) From `signoff sim signoff/sdm.toml int2_ac` on commit 3004c07, which resized ota2's sinks after the CI run above. (2) From `signoff sim signoff/sdm.toml startup` on the final commit, with ota2's sinks at 46 um; the CI run of 86dfd72 read 3, 128, 12 and 2 cycles with the first-cut sinks (the second integrator's common mode 21.9 mV from VCM at slow 85 C), and 50 um sinks gave 7, 11, 14 and 128. The row stands in `signoff/pending`. (3) That CI run was stopped before these finished; the CI run of the final commit prints them. (4) From `signoff sim signoff/sdm.toml switch_ron` on commit 9f7985e; the row was added after it. (5) From `signoff sim signoff/sdm.toml trim_step` at each corner on the tree that reworked the trim array's layout.
 
-"Extraction" means the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics; "schematic" means every block on its schematic. The drawn block has no estimated wire loads any more, and the whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) simulate its schematic without them, because its extraction holds 686 transistors against 107 and would more than triple their CPU; that stands in `signoff/pending`. The trim step on the extraction is 12 to 20 % above the 0.625 mV of the schematic (0.605 to 0.62 mV), which points at wiring capacitance on the trim units' top plates; it stands in `signoff/pending`.
+"Extraction" means the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics; "schematic" means every block on its schematic. The drawn block has no estimated wire loads any more, and the whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) simulate its schematic without them, because its extraction holds 686 transistors against 107 and would more than triple their CPU; that stands in `signoff/pending`. The trim step on the extraction is 0.607 to 0.640 mV, against 0.605 to 0.62 mV on the schematic. About 0.55 fF of wiring capacitance between each unit's top plate and its bottom plate remains. It does not scale with the MIM corner (±10 % at cap bcs and wcs) as the units and Cs do, so it moves the step by about ±0.5 % between the fast and slow corners; before the rework, with 2.3 fF a unit, this gave the +2 % and -2 % of fast and slow 85 C against typical. Slow 85 C and slow -40 C share process, supply and MIM corner, so the 4 % between them (0.631 and 0.607 mV) comes from temperature in the circuit, not from the capacitance values. It was 6 % before the rework (0.725 and 0.684 mV), so part of it grows with the load on the trim nets.
 
 `tone_typ` prints beside its SNDR the SNDR of the ideal loop fed the same input samples over the same 1024-cycle record (`ideal_sndr_db`, 73.9 dB in the run above). A record this short spreads the ideal loop's SNDR over 62 to 79 dB with the start state and tone phase, so `function_typ` shows that the modulator converts, not how well; the specification's SNDR belongs to the model.
 
@@ -80,7 +80,7 @@ The rows of the real-number model (sndr_model and its stretch row, model_agreeme
 
 ngspice has no periodic noise analysis, so the noise figures are `.noise` estimates of the first integrator frozen in phase 2: the 1/f part referred like an offset, by (Cs + Ctop)/Cs, and the white part folded from the closed-loop noise bandwidth, both integrated from 977 Hz to 250 kHz, beside the kT/C of Cs.
 
-The first integrator's layout passes DRC and LVS in `signoff run signoff/int1.toml` (SIGNOFF PASS in the CI run above), its area is 1.019e5 um2, and its planted fault (a trim unit of bit 3 moved to bit 4) is caught by LVS. A picture is in `doc/int1_layout.png`.
+The first integrator's layout passes DRC and LVS in `signoff run signoff/int1.toml` (SIGNOFF PASS in the CI run above, and again on the tree that reworked the trim array, with int1_settling_extracted at 8.29 to 11.75 ns), its area is 1.023e5 um2 in that second run, and its planted fault (a trim unit of bit 3 moved to bit 4) is caught by LVS. A picture is in `doc/int1_layout.png`; it was taken before the trim array was reworked.
 
 ## 3. Running it
 

@@ -35,6 +35,10 @@ Each entry is a design failure met while building the modulator, with its cause 
 | Vectors of the comparator testbench lost or misread | In ngspice's control language, vectors made before `linearize` belong to the old plot, `c` is the speed of light, and `>` redirects | Vectors are made after `linearize`, with other names, and comparisons use `gt` and `lt` |
 | Trim charge 51 % low at slow_1p08V_m40C | At 1.08 V and -40 C the mid-rail bottom-plate switches are subthreshold (a 1 um switch at 0.55 V measured 436 kohm NMOS and 310 kohm PMOS) | PMOS wells tied to their own reference net and switches widened to 4 um NMOS and 12 um PMOS; the error is -0.31 % there. The layout needs separate n-wells on VTRIMP, VTRIMN and VCM |
 | 3.4 fC of common-mode charge from the trim array at code 31 | The summing-node switches opened after the VCM bottom-plate switch, so its charge injection reached the summing node | The summing-node switches are gated by the early phase and open first; 0.014 fC remains |
+| Trim step 0.684 to 0.756 mV on the extraction against 0.605 to 0.62 mV on the schematic | The netlist of `signoff extract signoff/int1.toml int1` on commit 0c8f137 held 61 fF (P side) and 70 fF (N side) between the group top plates and their bottom plate, and 10 fF more between the shared top plate and the N bottom plate, against 310 fF of units. The Metal4 exits of the groups ran under the units and the Metal5 sheet, the bit-4 tracks lay beside the bottom-plate tracks in channel E, the shared top plates beside the bottom plates in channel D, the bottom-plate line beside the bit-0 line, and every unit was ringed by the sheet | Top plates leave on TopMetal1 flags into the gaps between rows and on Metal4 straps clear of bottom-plate metal. The bottom plates are joined by Metal5 bars along the rows and down the far end, and leave there on a Metal3 line straight down to channel D, where a static track lies on each side of them. 18 fF per side remains in the same extraction of the new layout (about 0.55 fF a unit, most of it the TopMetal1 edge over the kit's 0.6 um plate rim) |
+| First rework, slots in the sheet along the straps: step still 0.657 mV (`signoff sim signoff/sdm.toml trim_step` at typ_1p20V_27C on that tree) | 29 fF per side remained, most of it the sheet around each unit and under the joints between units | The sheet was replaced by the bars described in the entry above |
+| LVS of the first rework: one bottom plate unmatched | Openings under the TopMetal1 joints, taken over the full height of the row, cut the near end of the mixed row off the sheet | The openings were kept inside the row, then dropped with the sheet |
+| DRC M3.d (Metal3 area) at the bottom-plate spines | With the bottom plates routed in channel D alone, their spines reduced to single via pads | The two spines were removed |
 
 ## 4. Whole modulator
 
