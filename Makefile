@@ -10,7 +10,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
 # ----------------------------------------------------------------- targets
-.PHONY: all netlists layout test typ speed offset-before clean
+.PHONY: all netlists layout picture test typ speed offset-before clean
 
 all: netlists
 
@@ -30,6 +30,10 @@ layout: build/int1.gds
 # The script reads the device sizes from the leaf netlists.
 build/int1.gds: layout/int1.py spice/int1.spice $(NETLISTS) | build
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=$@ -r $<
+
+# The layout picture in doc/ is committed; this target makes it again.
+picture: build/int1.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$< -rd out=doc/int1_layout.png -r layout/picture.py
 
 test:
 	python3 -m pytest -q tests

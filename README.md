@@ -80,7 +80,7 @@ The rows of the real-number model (sndr_model and its stretch row, model_agreeme
 
 ngspice has no periodic noise analysis, so the noise figures are `.noise` estimates of the first integrator frozen in phase 2: the 1/f part referred like an offset, by (Cs + Ctop)/Cs, and the white part folded from the closed-loop noise bandwidth, both integrated from 977 Hz to 250 kHz, beside the kT/C of Cs.
 
-The first integrator's layout passes DRC and LVS in `signoff run signoff/int1.toml` (SIGNOFF PASS in the CI run above, and again on the tree that reworked the trim array, with int1_settling_extracted at 8.29 to 11.75 ns), its area is 1.023e5 um2 in that second run, and its planted fault (a trim unit of bit 3 moved to bit 4) is caught by LVS. A picture is in `doc/int1_layout.png`; it was taken before the trim array was reworked.
+The first integrator's layout passes DRC and LVS in `signoff run signoff/int1.toml` (SIGNOFF PASS in the CI run above, and again on the tree that reworked the trim array, with int1_settling_extracted at 8.29 to 11.75 ns), its area is 1.023e5 um2 in that second run, and its planted fault (a trim unit of bit 3 moved to bit 4) is caught by LVS. A picture is in `doc/int1_layout.png`, made by `make picture` (`layout/picture.py`).
 
 ## 3. Running it
 
@@ -97,6 +97,7 @@ Its test step is `make test`, the project's pytest suite for the measurement cod
 | Target | Runs |
 |---|---|
 | `make layout` | `layout/int1.py` in KLayout, writing `build/int1.gds` |
+| `make picture` | `layout/picture.py` in KLayout, writing `doc/int1_layout.png` from the layout |
 | `make speed` | the 80-cycle cut of `tone_typ` on commit 0c6385f and on the working tree, each alone, and their CPU ratio |
 | `make crossings` | each block's shortest bench at the corner crossings, writing `doc/crossings.md` |
 | `make offset-before` | `trim` with the 256-cycle reading at code 0 as well, 5 samples at each corner |
