@@ -47,7 +47,7 @@ einjc xc cmcf injc 0 1
 vmc xc cmcg 0
 ginjc 0 xc injci 0 1
 xota vdd vss gp gn outp outn cmcg vbp vbpc vbnc ota2
-xcmfb vdd vss outp outn cmcf vcm vbn ph1 ph1b ph2 ph2b cmfb_sc2
+xcmfb vdd vss outp outn cmcf vcm vbn ph1 ph1b ph1 ph2 ph2b cmfb_sc2
 
 * DC paths: VCM - VCMI across each Ci, plus the swept output offset dx
 vcip outn m0p {vdd/2 - 0.3}

@@ -91,8 +91,8 @@ C {ipin.sym} -920 -120 0 0 {name=p10 lab=VBNC}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -400 0 0 {name=M0 l=0.4u w=72u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -240 0 1 {name=M1 l=0.4u w=72u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 -240 0 0 {name=M2 l=0.4u w=72u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -760 100 0 0 {name=M3 l=2u w=46u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 1 {name=M4 l=2u w=46u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -760 100 0 0 {name=M3 l=2u w=45u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 1 {name=M4 l=2u w=45u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -760 -120 0 0 {name=M5 l=0.6u w=14.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -120 0 1 {name=M6 l=0.6u w=14.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -760 -300 0 0 {name=M7 l=0.5u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -131,8 +131,8 @@ T {M7: PMOS cascode} -610 -355 0 0 0.2 0.2 {}
 T {same bias as ota1} -610 -337 0 0 0.2 0.2 {}
 T {M5: NMOS cascode} -610 -80 0 0 0.2 0.2 {}
 T {L 0.6 for the folding-node pole} -610 -62 0 0 0.2 0.2 {}
-T {M3: folding sink, 4 fingers of 11.5 um, L 2} -610 140 0 0 0.2 0.2 {}
-T {centres the CM error over the corners} -610 158 0 0 0.2 0.2 {}
+T {M3: folding sink, 4 fingers of 11.25 um, L 2} -610 140 0 0 0.2 0.2 {}
+T {centres the CM error against VBN} -610 158 0 0 0.2 0.2 {}
 T {output wire estimate} -520 -135 0 0 0.2 0.2 {}
 T {M10: top source} 282 -455 0 0 0.2 0.2 {}
 T {L 0.4 as the tail, one finger} 282 -437 0 0 0.2 0.2 {}
@@ -140,6 +140,6 @@ T {M8: PMOS cascode} 426 -355 0 0 0.2 0.2 {}
 T {same bias as ota1} 426 -337 0 0 0.2 0.2 {}
 T {M6: NMOS cascode} 354 -80 0 0 0.2 0.2 {}
 T {L 0.6 for the folding-node pole} 354 -62 0 0 0.2 0.2 {}
-T {M4: folding sink, 4 fingers of 11.5 um, L 2} 306 140 0 0 0.2 0.2 {}
-T {centres the CM error over the corners} 306 158 0 0 0.2 0.2 {}
+T {M4: folding sink, 4 fingers of 11.25 um, L 2} 306 140 0 0 0.2 0.2 {}
+T {centres the CM error against VBN} 306 158 0 0 0.2 0.2 {}
 T {output wire estimate} 560 -135 0 0 0.2 0.2 {}

@@ -34,7 +34,7 @@ xcin2 SUMN OUTN cap_cmim w=12.86u l=12.86u m=1
 
 * ---------------------------------------------------------------- amplifier, CMFB
 xota  VDD VSS SUMP SUMN OUTN OUTP CMC VBP VBPC VBNC ota2
-xcmfb VDD VSS OUTP OUTN CMC VCM VBN P1 P1B P2 P2B cmfb_sc2
+xcmfb VDD VSS OUTP OUTN CMC VCM VBN P1 P1B P1E P2 P2B cmfb_sc2
 
 * ---------------------------------------------------------------- wire loads, estimated
 xwsp SUMP VSS cparasitic c=8f

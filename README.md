@@ -58,9 +58,9 @@ The figures below come from the `.ci/run` of commit 86dfd72 on a clean clone wit
 | ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.9 | 120.5 | 108.7 |
 | int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.80 | 9.86 | 8.20 |
 | int1_settling_extracted | int1_step.settle_ns (signoff/int1.toml) | ≤ 12 ns | extraction | 8.97 | 11.80 | 9.86 | 8.20 |
-| ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic (1) | 63.1 | 61.4 | 59.0 | 62.6 |
-| ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic (1) | 97.0 | 98.2 | 108.1 | 98.1 |
-| startup | startup.settle_cycles | ≤ 64 cycles | schematic (2) | **123** | 10 | 13 | 7 |
+| ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic (1) | 66.4 | 61.6 | 59.0 | 70.3 |
+| ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic (1) | 79.2 | 86.1 | 108.0 | 79.7 |
+| startup | startup.settle_cycles | ≤ 64 cycles | schematic (2) | 2 | 6 | 13 | 0 |
 | function_typ | tone_typ.sndr_db | ≥ 60 dB | schematic | 74.3 | | | |
 | power | tone_typ.power_mw | ≤ 3 mW | schematic | 1.42 | | | |
 | function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | schematic | 0.07 | 0.15 | (3) | (3) |
@@ -70,7 +70,7 @@ The figures below come from the `.ci/run` of commit 86dfd72 on a clean clone wit
 | comp_decision (own) | comp.decision_ns | ≤ 10 ns | schematic | 0.88 | 1.91 | 4.85 | 0.50 |
 | input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic (4) | 0.150 | **0.428** | **1.566** | 0.067 |
 
-(1) From `signoff sim signoff/sdm.toml int2_ac` on commit 3004c07, which resized ota2's sinks after the CI run above. (2) From `signoff sim signoff/sdm.toml startup` on the final commit, with ota2's sinks at 46 um; the CI run of 86dfd72 read 3, 128, 12 and 2 cycles with the first-cut sinks (the second integrator's common mode 21.9 mV from VCM at slow 85 C), and 50 um sinks gave 7, 11, 14 and 128. The row stands in `signoff/pending`. (3) That CI run was stopped before these finished; the CI run of the final commit prints them. (4) From `signoff sim signoff/sdm.toml switch_ron` on commit 9f7985e; the row was added after it.
+(1) From `signoff sim signoff/sdm.toml int2_ac` on the commit that gave cmfb_sc2 100 fF refresh capacitors and ota2 45 um sinks. (2) From `signoff sim signoff/sdm.toml startup` on that commit; the fast -40 C run was repeated twice after stalls. Before it, the CI run of 86dfd72 read 3, 128, 12 and 2 cycles, and 46 um sinks with 25 fF refresh capacitors gave 123, 10, 13 and 7. (3) That CI run was stopped before these finished; the CI run of the final commit prints them. (4) From `signoff sim signoff/sdm.toml switch_ron` on commit 9f7985e; the row was added after it.
 
 "Extraction" means the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics; "schematic" means every block on its schematic. The drawn block has no estimated wire loads any more, and the whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) simulate its schematic without them, because its extraction holds 686 transistors against 107 and would more than triple their CPU; that stands in `signoff/pending`. The trim step on the extraction is 12 to 20 % above the 0.625 mV of the schematic (0.605 to 0.62 mV), which points at wiring capacitance on the trim units' top plates; it stands in `signoff/pending`.
 

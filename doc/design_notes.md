@@ -79,3 +79,4 @@ Each entry is a design failure met while building the modulator, with its cause 
 | First trim step bench: the two code-0 readings differed by 0.42 mV | The integrator common mode starts at the supply and needs about 20 cycles at ss, -40 C | 24 warm-up cycles and the own row `trim_code0_repeat` |
 | Trim at +31 and -31 differed by 0.23 mV | The finite-gain leak grows with the mean of v1, which drifted 60 mV at ±31 | Code order -16, +31, -31, +16, with v1 centred first |
 | Start-up read 128 cycles at slow_1p08V_85C in CI: the second integrator's common mode settled 21.9 mV from VCM | ota1's resize moved the VBN replica (bias M7 from 10.5 to 9.5 um), which ota2's switched-capacitor CMFB uses as its reference, so ota2's sinks no longer matched their current | Sinks at 50 um: slow hot met, but fast_1p32V_m40C ended at -20.2 mV (128 cycles); at 46 um typical ends at -18 mV and wanders over the band (123 cycles). Open: the CMFB needs its own reference or more loop gain |
+| The second integrator's common mode read 14 to 18 mV below VCM at typical in `startup`, although `int2_ac` put its settled level at -4.6 mV | A switched-capacitor CMFB senses with a gain of one, so more loop gain would not help: its reference error and any charge error of each period reach the output undivided. Three parts were found. The VBN replica sat 4.6 to 6.7 mV from ota2's need (`out_cm_v` of `int2_ac` at the four corners with 46 um sinks). The comparator resets on the fall of P1, while the refresh capacitors were still on CMC, so its kick was sampled onto them. The largest part was the whole-circuit charge tolerance of 3e-13 C, which leaves a charge error on the floating CMFB nodes every period and moves the level by that charge over the 25 fF refresh capacitor: the same `startup` deck at typ_1p20V_27C read -5.3 to -5.9 mV with the default tolerance against -14 to -18 mV with 3e-13 | Refresh capacitors of 100 fF (a 100 fF copy alone gave -8 to -11 mV at typical), the CMC-side refresh switches on P1E so that they open before the comparator resets (-3.4 and +0.5 mV with both), and sinks at 45 um. `signoff sim signoff/sdm.toml startup` on this tree reads 2, 6, 13 and 0 cycles at typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C and fast_1p32V_m40C, with the second integrator's common mode at -1.0 to +3.8, -4.6 to +1.8, -9.5 to +2.5 and +2.8 to +9.7 mV over cycles 8 to 127 of those runs. `int2_ac` keeps 59.0 degrees of phase margin and 79.2 degrees of common-mode margin at worst over the four corners. The fast_1p32V_m40C run needed two repeats after stalls, and its end-of-phase-2 reading of +9.6 mV sits at the edge of a 10 mV aim |
