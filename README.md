@@ -58,9 +58,9 @@ The figures below come from the `.ci/run` of commit 86dfd72 on a clean clone wit
 | ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.9 | 120.5 | 108.7 |
 | int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.80 | 9.86 | 8.20 |
 | int1_settling_extracted | int1_step.settle_ns (signoff/int1.toml) | ≤ 12 ns | extraction (5) | 10.24 | 11.70 | 9.83 | 8.25 |
-| ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic (1) | 63.1 | 61.4 | 59.0 | 62.6 |
-| ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic (1) | 97.0 | 98.2 | 108.1 | 98.1 |
-| startup | startup.settle_cycles | ≤ 64 cycles | schematic (2) | **123** | 10 | 13 | 7 |
+| ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic (1) | 66.4 | 61.6 | 59.0 | 70.3 |
+| ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic (1) | 79.2 | 86.1 | 108.0 | 79.7 |
+| startup | startup.settle_cycles | ≤ 64 cycles | schematic (2) | 2 | 6 | 13 | 0 |
 | function_typ | tone_typ.sndr_db | ≥ 60 dB | schematic | 74.3 | | | |
 | power | tone_typ.power_mw | ≤ 3 mW | schematic | 1.42 | | | |
 | function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | schematic | 0.07 | 0.15 | (3) | (3) |
@@ -70,7 +70,7 @@ The figures below come from the `.ci/run` of commit 86dfd72 on a clean clone wit
 | comp_decision (own) | comp.decision_ns | ≤ 10 ns | schematic | 0.88 | 1.91 | 4.85 | 0.50 |
 | input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic (4) | 0.057 | 0.091 | 0.093 | 0.040 |
 
-(1) From `signoff sim signoff/sdm.toml int2_ac` on commit 3004c07, which resized ota2's sinks after the CI run above. (2) From `signoff sim signoff/sdm.toml startup` on the final commit, with ota2's sinks at 46 um; the CI run of 86dfd72 read 3, 128, 12 and 2 cycles with the first-cut sinks (the second integrator's common mode 21.9 mV from VCM at slow 85 C), and 50 um sinks gave 7, 11, 14 and 128. The row stands in `signoff/pending`. (3) That CI run was stopped before these finished; the CI run of the final commit prints them. (4) From `signoff sim signoff/sdm.toml switch_ron` at each corner on the tree of the bootstrapped sampling gate (sw_boot); the transmission gate before it read 0.150, 0.428, 1.566 and 0.067 ns. (5) From `signoff run signoff/int1.toml` on the same tree; the typical figure was 8.97 ns before, and the difference is the band edge, not the settling (see `doc/design_notes.md`, section 7). (6) From `signoff sim signoff/sdm.toml trim_step` at each corner on the tree that reworked the trim array's layout.
+(1) From `signoff sim signoff/sdm.toml int2_ac` on the commit that gave cmfb_sc2 100 fF refresh capacitors and ota2 45 um sinks. (2) From `signoff sim signoff/sdm.toml startup` on that commit; the fast -40 C run was repeated twice after stalls. Before it, the CI run of 86dfd72 read 3, 128, 12 and 2 cycles, and 46 um sinks with 25 fF refresh capacitors gave 123, 10, 13 and 7. (3) That CI run was stopped before these finished; the CI run of the final commit prints them. (4) From `signoff sim signoff/sdm.toml switch_ron` on commit 9f7985e; the row was added after it.
 
 "Extraction" means the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics; "schematic" means every block on its schematic. The drawn block has no estimated wire loads any more, and the whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) simulate its schematic without them, because its extraction holds 686 transistors against 107 and would more than triple their CPU; that stands in `signoff/pending`. The trim step on the extraction is 0.607 to 0.640 mV, against 0.605 to 0.62 mV on the schematic. About 0.55 fF of wiring capacitance between each unit's top plate and its bottom plate remains. It does not scale with the MIM corner (±10 % at cap bcs and wcs) as the units and Cs do, so it moves the step by about ±0.5 % between the fast and slow corners; before the rework, with 2.3 fF a unit, this gave the +2 % and -2 % of fast and slow 85 C against typical. Slow 85 C and slow -40 C share process, supply and MIM corner, so the 4 % between them (0.631 and 0.607 mV) comes from temperature in the circuit, not from the capacitance values. It was 6 % before the rework (0.725 and 0.684 mV), so part of it grows with the load on the trim nets.
 
