@@ -30,8 +30,8 @@ N 220 -300 250 -300 {lab=CT}
 N 250 -300 420 -300 {lab=CT}
 C {lab_pin.sym} 330 -300 0 0 {name=l20 lab=CT}
 N 420 -300 450 -300 {lab=CT}
-C {sg13g2_pr/cap_cmim.sym} 20 -230 0 0 {name=CB model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
-T {340 fF: Vgs 0.88 V at 1.08 V for 0.1 kohm} -200 -240 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 20 -230 0 0 {name=CB model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
+T {665 fF: G carries 115 fF extracted, so Vgs stays over 0.8 V at ss -40 C} -200 -240 0 0 0.15 0.15 {}
 N 20 -260 20 -300 {lab=CT}
 N 20 -200 20 0 {lab=CB}
 N 20 0 20 70 {lab=CB}

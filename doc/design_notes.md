@@ -89,7 +89,7 @@ Each entry is a design failure met while building the modulator, with its cause 
 
 ## 7. Bootstrapped input sampling gate
 
-The input sampling gates of the first integrator are sw_boot cells: an NMOS switch whose gate is lifted to VDD above its input by a 340 fF boost capacitor, charged to VDD in phase 2. Figures of this section come from `signoff sim signoff/sdm.toml switch_ron` at each corner on this tree unless a row names another run.
+The input sampling gates of the first integrator are sw_boot cells: an NMOS switch whose gate is lifted above its input by a 665 fF boost capacitor, charged to VDD in phase 2. The gate's own load (about 115 fF on the extraction) shares that charge, so the lift is about 0.8 VDD rather than VDD. Figures of this section come from `signoff sim signoff/sdm.toml switch_ron` at each corner on this tree unless a row names another run.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -99,7 +99,9 @@ The input sampling gates of the first integrator are sw_boot cells: an NMOS swit
 | Boosted Vgs fell from 1.04 to 0.81 V with an NMOS from the bottom plate to the input on P1 | It lifted the top plate above VDD before G had risen, and the charging PMOS MT, whose gate is G, fed the charge back to VDD | Removed; MI alone, gated by G, connects the bottom plate |
 | `int1_settling_extracted` at typ_1p20V_27C read 10.24 ns against 8.97 ns before (`signoff run signoff/int1.toml` on this tree and on its parent) | The up-step undershoots by about 0.5 mV near 10 ns into phase 2 on both trees, and the 0.1 % band is 0.503 mV: the new tree reaches -0.516 mV there, the old one -0.496 mV. The waveforms differ by under 30 uV | None needed: the other corners moved by 0.1 ns or less (11.70, 9.83 and 8.25 ns), all within 12 ns |
 | `switch_ron` transient stalled at the turn-off edge at slow_1p08V_m40C at reltol = 1e-3, and its operating point failed at 1e-4 | G falls by 1.9 V in 50 ps at that edge | The transient runs at reltol = 1e-4 from zero (uic), and the first cycle settles the clock generator and the boost capacitor |
+| `trim_step` at the crossing ss_bcs_1p08V_m40C read +7.70 mV at code 0 and a code-0 spread of 2.88 mV, with v1 rising about 5 mV a cycle (build/crossings/runs/trim_step/ss_bcs_1p08V_m40C). The same run on the trim layout branch read -0.14 mV and on the CMFB branch +0.16 mV, and on the sampling gate branch +9.68 mV | On the extraction the 340 fF capacitor lifted G only 0.63 to 0.70 V above VCM at ss, -40 C, since G carries about 115 fF. At bcs the P-side gate, which has more wiring on G and CT than the N side, reached VCM + 0.4 V only 8 ns into phase 1, so a bottom plate that started at VREFP still sat 14 to 21 mV above VIP when P1E fell. This happens in every other cycle on one side only, so it reads as a constant charge (saved nodes of the same deck, 40 cycles at ss_bcs and ss_typ) | Boost capacitor 21 um square (665 fF). The same crossing reads -0.55 mV at code 0, a spread of 0.017 mV and a step of 0.622 mV |
+| The larger lift raises the largest transient across MP and MNP (G to N, after P1E falls) from 1.40 to 1.53 V, and across MND from 1.39 to 1.44 V, at fast_1p32V_m40C with VIN = VCM + 0.25 V (cell alone with the bench clock, a design deck not kept) | The falling P1E pulls the floating node N from VIN down by 0.42 V through MND's gate, about 50 ps before G falls, and G now sits 0.14 V higher | Open. G to N stays above 1.4 V for about 30 ps, and no steady state puts more than VDD across an oxide |
 
-The n+ drains on G and the n-well of the boost PMOS sit at up to VDD + VIN (1.95 V at 1.32 V) against the substrate. That is a junction to the substrate only, whose breakdown is far above it; no gate oxide and no drain-to-source path carries more than VDD plus the edge transients above.
+The n+ drains on G and the n-well of the boost PMOS sit at up to 2.04 V (fast_1p32V_m40C, VIN = VCM + 0.25 V) against the substrate. That is a junction to the substrate only, whose breakdown is far above it; no gate oxide and no drain-to-source path carries more than VDD plus the edge transients above.
 
 | The second integrator's common mode read 14 to 18 mV below VCM at typical in `startup`, although `int2_ac` put its settled level at -4.6 mV | A switched-capacitor CMFB senses with a gain of one, so more loop gain would not help: its reference error and any charge error of each period reach the output undivided. Three parts were found. The VBN replica sat 4.6 to 6.7 mV from ota2's need (`out_cm_v` of `int2_ac` at the four corners with 46 um sinks). The comparator resets on the fall of P1, while the refresh capacitors were still on CMC, so its kick was sampled onto them. The largest part was the whole-circuit charge tolerance of 3e-13 C, which leaves a charge error on the floating CMFB nodes every period and moves the level by that charge over the 25 fF refresh capacitor: the same `startup` deck at typ_1p20V_27C read -5.3 to -5.9 mV with the default tolerance against -14 to -18 mV with 3e-13 | Refresh capacitors of 100 fF (a 100 fF copy alone gave -8 to -11 mV at typical), the CMC-side refresh switches on P1E so that they open before the comparator resets (-3.4 and +0.5 mV with both), and sinks at 45 um. `signoff sim signoff/sdm.toml startup` on this tree reads 2, 6, 13 and 0 cycles at typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C and fast_1p32V_m40C, with the second integrator's common mode at -1.0 to +3.8, -4.6 to +1.8, -9.5 to +2.5 and +2.8 to +9.7 mV over cycles 8 to 127 of those runs. `int2_ac` keeps 59.0 degrees of phase margin and 79.2 degrees of common-mode margin at worst over the four corners. The fast_1p32V_m40C run needed two repeats after stalls, and its end-of-phase-2 reading of +9.6 mV sits at the edge of a 10 mV aim |
