@@ -7,8 +7,9 @@
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/sdm_core.spice
 
-* densities and spectra only, so a looser charge tolerance than the block benches
-.option chgtol=1e-13
+* Common-mode levels are read here, so the charge tolerance stays at its
+* default: at 3e-13 C the floating CMFB nodes of the second integrator read
+* about 10 mV low at typical.
 
 .param tclk=31.25n tramp=1u tstop=5u
 

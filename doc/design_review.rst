@@ -128,14 +128,18 @@ the fix and the run that covers it.
        logic, and a CI run held about 17,500 whole-circuit cycles.
      - high
      - Static trim code switches (52 transistors), a clock generator of one
-       NOR and four inverters a phase (26), a looser charge tolerance and a
-       1 ns step in the whole-circuit decks only, pivot thresholds that remove
-       the stalls at clock edges, an in-situ trim transient of 41 cycles
-       with one 282-cycle reading at the chosen code, and a 1024-cycle tone
-       record: 11,534 whole-circuit cycles a run before repeats.
+       NOR and four inverters a phase (26), a charge tolerance of 1e-13 C
+       and a 1 ns step in the whole-circuit decks only (3e-13 C damped a
+       comparator regeneration into a balanced latch), pivot thresholds that
+       remove the stalls at clock edges, an in-situ trim transient of 41
+       cycles with one 282-cycle reading at the chosen code, a 1024-cycle
+       tone record, and a breakpoint grid in ``int1_step`` that holds its
+       short step to the two timed windows: 11,534 whole-circuit cycles a run
+       before repeats.
      - ``make speed`` (ratio in the README), ``retries`` of every
        whole-circuit bench, the simulation CPU that ``.ci/run`` prints.
-       Remaining stalls in the comparator's regeneration are listed open.
+       Stalls through a half-resolved comparator latch remain and are listed
+       open, with the attempts in the design notes.
    * - R11
      - ``int1_ac`` divided the output noise by Cs/Ci and so referred OTA1's
        noise about 3.2 times over, and did not fold the white part.
@@ -170,11 +174,12 @@ the fix and the run that covers it.
        the mid-rail switches at slow cold were listed open.
      - medium
      - ``trim_step`` prints the trim at codes ±1, ±16 and ±31 by charge
-       balance, with own rows on step and range. ``switch_ron`` prints the
-       input switches' resistance against the 0.15 ns budget; the wide
-       gates' PMOS wells sit on their input side, and the VCM ties are as
-       wide as the input switches, which removed a 10 % DAC memory on Cs in
-       the shorted-input transient. The budget is still missed at slow cold
-       and listed open.
+       balance, with own rows on step and range. The trim array's layout
+       keeps top-plate wiring away from the bottom plates, which took the
+       extracted step from 0.68 to 0.76 mV down to 0.61 to 0.64 mV.
+       ``switch_ron`` prints the input sampling gate's resistance against the
+       0.15 ns budget. The sampling gates are bootstrapped NMOS switches
+       (sw_boot), 0.030 to 0.067 ns, and the VCM ties are as wide as the input
+       switches, which removed a 10 % DAC memory on Cs in the shorted-input
+       transient.
      - ``trim_step`` and ``switch_ron`` at every corner; ``trim``.
-
