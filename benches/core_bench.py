@@ -237,8 +237,12 @@ def _run_once(deck_path, timeout):
     log_path = deck_path.with_suffix(".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+        try:
+            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{deck_path.name}: ngspice still running after {timeout} s, "
+                             f"see {log_path}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return cpu, log_path.read_text(errors="replace"), result.returncode

@@ -425,7 +425,10 @@ def main():
     text, devices = deck_text(settings["header"], settings["netlist"], cells(settings["netlist"]))
     deck = folder / "int1_ac.sp"
     deck.write_text(text)
-    core_bench.run_ngspice(deck)
+    # A sound integrator runs this deck in 40 to 110 s. An OTA that has lost
+    # its operating point can leave ngspice in its transient operating-point
+    # search for longer than CI allows, so the deck is given 10 minutes.
+    core_bench.run_ngspice(deck, timeout=600)
 
     echoed = dict(ECHO.findall(deck.with_suffix(".log").read_text(errors="replace")))
     missing = [name for name in FIGURES if name not in echoed]

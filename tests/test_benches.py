@@ -98,6 +98,16 @@ def test_failed_run_raises(tmp_path):
         core_bench.run_ngspice(deck)
 
 
+def test_run_past_its_time_limit_fails(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "long.sp"
+    deck.write_text("long\nv1 a 0 sin(0 1 1meg)\nr1 a b 1k\nc1 b 0 1n\n"
+                    ".control\ntran 1p 1 0 1p\n.endc\n.end\n")
+    with pytest.raises(BenchError, match="still running after 1 s"):
+        core_bench.run_ngspice(deck, timeout=1)
+
+
 # A stand-in for ngspice that stalls until an option or transient line holds a given text,
 # so that the repeats of a stalled transient can be counted without a real stall.
 STALLING_NGSPICE = """#!/usr/bin/env python3
