@@ -62,6 +62,15 @@ C {lab_pin.sym} 140 -80 0 0 {name=l7 lab=ENE}
 N 220 -80 250 -80 {lab=VSS}
 C {lab_pin.sym} 250 -80 0 1 {name=l8 lab=VSS}
 N 220 -50 220 0 {lab=CB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=MNH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds N at CB until G falls} 330 -120 0 0 0.15 0.15 {}
+N 320 -110 320 -150 {lab=N}
+N 300 -150 320 -150 {lab=N}
+C {lab_pin.sym} 280 -80 0 0 {name=l24 lab=G}
+N 320 -80 350 -80 {lab=VSS}
+C {lab_pin.sym} 350 -80 0 1 {name=l25 lab=VSS}
+N 320 -50 320 0 {lab=CB}
+N 220 0 320 0 {lab=CB}
 N 220 0 20 0 {lab=CB}
 C {lab_pin.sym} 120 0 0 0 {name=l21 lab=CB}
 N 220 0 220 70 {lab=CB}

@@ -313,7 +313,7 @@ pair.well([("xota.XM1", 2, "xota.TAIL"), ("xota.XM1", half), ("xota.XM2", half),
 
 # ---------------------------------------------------------------- switches and CMFB
 # P-side switches left, N-side mirrored right, the CMFB between: mirror symmetry
-BOOT_N = ["XMS", "XMI", "XMB", "XMND", "XMC", "XMOF"]
+BOOT_N = ["XMS", "XMI", "XMB", "XMND", "XMNH", "XMC", "XMOF"]
 names = (["xsip1.XM1", "xsip2.XM1", "xscp1.XM1", "xscp2.XM1"] + [f"xsmp.{name}" for name in BOOT_N]
          + ["xdpn.XM1", "xtcp.XM1", "xtsp.XM1",
             "xcmfb.XM0", "xcmfb.XM2", "xcmfb.XM3", "xcmfb.XM5", "xcmfb.XM11", "xcmfb.XM9", "xcmfb.XM8",

@@ -101,7 +101,8 @@ The input sampling gates of the first integrator are sw_boot cells: an NMOS swit
 | `int1_settling_extracted` at typ_1p20V_27C read 10.24 ns against 8.97 ns before (`signoff run signoff/int1.toml` on this tree and on its parent) | The up-step undershoots by about 0.5 mV near 10 ns into phase 2 on both trees, and the 0.1 % band is 0.503 mV: the new tree reaches -0.516 mV there, the old one -0.496 mV. The waveforms differ by under 30 uV | None needed: the other corners moved by 0.1 ns or less (11.70, 9.83 and 8.25 ns), all within 12 ns |
 | `switch_ron` transient stalled at the turn-off edge at slow_1p08V_m40C at reltol = 1e-3, and its operating point failed at 1e-4 | G falls by 1.9 V in 50 ps at that edge | The transient runs at reltol = 1e-4 from zero (uic), and the first cycle settles the clock generator and the boost capacitor |
 | `trim_step` at the crossing ss_bcs_1p08V_m40C read +7.70 mV at code 0 and a code-0 spread of 2.88 mV, with v1 rising about 5 mV a cycle (build/crossings/runs/trim_step/ss_bcs_1p08V_m40C). The same run on the trim layout branch read -0.14 mV and on the CMFB branch +0.16 mV, and on the sampling gate branch +9.68 mV | On the extraction the 340 fF capacitor lifted G only 0.63 to 0.70 V above VCM at ss, -40 C, since G carries about 115 fF. At bcs the P-side gate, which has more wiring on G and CT than the N side, reached VCM + 0.4 V only 8 ns into phase 1, so a bottom plate that started at VREFP still sat 14 to 21 mV above VIP when P1E fell. This happens in every other cycle on one side only, so it reads as a constant charge (saved nodes of the same deck, 40 cycles at ss_bcs and ss_typ) | Boost capacitor 21 um square (665 fF). The same crossing reads -0.55 mV at code 0, a spread of 0.017 mV and a step of 0.622 mV |
-| The larger lift raises the largest transient across MP and MNP (G to N, after P1E falls) from 1.40 to 1.53 V, and across MND from 1.39 to 1.44 V, at fast_1p32V_m40C with VIN = VCM + 0.25 V (cell alone with the bench clock, a design deck not kept) | The falling P1E pulls the floating node N from VIN down by 0.42 V through MND's gate, about 50 ps before G falls, and G now sits 0.14 V higher | Open. G to N stays above 1.4 V for about 30 ps, and no steady state puts more than VDD across an oxide |
+| The larger lift raises the largest transient across MP and MNP (G to N, after P1E falls) from 1.40 to 1.53 V, and across MND from 1.39 to 1.44 V, at fast_1p32V_m40C with VIN = VCM + 0.25 V (cell alone with the bench clock, a design deck not kept) | The falling P1E pulls the floating node N from VIN down by 0.42 V through MND's gate, about 50 ps before G falls, and G now sits 0.14 V higher | An NMOS (MNH, 1 um) from N to the bottom plate, gated by G, holds N at the input until G has fallen below the input plus a threshold, which is also where MNP starts to lift N. In a transient of three cells alone with the bench clock, at VCM - 0.25 V, VCM and VCM + 0.25 V (a design deck not kept, run through `signoff sim` at fast_1p32V_m40C and typ_1p20V_27C), G to N peaks at 1.37 and 1.25 V, against 1.57 and 1.45 V without MNH in the same deck. No pair of MP, MNP or MNH then exceeds 1.39 and 1.27 V, which is what the clock phases alone reach (1.385 and 1.267 V). `switch_ron` reads 0.030 ns and a boosted Vgs of 1.11 V at fast_1p32V_m40C, 0.065 ns and 0.96 V at slow_1p08V_m40C, 0.043 ns at typ_1p20V_27C and 0.068 ns at slow_1p08V_85C. `signoff run signoff/int1.toml` passes with MNH drawn |
+| The same deck shows two pairs still over 1.4 V at fast_1p32V_m40C. MC's drain to source reaches 1.49 V at VCM + 0.25 V (1.43 V at typ_1p20V_27C), and MND's gate to the bottom plate 1.43 V at every input level (1.32 V at typ_1p20V_27C) | MOF pulls X to ground at turn-off while G still sits at the input plus the lift. MND's gate carries the clock's own overshoot to 1.385 V while the bottom plate dips under ground as G charges at turn-on | Open |
 
 The n+ drains on G and the n-well of the boost PMOS sit at up to 2.04 V (fast_1p32V_m40C, VIN = VCM + 0.25 V) against the substrate. That is a junction to the substrate only, whose breakdown is far above it; no gate oxide and no drain-to-source path carries more than VDD plus the edge transients above.
 
