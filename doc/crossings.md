@@ -26,9 +26,9 @@ The rows of `int1_ac` at the crossings are listed below.
 | Row | Figure | Limit | ss_typ_1p08V_m40C | ff_typ_1p08V_85C | ss_bcs_1p08V_m40C | ff_wcs_1p08V_85C |
 |---|---|---|---|---|---|---|
 | ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | 58.08, met | 55.31, met | 58.08, met | 55.31, met |
-| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | 63.62, met | 65.77, met | 64.24, met | 65.95, met |
-| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | 124.1, met | 112.8, met | 128.2, met | 109.2, met |
-| added_noise | int1_ac.noise_total_uv | ≤ 30 uV | 16.28, met | 20.36, met | 16.97, met | 19.62, met |
+| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | 63.63, met | 65.77, met | 64.24, met | 65.95, met |
+| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | 124, met | 112.7, met | 128.1, met | 109.1, met |
+| added_noise | int1_ac.noise_total_uv | ≤ 30 uV | 16.27, met | 20.35, met | 16.96, met | 19.61, met |
 
 ### 2.2 int2_ac (OTA2 in the second integrator)
 
@@ -45,7 +45,7 @@ The rows of `int1_step` at the crossings are listed below.
 
 | Row | Figure | Limit | ss_typ_1p08V_m40C | ff_typ_1p08V_85C | ss_bcs_1p08V_m40C | ff_wcs_1p08V_85C |
 |---|---|---|---|---|---|---|
-| int1_settling | int1_step.settle_ns | ≤ 12 ns | 9.358, met | 10.43, met | 8.893, met | 10.85, met |
+| int1_settling | int1_step.settle_ns | ≤ 12 ns | 9.35, met | 10.48, met | 8.891, met | 10.9, met |
 
 ### 2.4 comp (comparator)
 
@@ -63,9 +63,9 @@ The rows of `trim_step` at the crossings are listed below.
 
 | Row | Figure | Limit | ss_typ_1p08V_m40C | ff_typ_1p08V_85C | ss_bcs_1p08V_m40C | ff_wcs_1p08V_85C |
 |---|---|---|---|---|---|---|
-| trim_step | trim_step.trim_step_mv | 0.55 to 0.7 mV | 0.6132, met | 0.6328, met | 0.4885, missed | 0.6302, met |
-| trim_range | trim_step.trim_range_mv | ≥ 18 mV | 18.97, met | 19.54, met | 13.48, missed | 19.48, met |
-| trim_code0_repeat | trim_step.code0_spread_mv | ≤ 0.1 mV | 0.05, met | 0.0404, met | 2.88, missed | 0.0393, met |
+| trim_step | trim_step.trim_step_mv | 0.55 to 0.7 mV | 0.6134, met | 0.6327, met | 0.6215, met | 0.6301, met |
+| trim_range | trim_step.trim_range_mv | ≥ 18 mV | 19.01, met | 19.61, met | 19.26, met | 19.53, met |
+| trim_code0_repeat | trim_step.code0_spread_mv | ≤ 0.1 mV | 0.0034, met | 0.008, met | 0.0048, met | 0.0066, met |
 
 ### 2.6 startup (bias and common-mode start-up, whole circuit)
 
@@ -77,14 +77,8 @@ The rows of `startup` at the crossings are listed below.
 
 ## 3. Misses
 
-The rows below were missed or not measured at a crossing.
-
-| Bench | Crossing | Row | Result |
-|---|---|---|---|
-| trim_step | ss_bcs_1p08V_m40C | trim_step | 0.4885, missed |
-| trim_step | ss_bcs_1p08V_m40C | trim_range | 13.48, missed |
-| trim_step | ss_bcs_1p08V_m40C | trim_code0_repeat | 2.88, missed |
+Every row was met at every crossing.
 
 ## 4. Run
 
-The runs were made by `make crossings` at commit 6028c67 with uncommitted changes in the working tree, from 2026-12-23 22:56 to 2026-12-23 23:28 UTC, with at most two simulations at once. Each run's log is in `build/crossings/runs/`.
+The runs were made by `make crossings` at commit 4837896, from 2026-12-24 00:23 to 2026-12-24 00:46 UTC, with at most two simulations at once. Each run's log is in `build/crossings/runs/`.
