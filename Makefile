@@ -38,9 +38,9 @@ picture: build/int1.gds
 test:
 	python3 -m pytest -q tests
 
-# 1050 whole-circuit cycles at 0.31 s of CPU each here, 3.4 times that on a slow machine
+# 1050 whole-circuit cycles at 0.38 s of CPU each here, 3.4 times that on a slow machine
 typ: netlists
-	@echo "tone_typ: 1050 whole-circuit cycles, about 5.5 minutes of CPU, up to 19 on a slow machine"
+	@echo "tone_typ: 1050 whole-circuit cycles, about 7 minutes of CPU, up to 23 on a slow machine"
 	signoff sim signoff/sdm.toml tone_typ --corner typ_1p20V_27C
 
 # CPU per whole-circuit cycle against the first transistor landing, each run alone

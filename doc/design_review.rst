@@ -138,8 +138,9 @@ the fix and the run that covers it.
        before repeats.
      - ``make speed`` (ratio in the README), ``retries`` of every
        whole-circuit bench, the simulation CPU that ``.ci/run`` prints.
-       Stalls through a half-resolved comparator latch remain and are listed
-       open, with the attempts in the design notes.
+       Open: the ratio is 0.36 against 0.3, and stalls through a
+       half-resolved comparator latch repeat transients in about a third of
+       the whole-circuit bench runs (attempts in the design notes).
    * - R11
      - ``int1_ac`` divided the output noise by Cs/Ci and so referred OTA1's
        noise about 3.2 times over, and did not fold the white part.
@@ -179,7 +180,7 @@ the fix and the run that covers it.
        extracted step from 0.68 to 0.76 mV down to 0.61 to 0.64 mV.
        ``switch_ron`` prints the input sampling gate's resistance against the
        0.15 ns budget. The sampling gates are bootstrapped NMOS switches
-       (sw_boot), 0.030 to 0.067 ns, and the VCM ties are as wide as the input
+       (sw_boot), 0.030 to 0.068 ns, and the VCM ties are as wide as the input
        switches, which removed a 10 % DAC memory on Cs in the shorted-input
        transient.
      - ``trim_step`` and ``switch_ron`` at every corner; ``trim``.

@@ -49,38 +49,40 @@ The ports of `sdm_core` are listed below, in their netlist order.
 
 ## 2. Results
 
-The figures below come from the `.ci/run` of commit 86dfd72 on a clean clone with an empty HOME (started 18:56 UTC on 2026-12-23), except where a row names another run. The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from. A figure in bold misses its limit and stands in `signoff/pending`.
+The figures below come from the `.ci/run` of commit 4837896 on a clean clone with an empty HOME (started 00:23 UTC on 2026-12-24). The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from. Every figure in the table meets its limit; the rows and parts still open are listed in `signoff/pending`.
 
 | Row | Figure | Limit | From | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|---|---|---|
 | ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | extraction | 57.2 | 55.2 | 58.1 | 59.4 |
-| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 65.8 | 66.6 | 63.1 | 65.3 |
-| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.9 | 120.5 | 108.7 |
-| int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.80 | 9.86 | 8.20 |
-| int1_settling_extracted | int1_step.settle_ns (signoff/int1.toml) | ≤ 12 ns | extraction (5) | 10.24 | 11.70 | 9.83 | 8.25 |
-| ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic (1) | 66.4 | 61.6 | 59.0 | 70.3 |
-| ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic (1) | 79.2 | 86.1 | 108.0 | 79.7 |
-| startup | startup.settle_cycles | ≤ 64 cycles | schematic (2) | 2 | 6 | 13 | 0 |
-| function_typ | tone_typ.sndr_db | ≥ 60 dB | schematic | 74.3 | | | |
-| power | tone_typ.power_mw | ≤ 3 mW | schematic | 1.42 | | | |
-| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | schematic | 0.07 | 0.15 | (3) | (3) |
+| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 65.9 | 66.7 | 63.1 | 65.3 |
+| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.8 | 120.4 | 108.9 |
+| int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.71 | 9.83 | 8.19 |
+| int1_settling_extracted | int1_step.settle_ns (signoff/int1.toml) | ≤ 12 ns | extraction | 8.97 | 11.71 | 9.83 | 8.19 |
+| ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic | 66.4 | 61.6 | 59.0 | 70.3 |
+| ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic | 79.2 | 86.1 | 108.0 | 79.7 |
+| startup | startup.settle_cycles | ≤ 64 cycles | schematic | 2 | 6 | 11 | 0 |
+| function_typ | tone_typ.sndr_db | ≥ 60 dB | schematic | 72.0 |  |  |  |
+| power | tone_typ.power_mw | ≤ 3 mW | schematic | 1.43 |  |  |  |
+| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | schematic | 0.09 | 0.16 | 0.04 | 0.05 |
 | added_noise (own) | int1_ac.noise_total_uv | ≤ 30 uV, ≤ 25 uV at slow 85 C | extraction, `.noise` estimate | 18.8 | 19.6 | 15.7 | 17.2 |
-| trim_step (own) | trim_step.trim_step_mv | 0.55 to 0.70 mV | extraction (6) | 0.635 | 0.631 | 0.607 | 0.640 |
-| trim_range (own) | trim_step.trim_range_mv | ≥ 18 mV | extraction (6) | 19.7 | 19.6 | 18.8 | 19.8 |
+| trim_step (own) | trim_step.trim_step_mv | 0.55 to 0.70 mV | extraction | 0.634 | 0.630 | 0.605 | 0.639 |
+| trim_range (own) | trim_step.trim_range_mv | ≥ 18 mV | extraction | 19.7 | 19.5 | 18.8 | 19.8 |
 | comp_decision (own) | comp.decision_ns | ≤ 10 ns | schematic | 0.88 | 1.91 | 4.85 | 0.50 |
-| input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic (4) | 0.057 | 0.091 | 0.093 | 0.040 |
+| input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic | 0.043 | 0.068 | 0.065 | 0.030 |
 
-(1) From `signoff sim signoff/sdm.toml int2_ac` on the commit that gave cmfb_sc2 100 fF refresh capacitors and ota2 45 um sinks. (2) From `signoff sim signoff/sdm.toml startup` on that commit; the fast -40 C run was repeated twice after stalls. Before it, the CI run of 86dfd72 read 3, 128, 12 and 2 cycles, and 46 um sinks with 25 fF refresh capacitors gave 123, 10, 13 and 7. (3) That CI run was stopped before these finished; the CI run of the final commit prints them. (4) From `signoff sim signoff/sdm.toml switch_ron` on commit 9f7985e; the row was added after it.
+"Extraction" means the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics; "schematic" means every block on its schematic. The drawn block has no estimated wire loads any more, and the whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) simulate its schematic without them, because its extraction holds 686 transistors against 107 and would more than triple their CPU; that stands in `signoff/pending`. About 0.55 fF of wiring capacitance between each trim unit's top plate and its bottom plate remains on the extraction. It does not scale with the MIM corner (±10 % at cap bcs and wcs) as the units and Cs do, so it moves the trim step by about ±0.5 % between the fast and slow corners.
 
-"Extraction" means the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics; "schematic" means every block on its schematic. The drawn block has no estimated wire loads any more, and the whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) simulate its schematic without them, because its extraction holds 686 transistors against 107 and would more than triple their CPU; that stands in `signoff/pending`. The trim step on the extraction is 0.607 to 0.640 mV, against 0.605 to 0.62 mV on the schematic. About 0.55 fF of wiring capacitance between each unit's top plate and its bottom plate remains. It does not scale with the MIM corner (±10 % at cap bcs and wcs) as the units and Cs do, so it moves the step by about ±0.5 % between the fast and slow corners; before the rework, with 2.3 fF a unit, this gave the +2 % and -2 % of fast and slow 85 C against typical. Slow 85 C and slow -40 C share process, supply and MIM corner, so the 4 % between them (0.631 and 0.607 mV) comes from temperature in the circuit, not from the capacitance values. It was 6 % before the rework (0.725 and 0.684 mV), so part of it grows with the load on the trim nets.
+The first integrator samples its input through bootstrapped NMOS gates (`sw_boot`), whose 665 fF boost capacitor holds the gate about VDD above the input through phase 1. The boost capacitor shares its charge with about 115 fF on the drawn gate, and with the first cut of 340 fF one side settled too slowly at ss, bcs, 1.08 V, -40 C (see `doc/design_notes.md`, section 7). At fast_1p32V_m40C the gate's turn-off puts up to 1.53 V across two PMOS gate oxides for about 30 ps, which stands in `signoff/pending`.
 
 `tone_typ` prints beside its SNDR the SNDR of the ideal loop fed the same input samples over the same 1024-cycle record (`ideal_sndr_db`, 73.9 dB in the run above). A record this short spreads the ideal loop's SNDR over 62 to 79 dB with the start state and tone phase, so `function_typ` shows that the modulator converts, not how well; the specification's SNDR belongs to the model.
 
-The rows of the real-number model (sndr_model and its stretch row, model_agreement), of the model-chosen trim code (offset_after_trim) and of the calibration logic (cal_bench, cal_reset and the three cal_flow rows) have no bench yet. The `trim` bench runs five mismatch samples at every corner: a 41-cycle transient at code 0 gives the first integrator's whole input-referred offset by charge balance (`whole_offset_mv`) and the offsets of OTA1, OTA2 and the comparator, and a 282-cycle transient at the code that the whole offset gives reads the offset there over the 256-cycle sinc2 average (`offset_at_code_mv`). In the run above the offsets at that code were -1.04 to +0.24 mV; where the 16-cycle whole offset and the trimmed reading disagree by a step or more the charge balance read up to 1 mV off.
+The rows of the real-number model (sndr_model and its stretch row, model_agreement), of the model-chosen trim code (offset_after_trim) and of the calibration logic (cal_bench, cal_reset and the three cal_flow rows) have no bench yet. The `trim` bench runs five mismatch samples at every corner: a 41-cycle transient at code 0 gives the first integrator's whole input-referred offset by charge balance (`whole_offset_mv`) and the offsets of OTA1, OTA2 and the comparator, and a 282-cycle transient at the code that the whole offset gives reads the offset there over the 256-cycle sinc2 average (`offset_at_code_mv`). In the run above the offsets at that code were -0.12 to +0.31 mV.
 
 ngspice has no periodic noise analysis, so the noise figures are `.noise` estimates of the first integrator frozen in phase 2: the 1/f part referred like an offset, by (Cs + Ctop)/Cs, and the white part folded from the closed-loop noise bandwidth, both integrated from 977 Hz to 250 kHz, beside the kT/C of Cs.
 
-The first integrator's layout passes DRC and LVS in `signoff run signoff/int1.toml` (SIGNOFF PASS in the CI run above, and again on the tree that reworked the trim array, with int1_settling_extracted at 8.29 to 11.75 ns), its area is 1.023e5 um2 in that second run, and its planted fault (a trim unit of bit 3 moved to bit 4) is caught by LVS. A picture is in `doc/int1_layout.png`, made by `make picture` (`layout/picture.py`).
+The first integrator's layout passes DRC and LVS in `signoff run signoff/int1.toml` (SIGNOFF PASS in the run above), its area is 1.051e5 um2, and its planted fault (a trim unit of bit 3 moved to bit 4) is caught by LVS. A picture is in `doc/int1_layout.png`, made by `make picture` (`layout/picture.py`).
+
+The crossings of the specification's ranges (ss and ff transistors against the other capacitor corner, and fast and hot at the lowest supply) are in `doc/crossings.md`, made by `make crossings` on commit 4837896, where every row was met at every crossing.
 
 ## 3. Running it
 
@@ -88,7 +90,7 @@ The modulator's whole-circuit tone testbench at the typical corner is run with:
 
     make typ
 
-It simulates 1050 whole-circuit cycles, about 5.5 minutes of CPU at the 0.31 s a cycle measured here and about 19 minutes on a machine 3.4 times slower, and says so before it starts. The tests are run as CI runs them (build from source, unit tests, then `signoff run` on every configuration in `signoff/`) with:
+It simulates 1050 whole-circuit cycles, about 6.7 minutes of CPU at the 0.38 s a cycle that `make speed` measured here and about 23 minutes on a machine 3.4 times slower, and says so before it starts. The tests are run as CI runs them (build from source, unit tests, then `signoff run` on every configuration in `signoff/`) with:
 
     bash .ci/run
 
@@ -106,7 +108,7 @@ The project needs these tools on the path: `signoff` (the sign-off command, `sig
 
 ## 4. Simulation time
 
-`make speed` on the tree of the commit that set the whole-circuit tolerances below (run 19:53 to 19:57 UTC on 2026-12-23, with one other simulation running beside it) ran the 80-cycle cut of `tone_typ` at typ_1p20V_27C on commit 0c6385f (323 transistors, 10,484 time points, 104.8 s of CPU) and on the new tree (231 transistors, 4,612 time points, 24.5 s), one after the other: a ratio of 0.23, or 0.31 s of CPU a cycle. The gain comes from the static trim switches and the shorter clock generator, from a charge tolerance of 3e-13 C with a 1 ns step limit in the whole-circuit decks only, and from 300 ps bench clock edges.
+`make speed` (run alone from 01:07 to 01:12 UTC on 2026-12-24, after the CI run above) ran the 80-cycle cut of `tone_typ` at typ_1p20V_27C on commit 0c6385f (84.9 s of CPU) and on the tree of commit 7515f6c (30.5 s), one after the other: a ratio of 0.36, or 0.38 s of CPU a cycle. The gain comes from the static trim switches and the shorter clock generator, from a charge tolerance of 1e-13 C with a 1 ns step limit in the whole-circuit decks that judge bit densities and spectra, and from 300 ps bench clock edges. At 3e-13 C the ratio was 0.23, but the truncation test then missed the comparator's regeneration (`doc/design_notes.md`, section 6), and the bootstrapped sampling gates added devices since. The ratio misses the 0.3 aimed at and stands in `signoff/pending`. On a machine 3.4 times slower with 2 cores, a CI run would need several hours, so the whole-circuit runs do not yet fit every machine that CI may get.
 
 The record lengths are the shortest that the measurements allow.
 
@@ -117,9 +119,9 @@ The record lengths are the shortest that the measurements allow.
 | `dc_transfer` | 24 warm-up cycles and one 256-cycle sinc2 reading at each of three levels | 846 | 4 |
 | `startup` | 32-cycle supply ramp, then 128 cycles, twice the startup row's 64 | 160 | 4 |
 
-That is 11,534 whole-circuit cycles a CI run before repeats. No planted fault reruns a whole-circuit bench: the OTA1 fault reruns `int1_ac` and the layout fault reruns LVS. `.ci/run` prints the CPU of all its simulations at the end.
+That is 11,534 whole-circuit cycles a CI run before repeats. No planted fault reruns a whole-circuit bench: the OTA1 fault reruns `int1_ac` and the layout fault reruns LVS. `int1_step` holds its 100 ps step only through its two timed windows (a breakpoint grid) and runs at the 1 ns limit before them. `.ci/run` prints the CPU of all its simulations at the end: 13,734 s (229 minutes) in the run above, on a machine with 8 cores.
 
-A transient that stops with "timestep too small" is run again with a 0.3 ns step limit, then with 0.1 ns and last with 0.05 ns, and each whole-circuit bench prints its repeats as `retries`. The pivot settings in every simulation removed the stalls at clock edges, but stalls in the comparator's regeneration remain, mostly at slow_1p08V_m40C (`doc/design_notes.md`, section 6); they are listed in `signoff/pending`.
+A transient that stops with "timestep too small" is run again with a 0.3 ns step limit, then with 0.1 ns and last with 0.05 ns, and each whole-circuit bench prints its repeats as `retries`. In the run above 11 of the 29 whole-circuit bench runs repeated a transient at least once (3 once, 6 twice and 2 three times), so the run simulated about a third more whole-circuit cycles than the record lengths give. These stalls start in a Newton step through a half-resolved comparator latch, whose loop gain meets the integration formula's 1.5 C/h, and ngspice then hands the diverged iterate to every shorter step (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
 
 ## 5. Layout of the repository
 
