@@ -129,7 +129,7 @@ A transient that stops with "timestep too small" is run again with a 0.3 ns step
 |---|---|
 | `cells/` | xschem leaf cells |
 | `spice/` | hand-written SPICE levels above the cells |
-| `layout/` | KLayout Python script of the first integrator |
+| `layout/` | KLayout Python scripts of the first integrator and of its picture |
 | `benches/` | ngspice testbenches and the scripts that measure them |
 | `sdm/` | measurement code: bitstream sampling, sinc2, SNDR, ideal loop, settling, offsets, noise referral, trim step, start-up count |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
