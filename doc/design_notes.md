@@ -86,6 +86,7 @@ Each entry is a design failure met while building the modulator, with its cause 
 | `dc_transfer` at typ_1p20V_27C failed in CI with D and DB both low at 5.486 us (-0.25 V deck, 2 of 256 samples) | With chgtol at 3e-13 C the charge floor of the truncation test was about 25 times the charge of the comparator's 20 fF output nodes, so the solver took 0.5 to 1 ns steps through a regeneration that began from a 31 mV difference. Gear damped it, outn and outp sat at 0.61 V for the rest of phase 1, both set inputs of the SR latch were active, and the latch itself then balanced at 0.585 V on reset (deck rerun with the comparator nodes saved) | chgtol 1e-13 C in every whole-circuit deck. The same deck then read -249.57 mV with 1e-13, 3e-14 and 1e-14 C, at 113, 139 and 153 s of CPU against 95 s at 3e-13 C |
 | Stalls at clock edges and in regenerations after the pivot fix (10 of 20 trim samples repeated at least once in the CI run of 3004c07) | A trim deck of slow_1p08V_m40C that stalls 1.3 ns after the first rising edge was run with the PSP evaluation wrapped. The point before was accepted after about 40 iterations, then the first Newton update of a 0.32 ns step put the comparator's isn at -1697 V, outn at +627 V and outp at -319 V (nodes named by matching the solution vector against a full save). The latch was half resolved, so its loop gm met 1.5 C/h of gear. Newton then wandered up to 1e11 V within about 100 iterations, the PSP code returned NaN, and every shorter step began from that NaN | Open. Measured on this deck without effect: reltol, trtol, pivrel, pivtol, rshunt, itl4 (4 to 8), trap integration (the same deck and two typical trim decks also stalled under trap). KLU, gmin = 1e-10 or 1e-9, maxord = 1, abstol and vntol each moved this stall, but gmin = 1e-9 stalled another deck. At chgtol 1e-13 C, three typical trim decks that stalled at 3e-13 C ran through, and two of the corners' decks still stalled. The repeats at 0.3, 0.1 and 0.05 ns stay |
 | `int1_step` at 275 s of CPU a corner on the extraction, twice in every CI run (both configurations) | A 100 ps step limit over all 23 cycles, of which only phase-2 windows 20 and 21 are timed | 1 ns limit, with breakpoints every 100 ps from 1270 ns to the end at 1380 ns: 170 s against 275 s in one run at slow_1p08V_m40C, settling 9.868 against 9.858 ns, steps within 0.5 mV |
+| The faults stage of a CI run (commit 6028c67) sat for over 20 minutes in the `int1_ac` run of the planted OTA1 fault at fast_1p32V_m40C | With the NMOS cascodes at minimum length the operating point failed, the AC analysis went to NaN, and ngspice fell back to its transient operating-point search, which did not end | `int1_ac` gives its deck 10 minutes (a sound integrator takes 40 to 110 s), and a run past its limit fails with the deck's name, so the fault's row reads as failed instead of holding CI; `tests/test_benches.py` covers the limit |
 | `startup` read the second integrator's common mode about 10 mV low at typical with chgtol 3e-13 C, against -5.3 to -5.9 mV with the default (same deck) | The loose charge floor left an error each period on the floating CMFB nodes, which the refresh capacitors turned into a level shift | `startup` reads waveforms, so it keeps the default charge tolerance like the block benches: 2, 6, 11 and 0 cycles at typical, slow hot, slow cold and fast cold (signoff sim of each corner on the tree before the larger boost capacitor) |
 | CPU per whole-circuit cycle 0.36 of commit 0c6385f (`make speed`, 30.5 s against 84.9 s, run alone), and 13,734 s of simulation CPU in the fresh-clone CI run of 4837896 | The charge tolerance went from 3e-13 to 1e-13 C (about 1.16 times the points), the bootstrapped sampling gates added devices, and 11 of 29 whole-circuit bench runs repeated a transient after a stall, each repeat from the start at a shorter step | Open. `int1_step` now holds its short step to its timed windows (0.62 times its CPU), and itl4 of 4 to 8 changed nothing (the failing step still took about 100 Newton iterations) |
 
