@@ -402,6 +402,8 @@ def noise_figures(folder, devices, cs_pf, temp_celsius):
         "density_1m_nv": np.sqrt(np.interp(np.log(1e6), np.log(freq), gate_psd)) * 1e9,
         "noise_bandwidth_mhz": noise.noise_bandwidth(freq, white_psd, REFERRAL_FREQUENCY) / 1e6,
         "cs_ci": gains[2],
+        "phase1_gain": gains[1],
+        "phase2_gain": gains[0],
         "referral": referral,
         "noise_flicker_uv": flicker_uv,
         "noise_white_uv": white_uv,

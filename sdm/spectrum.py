@@ -27,25 +27,32 @@ def band_edge_bin(points, osr=OSR):
     return points // (2 * osr)
 
 
-def sndr_db(stream, tone_bin, edge_bin=None):
+def sndr_db(stream, tone_bin, edge_bin=None, records=1):
     """SNDR in dB of `stream` (±1) with a coherent tone in `tone_bin`.
 
-    Signal is the tone's three Hann bins, noise and distortion every other bin
-    from bin 2 up to and including the band edge (N/128 by default).
+    With `records` above 1 the stream is cut into that many consecutive
+    records of equal length, whose Hann power spectra are averaged first;
+    the tone must be coherent in each record. Signal is the tone's three Hann
+    bins, noise and distortion every other bin from bin 2 up to and including
+    the band edge (N/128 of a record by default).
     """
     stream = np.asarray(stream, dtype=float)
-    if stream.ndim != 1 or stream.size < 64:
+    if not isinstance(records, int) or records < 1:
+        raise SpectrumError(f"{records} records asked for")
+    if stream.ndim != 1 or stream.size < 64 * records:
         raise SpectrumError(f"record of {stream.size} samples is too short")
+    if stream.size % records:
+        raise SpectrumError(f"{stream.size} samples do not split into {records} equal records")
     if not np.all(np.isfinite(stream)):
         raise SpectrumError("record holds values that are not finite")
-    points = stream.size
+    points = stream.size // records
     if edge_bin is None:
         edge_bin = band_edge_bin(points)
     if not DC_BINS + LOBE <= tone_bin <= edge_bin - LOBE:
         raise SpectrumError(f"tone bin {tone_bin} outside bins {DC_BINS + LOBE} to {edge_bin - LOBE}")
 
     window = np.hanning(points + 1)[:points]
-    power = np.abs(np.fft.rfft(stream * window)) ** 2
+    power = np.mean(np.abs(np.fft.rfft(stream.reshape(records, points) * window, axis=1)) ** 2, axis=0)
 
     tone = np.arange(tone_bin - LOBE, tone_bin + LOBE + 1)
     band = np.arange(DC_BINS, edge_bin + 1)
