@@ -1,7 +1,7 @@
 * int2_ac.sp   second integrator loop gain
 *
 * ==============================================================================
-* int2_ac.sp                  second integrator loop gain, both phases
+* int2_ac.sp                  second integrator loop gain, gain table, capacitances
 * ==============================================================================
 
 * ------------------------------------------------------------ integrator loop
@@ -168,5 +168,21 @@ echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 alter vinjci acmag=0
 
+* ------------------------------------------------------------ summing-node transfers
+* Read by benches/int2_post.py for the capacitance ratios. Gate injection
+* gives output and summing node of both copies, the DAC drive on the P-side
+* sampling capacitor in phase 2 adds Cs/Ci.
+alter vinjd acmag=1
+ac lin 1 100k 100k
+write transfer.raw v(xb.outp) v(xb.outn) v(xb.sump) v(xb.sumn) v(xa.outp) v(xa.outn) v(xa.sump) v(xa.sumn)
+alter vinjd acmag=0
+alter vrp2 acmag=1
+ac lin 1 100k 100k
+write dac.raw v(xb.outp) v(xb.outn) v(xb.sump) v(xb.sumn) v(dacp2)
+alter vrp2 acmag=0
+
+* ------------------------------------------------------------ gain against output level, phase 2
+dc vdx -0.6 0.6 0.005
+write level.raw v(xb.outp) v(xb.outn) v(xb.gp) v(xb.gn)
 .endc
 .end

@@ -1,5 +1,5 @@
 # =============================================================================
-# step_post.py                      int1_step: settling of the 0.5 V steps
+# step_post.py                      integrator settling of the 0.5 V steps
 # =============================================================================
 
 import os

@@ -61,6 +61,7 @@ Each entry is a design failure met while building the modulator, with its cause 
 | Limit | Reason | What covers it meanwhile |
 |---|---|---|
 | `int1_ac` and `int2_ac` build each integrator's loop from the OTA, CMFB and bias cells with switch transistors and single-plate capacitors of their own, not from `spice/int1.spice` and `spice/int2.spice` | The loop is broken at the OTA gates and at CMC, which the integrator subcircuits do not expose | `int1_step` and the whole-circuit benches use the integrator subcircuits themselves |
+| `cs_ci`, `phase1_gain` and `phase2_gain` of `int2_ac` belong to the deck's own loop. Its switches are half the width of `sw_n` and `sw_tg`, it carries none of the 8 fF summing-node and 5 fF top-plate wire loads of `spice/int2.spice`, and the area and perimeter terms of the cap_cmim model put the Cs/Ci of its plates (12.88 um, and one 18.2 um Ci plate) 0.4 % above that of the equal 12.86 um units of `int2` | The existing figures of `int2_ac` were kept unchanged, and the ratios need the loop break at the OTA gates | `int2_step` runs `spice/int2.spice` itself, and its step sizes hold Cs/Ci together with the finite gain and the parasitics |
 | `tone_typ` counts noise in the in-band bins other than DC (bins 0 and 1) and the tone's three Hann bins, and does not scale for the bins left out | A 2048-point record has only 16 in-band bins | The figure is a short-record check of function against 60 dB; the specification's SNDR rows belong to the model |
 
 ## 6. Whole-circuit cost, stalls and the in-situ offsets
