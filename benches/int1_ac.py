@@ -416,14 +416,9 @@ def noise_figures(folder, devices, cs_pf, temp_celsius):
 
 # ----------------------------------------------------------------- run
 
-def main():
-    settings = core_bench.environment()
-    folder = settings["folder"]
+def measure(settings, folder, temp):
+    """Every figure of the bench, from a run in `folder` at `temp` Celsius."""
     core_bench.write_spiceinit(folder, settings["header"])
-    temp = os.environ.get("SIGNOFF_TEMP")
-    if temp is None:
-        raise BenchError("not set: SIGNOFF_TEMP")
-
     text, devices = deck_text(settings["header"], settings["netlist"], cells(settings["netlist"]))
     deck = folder / "int1_ac.sp"
     deck.write_text(text)
@@ -444,12 +439,21 @@ def main():
         (column(level_names, level, "v(xb.outp)") - column(level_names, level, "v(xb.outn)")).real,
         (column(level_names, level, "v(xb.xint1.gatep)") - column(level_names, level, "v(xb.xint1.gaten)")).real,
         LEVELS))
+    figures.update(noise_figures(folder, devices, figures["cs_pf"], temp))
+    return figures
 
+
+def main():
+    settings = core_bench.environment()
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise BenchError("not set: SIGNOFF_TEMP")
+
+    figures = measure(settings, settings["folder"], float(temp))
     # The white part is an estimate: ngspice has no periodic noise analysis, so
     # the phase-2 .noise density is folded from the closed-loop bandwidth.
     print("# noise figures are .noise estimates of the integrator frozen in phase 2; "
           "noise_white_uv folds the white density from the closed-loop noise bandwidth")
-    figures.update(noise_figures(folder, devices, figures["cs_pf"], float(temp)))
     for name, value in figures.items():
         core_bench.print_figure(name, value)
 

@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "rtl" / "sdm_model.sv"
 TONE_BENCH = ROOT / "benches" / "model_tone.sv"
+DC_BENCH = ROOT / "benches" / "model_dc.sv"
 FILE_NAME = "model_parameters.txt"
 
 SCALARS = (
@@ -202,6 +203,19 @@ def tone(folder, parameters, points, records, tone_bin, amplitude, warm_up=4096,
         "tone_bin": tone_bin, "amplitude": f"{amplitude:.9g}",
     })
     return read_bits(folder / "bits.txt", count)
+
+
+def dc(folder, parameters, level=0.0, code=0, short=False, cycles=256, warm_up=24, comment=""):
+    """Bits of the model at a DC differential input (or shorted inputs) and trim code."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write(folder / FILE_NAME, parameters, comment)
+    compiled = compile_bench(folder, DC_BENCH)
+    run(folder, compiled, {
+        "bits": "bits.txt", "warm_up": warm_up, "cycles": cycles, "level": f"{level:.9g}",
+        "short": int(short), "code": code,
+    })
+    return read_bits(folder / "bits.txt", cycles)
 
 
 def ideal(temperature_k=0.0):
