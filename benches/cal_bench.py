@@ -73,17 +73,18 @@ def main():
     print(f"{'case':<14} {'offset_mv':>10} {'code':>5} {'accepted':>14} {'before_mv':>10} {'after_mv':>9} {'cycles':>7}  result")
 
     misses = []
-    for index, (name, value, unit) in enumerate(CASES):
-        offset_mv = value * step_mv if unit == "step" else value
+    for index, (name, amount, unit) in enumerate(CASES):
+        offset_mv = amount * step_mv if unit == "step" else amount
         fields, reasons = run_case(folder, typical, step_mv, index, name, offset_mv)
-        known = all(fields[key] is not None for key in ("trim", "before", "after"))
-        code = f"{cal.signed_code(fields['trim']):+d}" if known else "x"
-        before = f"{cal.counts_mv(fields['before']):.3f}" if known else "x"
-        after = f"{cal.counts_mv(fields['after']):.3f}" if known else "x"
-        accepted = ",".join(f"{code:+d}" for code in cal.accepted_codes(offset_mv, step_mv))
-        verdict = "pass" if not reasons else "MISS: " + "; ".join(reasons)
-        print(f"{name:<14} {offset_mv:>10.3f} {code:>5} {accepted:>14} {before:>10} {after:>9} "
-              f"{fields['done_cycle'] if fields['done_cycle'] is not None else 'x':>7}  {verdict}")
+        shown = {key: "x" if value is None else value for key, value in fields.items()}
+        if None not in (fields["trim"], fields["before"], fields["after"]):
+            shown["trim"] = f"{cal.signed_code(fields['trim']):+d}"
+            shown["before"] = f"{cal.counts_mv(fields['before']):.3f}"
+            shown["after"] = f"{cal.counts_mv(fields['after']):.3f}"
+        accepted = ",".join(f"{value:+d}" for value in cal.accepted_codes(offset_mv, step_mv))
+        verdict = "MISS: " + "; ".join(reasons) if reasons else "pass"
+        print(f"{name:<14} {offset_mv:>10.3f} {shown['trim']:>5} {accepted:>14} {shown['before']:>10} "
+              f"{shown['after']:>9} {shown['done_cycle']:>7}  {verdict}")
         if reasons:
             misses.append(name)
 

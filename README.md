@@ -76,7 +76,7 @@ The first integrator samples its input through bootstrapped NMOS gates (`sw_boot
 
 `tone_typ` prints beside its SNDR the SNDR of the ideal loop fed the same input samples over the same 1024-cycle record (`ideal_sndr_db`, 73.9 dB in the run above). A record this short spreads the ideal loop's SNDR over 62 to 79 dB with the start state and tone phase, so `function_typ` shows that the modulator converts, not how well; the specification's SNDR belongs to the model.
 
-The rows of the real-number model (sndr_model and its stretch row, model_agreement), of the model-chosen trim code (offset_after_trim) and of the calibration logic (cal_bench, cal_reset and the three cal_flow rows) have no bench yet. The `trim` bench runs five mismatch samples at every corner: a 41-cycle transient at code 0 gives the first integrator's whole input-referred offset by charge balance (`whole_offset_mv`) and the offsets of OTA1, OTA2 and the comparator, and a 282-cycle transient at the code that the whole offset gives reads the offset there over the 256-cycle sinc2 average (`offset_at_code_mv`). In the run above the offsets at that code were -0.12 to +0.31 mV.
+The rows of the real-number model (sndr_model and its stretch row, model_agreement), of the model-chosen trim code (offset_after_trim) and of the calibration logic's flow (the three cal_flow rows) have no bench yet. The calibration logic `rtl/sdm_cal.sv` meets cal_bench (0 failures in 21 cases around the model) and cal_reset (0 unknown outputs) in `signoff sim` on this tree, and is described in `doc/sdm_cal.md`. The `trim` bench runs five mismatch samples at every corner: a 41-cycle transient at code 0 gives the first integrator's whole input-referred offset by charge balance (`whole_offset_mv`) and the offsets of OTA1, OTA2 and the comparator, and a 282-cycle transient at the code that the whole offset gives reads the offset there over the 256-cycle sinc2 average (`offset_at_code_mv`). In the run above the offsets at that code were -0.12 to +0.31 mV.
 
 ngspice has no periodic noise analysis, so the noise figures are `.noise` estimates of the first integrator frozen in phase 2: the 1/f part referred like an offset, by (Cs + Ctop)/Cs, and the white part folded from the closed-loop noise bandwidth, both integrated from 977 Hz to 250 kHz, beside the kT/C of Cs.
 
@@ -104,7 +104,7 @@ Its test step is `make test`, the project's pytest suite for the measurement cod
 | `make crossings` | each block's shortest bench at the corner crossings, writing `doc/crossings.md` |
 | `make offset-before` | `trim` with the 256-cycle reading at code 0 as well, 5 samples at each corner |
 
-The project needs these tools on the path: `signoff` (the sign-off command, `signoff help`), ngspice, xschem, KLayout, make and Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS from `signoff` counts as signed off.
+The project needs these tools on the path: `signoff` (the sign-off command, `signoff help`), ngspice, xschem, KLayout, Icarus Verilog (iverilog and vvp), make and Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS from `signoff` counts as signed off.
 
 ## 4. Simulation time
 
@@ -130,8 +130,9 @@ A transient that stops with "timestep too small" is run again with a 0.3 ns step
 | `cells/` | xschem leaf cells |
 | `spice/` | hand-written SPICE levels above the cells |
 | `layout/` | KLayout Python scripts of the first integrator and of its picture |
-| `benches/` | ngspice testbenches and the scripts that measure them |
-| `sdm/` | measurement code: bitstream sampling, sinc2, SNDR, ideal loop, settling, offsets, noise referral, trim step, start-up count |
+| `rtl/` | SystemVerilog: the calibration logic and the real-number model |
+| `benches/` | ngspice and Icarus testbenches and the scripts that measure them |
+| `sdm/` | measurement code: bitstream sampling, sinc2, SNDR, ideal loop, settling, offsets, noise referral, trim step, start-up count, expected calibration results |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes, crossings and the layout picture |

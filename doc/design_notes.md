@@ -110,3 +110,10 @@ The input sampling gates of the first integrator are sw_boot cells: an NMOS swit
 The n+ drains on G and the n-well of the boost PMOS sit at up to 2.04 V (fast_1p32V_m40C, VIN = VCM + 0.25 V) against the substrate. That is a junction to the substrate only, whose breakdown is far above it; no gate oxide and no drain-to-source path carries more than VDD plus the edge transients above.
 
 | The second integrator's common mode read 14 to 18 mV below VCM at typical in `startup`, although `int2_ac` put its settled level at -4.6 mV | A switched-capacitor CMFB senses with a gain of one, so more loop gain would not help: its reference error and any charge error of each period reach the output undivided. Three parts were found. The VBN replica sat 4.6 to 6.7 mV from ota2's need (`out_cm_v` of `int2_ac` at the four corners with 46 um sinks). The comparator resets on the fall of P1, while the refresh capacitors were still on CMC, so its kick was sampled onto them. The largest part was the whole-circuit charge tolerance of 3e-13 C, which leaves a charge error on the floating CMFB nodes every period and moves the level by that charge over the 25 fF refresh capacitor: the same `startup` deck at typ_1p20V_27C read -5.3 to -5.9 mV with the default tolerance against -14 to -18 mV with 3e-13 | Refresh capacitors of 100 fF (a 100 fF copy alone gave -8 to -11 mV at typical), the CMC-side refresh switches on P1E so that they open before the comparator resets (-3.4 and +0.5 mV with both), and sinks at 45 um. `signoff sim signoff/sdm.toml startup` on this tree reads 2, 6, 13 and 0 cycles at typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C and fast_1p32V_m40C, with the second integrator's common mode at -1.0 to +3.8, -4.6 to +1.8, -9.5 to +2.5 and +2.8 to +9.7 mV over cycles 8 to 127 of those runs. `int2_ac` keeps 59.0 degrees of phase margin and 79.2 degrees of common-mode margin at worst over the four corners. The fast_1p32V_m40C run needed two repeats after stalls, and its end-of-phase-2 reading of +9.6 mV sits at the edge of a 10 mV aim |
+
+## 8. Calibration logic
+
+| Failure | Cause | Fix |
+|---|---|---|
+| cal_bench did not elaborate ("Unable to bind variable") | Icarus 13 does not pass a string parameter of one module on as the string parameter of an instance | The model keeps its default parameter file name, and each case runs vvp in a folder of its own that holds `model_parameters.txt` |
+| The model stopped on the first case's parameter file | The written value carried Python's quotes | Values are written bare |
