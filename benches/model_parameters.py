@@ -10,8 +10,8 @@ from pathlib import Path
 
 import core_bench
 import deck_bench
+import in_situ
 import int1_ac
-import trim
 from core_bench import BenchError, ROOT
 from sdm import model
 
@@ -128,9 +128,7 @@ def in_situ_offsets(settings, folder):
     where.mkdir(parents=True, exist_ok=True)
     core_bench.write_spiceinit(where, settings["header"])
     local = dict(settings, folder=where, netlist=schematic_netlist(settings["netlist"], where))
-    _, time, vectors = trim.transient(local, "in_situ", 0, trim.IN_SITU_CYCLES, inner=True)
-    bits = core_bench.read_bits(time, vectors, settings["vdd"], core_bench.WARM_UP, trim.IN_SITU)
-    return trim.block_offsets(time, vectors, bits, core_bench.WARM_UP)
+    return in_situ.offsets_at_code_0(local, "in_situ")[1]
 
 
 def schematic_netlist(netlist, folder):
@@ -153,17 +151,21 @@ def schematic_netlist(netlist, folder):
 
 # ----------------------------------------------------------------- the set
 
-def measure(settings, folder, temp_celsius, offsets=None):
+def measure(settings, folder, temp_celsius, offsets=None, settling=True):
     """Model parameters of the corner and the figures they came from.
 
     `offsets` (whole, ota1, ota2, comp in volts) come from an in-situ run of
-    the caller's mismatch sample; without them one is run here.
+    the caller's mismatch sample; without them one is run here. Without
+    `settling` the step benches are not run and settling is taken as
+    complete, which a DC reading does not see: an incomplete step scales each
+    cycle's integration, and the loop still balances the same charge.
     """
     folder = Path(folder)
     first = int1_ac.measure(settings, _made(folder / "int1_ac"), temp_celsius)
     figures = {"int1_ac": first}
     for name in DECKS:
-        figures[name] = run_deck(settings, folder, name)
+        if settling or not name.endswith("_step"):
+            figures[name] = run_deck(settings, folder, name)
     figures["capacitors"] = capacitors(settings, folder)
     if offsets is None:
         offsets = in_situ_offsets(settings, folder)
@@ -180,9 +182,9 @@ def measure(settings, folder, temp_celsius, offsets=None):
         "cs2_f": cs2,
         "ci2_f": ci2,
         "ctop2_f": (second["referral"] - 1) * cs2,
-        "cp2_f": (second["phase1_gain"] - 1) * ci2,
-        "settle1_ns": figures["int1_step"]["settle_ns"],
-        "settle2_ns": figures["int2_step"]["settle_ns"],
+        "cp2_f": model.parasitic(second["phase1_gain"], ci2),
+        "settle1_ns": figures["int1_step"]["settle_ns"] if settling else 0.0,
+        "settle2_ns": figures["int2_step"]["settle_ns"] if settling else 0.0,
         "phase2_ns": model.PHASE2_NS,
         "whole1_offset_v": offsets["whole"],
         "ota1_offset_v": offsets["ota1"],

@@ -9,68 +9,52 @@ import os
 import sys
 
 import core_bench
-from core_bench import BenchError, PERIOD
-from sdm import bitstream, offsets, sinc2
+import icarus
+import model_parameters
+from core_bench import BenchError
+from in_situ import IN_SITU_CYCLES, READING_CYCLES, offsets_at_code_0, transient
+from sdm import cal, model, sinc2
 from sdm.bitstream import WaveformError
+from sdm.cal import CalError
+from sdm.model import ModelError
+from sdm.noise import NoiseError
 from sdm.offsets import OffsetError
 from sdm.sinc2 import RecordError
 
-IN_SITU = 16
-IN_SITU_CYCLES = core_bench.WARM_UP + IN_SITU + 1
-READING_CYCLES = core_bench.WARM_UP + core_bench.READING + 2
-
-# The integrators and the comparator input are read 0.5 ns before CLK rises,
-# at the end of phase 2, where v2 is also the level that the next decision sees.
-END_OF_PHASE_2 = -0.5e-9
+CAL_SOURCES = ("rtl/sdm_model.sv", "rtl/sdm_cal.sv", "benches/cal_bench.sv")
 
 
-def transient(settings, name, code, cycles, inner):
-    folder = settings["folder"]
-    deck = folder / f"{name}.sp"
-    data = f"{name}.txt"
-    deck.write_text(core_bench.core_deck(
-        f"trim: inputs shorted, trim code {code}", settings["header"], settings["netlist"],
-        cycles, data, short=True, code=code, inner=inner))
-    cpu = core_bench.run_ngspice(deck)
-    time, vectors = core_bench.read_run(folder / data, inner=inner)
-    return cpu, time, vectors
+def calibrate(folder, parameters, seed):
+    """TRIM and the offsets that sdm_cal reads when it calibrates the model.
 
-
-def differential(time, vectors, positive, negative, at):
-    return bitstream.sample(time, vectors[positive] - vectors[negative], at)
-
-
-def block_offsets(time, vectors, bits, first_cycle):
-    """Whole, OTA and comparator offsets in volts from the cycles that gave `bits`."""
-    # Decision k is taken on v2 as held at the rising edge that starts cycle k,
-    # and its DAC charge is in v1 by the rising edge that starts cycle k + 1
-    at = bitstream.clock_rising_edges(first_cycle, len(bits) + 1, PERIOD, END_OF_PHASE_2)
-    v1 = differential(time, vectors, "xcore.o1p", "xcore.o1n", at)
-    v2 = differential(time, vectors, "xcore.o2p", "xcore.o2n", at)
-    sum1 = differential(time, vectors, "xcore.xint1.sump", "xcore.xint1.sumn", at)
-    sum2 = differential(time, vectors, "xcore.xint2.sump", "xcore.xint2.sumn", at)
-    comparator, resolution = offsets.comparator_offset(v2[:-1], bits)
-    return {
-        "whole": offsets.charge_balance_offset(v1, bits),
-        "ota1": offsets.ota_offset(sum1, v1)[0],
-        "ota2": offsets.ota_offset(sum2, v2)[0],
-        "comp": comparator,
-        "comp_resolution": resolution,
-    }
+    Returns (code, before_mv, after_mv) with the code signed.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    model.write(folder / model.FILE_NAME, parameters, "trim: model of this corner and sample")
+    compiled = folder / "cal.vvp"
+    icarus.compile_bench(CAL_SOURCES, compiled, {"cal_bench.SEED": seed}, log=folder / "compile.log")
+    fields, _ = cal.parse_result(icarus.run_bench(compiled, folder, log=folder / "run.log"))
+    unknown = [name for name, value in fields.items() if value is None]
+    if unknown:
+        raise BenchError(f"calibration left {', '.join(unknown)} unknown")
+    if fields["done_cycle"] < 0:
+        raise BenchError("calibration of the model never raised DONE")
+    return cal.signed_code(fields["trim"]), cal.counts_mv(fields["before"]), cal.counts_mv(fields["after"])
 
 
 def main():
     settings = core_bench.environment()
     core_bench.write_spiceinit(settings["folder"], settings["header"])
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise BenchError("not set: SIGNOFF_TEMP")
     vdd = settings["vdd"]
     warm = core_bench.WARM_UP
     cpu, cycles = 0.0, 0
 
     # In situ at code 0: whole offset by charge balance, block offsets
-    spent, time, vectors = transient(settings, "trim_in_situ", 0, IN_SITU_CYCLES, inner=True)
+    spent, found = offsets_at_code_0(settings, "trim_in_situ")
     cpu, cycles = cpu + spent, cycles + IN_SITU_CYCLES
-    bits = core_bench.read_bits(time, vectors, vdd, warm, IN_SITU)
-    found = block_offsets(time, vectors, bits, warm)
     for name in ("whole", "ota1", "ota2", "comp"):
         core_bench.print_figure(f"{name}_offset_mv", found[name] * 1e3)
     core_bench.print_figure("comp_resolution_mv", found["comp_resolution"] * 1e3)
@@ -81,13 +65,24 @@ def main():
         bits = core_bench.read_bits(time, vectors, vdd, warm, core_bench.READING)
         core_bench.print_figure("offset_before_mv", sinc2.offset_mv(bits))
 
-    # Code from the whole offset, then the 256-cycle sinc2 reading there
-    code = offsets.trim_code(found["whole"] * 1e3)
+    # The model of this sample calibrates with sdm_cal and chooses the code
+    parameters, _ = model_parameters.measure(settings, settings["folder"] / "model", float(temp),
+                                             offsets=found, settling=False)
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    code, model_before, model_after = calibrate(settings["folder"] / "calibration", parameters, seed)
+    print("# model side: the in-situ offsets, int1_ac and int2_ac of this sample, settling taken as "
+          "complete, noise a .noise estimate")
+    core_bench.print_figure("code", code)
+    core_bench.print_figure("model_offset_before_mv", model_before)
+    core_bench.print_figure("model_offset_after_mv", model_after)
+
+    # Transistors at that code, 256-cycle sinc2 reading
     spent, time, vectors = transient(settings, "trim_at_code", code, READING_CYCLES, inner=False)
     cpu, cycles = cpu + spent, cycles + READING_CYCLES
     bits = core_bench.read_bits(time, vectors, vdd, warm, core_bench.READING)
-    core_bench.print_figure("code", code)
-    core_bench.print_figure("offset_at_code_mv", sinc2.offset_mv(bits))
+    after = sinc2.offset_mv(bits)
+    core_bench.print_figure("offset_after_mv", after)
+    core_bench.print_figure("residual_difference_mv", abs(after - model_after))
 
     core_bench.print_figure("retries", len(core_bench.RETRIES))
     core_bench.print_figure("cycles", cycles)
@@ -98,6 +93,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, WaveformError, RecordError, OffsetError, OSError, ValueError) as error:
+    except (BenchError, icarus.BenchError, CalError, ModelError, NoiseError, WaveformError, RecordError,
+            OffsetError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

@@ -261,9 +261,10 @@ module sdm_model #(
     build_curve(1);
     build_curve(2);
 
-    // Residual settling error at the end of phase 2, as if settling were exponential
-    settled1 = 1.0 - $pow(1000.0, -value[14] / (value[12] > 0.0 ? value[12] : 1.0e-9));
-    settled2 = 1.0 - $pow(1000.0, -value[14] / (value[13] > 0.0 ? value[13] : 1.0e-9));
+    // Residual settling error at the end of phase 2, as if settling were
+    // exponential; a settling time of 0 stands for complete settling
+    settled1 = value[12] > 0.0 ? 1.0 - $pow(1000.0, -value[14] / value[12]) : 1.0;
+    settled2 = value[13] > 0.0 ? 1.0 - $pow(1000.0, -value[14] / value[13]) : 1.0;
 
     // Offset of the first integrator that is not OTA1's: switch charge injection
     injection1 = value[15] - value[16] * (cs1 + ctop1) / cs1;

@@ -34,6 +34,7 @@ VREF = 0.5
 VTRIM = 0.0625
 # Phase 2 at 32 MHz: half of 31.25 ns less the two non-overlap gaps
 PHASE2_NS = 14.4
+GAIN_TOLERANCE = 0.01
 
 
 class ModelError(RuntimeError):
@@ -79,15 +80,24 @@ def first_integrator(int1_ac):
     cs = int1_ac["cs_pf"] * 1e-12
     if not (cs > 0 and int1_ac["cs_ci"] > 0):
         raise ModelError("Cs and Cs/Ci must be positive")
-    if int1_ac["phase1_gain"] < 1 or int1_ac["referral"] < 1:
-        raise ModelError("phase-1 gain and referral must be at least 1")
+    if int1_ac["phase1_gain"] < 1 - GAIN_TOLERANCE or int1_ac["referral"] < 1:
+        raise ModelError(f"phase-1 gain {int1_ac['phase1_gain']:.4g} or referral "
+                         f"{int1_ac['referral']:.4g} below 1")
     ci = cs / int1_ac["cs_ci"]
     return {
         "cs1_f": cs,
         "ci1_f": ci,
         "ctop1_f": (int1_ac["referral"] - 1) * cs,
-        "cp1_f": (int1_ac["phase1_gain"] - 1) * ci,
+        "cp1_f": parasitic(int1_ac["phase1_gain"], ci),
     }
+
+
+def parasitic(phase1_gain, ci):
+    """Cp from (Ci + Cp) / Ci. A gain a little below 1 is read as no parasitic:
+    the schematic has almost none, and mismatch moves the AC reading by 0.2 %."""
+    if phase1_gain < 1 - GAIN_TOLERANCE:
+        raise ModelError(f"phase-1 gain {phase1_gain:.4g} below 1")
+    return max(phase1_gain - 1, 0.0) * ci
 
 
 def ota1_noise(int1_ac):

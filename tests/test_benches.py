@@ -315,10 +315,10 @@ def synthetic_core(cycles, comparator, ota1, ota2, gain=-800.0):
 
 @pytest.mark.parametrize("comparator, ota1, ota2", [(3e-3, 2e-3, -1e-3), (-4e-3, -1.5e-3, 2.5e-3)])
 def test_trim_block_offsets(comparator, ota1, ota2):
-    import trim
+    import in_situ
     time, vectors = synthetic_core(330, comparator, ota1, ota2)
     bits = core_bench.read_bits(time, vectors, VDD, 64, 256)
-    found = trim.block_offsets(time, vectors, bits, 64)
+    found = in_situ.block_offsets(time, vectors, bits, 64)
     assert abs(found["comp"] - comparator) <= found["comp_resolution"]
     assert found["comp_resolution"] < 3e-3
     assert found["ota1"] == pytest.approx(ota1, abs=1e-6)

@@ -58,6 +58,13 @@ def test_first_integrator_capacitances():
     assert found["cp1_f"] == pytest.approx(0.1e-12)
 
 
+def test_phase1_gain_just_below_one_is_no_parasitic():
+    found = model.first_integrator({"cs_pf": 1.0, "cs_ci": 0.5, "phase1_gain": 0.998, "referral": 1.1})
+    assert found["cp1_f"] == 0.0
+    with pytest.raises(ModelError, match="phase-1 gain"):
+        model.first_integrator({"cs_pf": 1.0, "cs_ci": 0.5, "phase1_gain": 0.95, "referral": 1.1})
+
+
 def test_first_integrator_rejects_referral_below_one():
     with pytest.raises(ModelError):
         model.first_integrator({"cs_pf": 1.0, "cs_ci": 0.5, "phase1_gain": 1.05, "referral": 0.9})
