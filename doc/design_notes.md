@@ -61,6 +61,7 @@ Each entry is a design failure met while building the modulator, with its cause 
 | Limit | Reason | What covers it meanwhile |
 |---|---|---|
 | `int1_ac` and `int2_ac` build each integrator's loop from the OTA, CMFB and bias cells with switch transistors and single-plate capacitors of their own, not from `spice/int1.spice` and `spice/int2.spice` | The loop is broken at the OTA gates and at CMC, which the integrator subcircuits do not expose | `int1_step` and the whole-circuit benches use the integrator subcircuits themselves |
+| `cs_ci`, `phase1_gain` and `phase2_gain` of `int2_ac` belong to the deck's own loop. Its switches are half the width of `sw_n` and `sw_tg`, it carries none of the 8 fF summing-node and 5 fF top-plate wire loads of `spice/int2.spice`, and the area and perimeter terms of the cap_cmim model put the Cs/Ci of its plates (12.88 um, and one 18.2 um Ci plate) 0.4 % above that of the equal 12.86 um units of `int2` | The existing figures of `int2_ac` were kept unchanged, and the ratios need the loop break at the OTA gates | `int2_step` runs `spice/int2.spice` itself, and its step sizes hold Cs/Ci together with the finite gain and the parasitics |
 | `tone_typ` counts noise in the in-band bins other than DC (bins 0 and 1) and the tone's three Hann bins, and does not scale for the bins left out | A 2048-point record has only 16 in-band bins | The figure is a short-record check of function against 60 dB; the specification's SNDR rows belong to the model |
 
 ## 6. Whole-circuit cost, stalls and the in-situ offsets
@@ -109,3 +110,10 @@ The input sampling gates of the first integrator are sw_boot cells: an NMOS swit
 The n+ drains on G and the n-well of the boost PMOS sit at up to 2.04 V (fast_1p32V_m40C, VIN = VCM + 0.25 V) against the substrate. That is a junction to the substrate only, whose breakdown is far above it; no gate oxide and no drain-to-source path carries more than VDD plus the edge transients above.
 
 | The second integrator's common mode read 14 to 18 mV below VCM at typical in `startup`, although `int2_ac` put its settled level at -4.6 mV | A switched-capacitor CMFB senses with a gain of one, so more loop gain would not help: its reference error and any charge error of each period reach the output undivided. Three parts were found. The VBN replica sat 4.6 to 6.7 mV from ota2's need (`out_cm_v` of `int2_ac` at the four corners with 46 um sinks). The comparator resets on the fall of P1, while the refresh capacitors were still on CMC, so its kick was sampled onto them. The largest part was the whole-circuit charge tolerance of 3e-13 C, which leaves a charge error on the floating CMFB nodes every period and moves the level by that charge over the 25 fF refresh capacitor: the same `startup` deck at typ_1p20V_27C read -5.3 to -5.9 mV with the default tolerance against -14 to -18 mV with 3e-13 | Refresh capacitors of 100 fF (a 100 fF copy alone gave -8 to -11 mV at typical), the CMC-side refresh switches on P1E so that they open before the comparator resets (-3.4 and +0.5 mV with both), and sinks at 45 um. `signoff sim signoff/sdm.toml startup` on this tree reads 2, 6, 13 and 0 cycles at typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C and fast_1p32V_m40C, with the second integrator's common mode at -1.0 to +3.8, -4.6 to +1.8, -9.5 to +2.5 and +2.8 to +9.7 mV over cycles 8 to 127 of those runs. `int2_ac` keeps 59.0 degrees of phase margin and 79.2 degrees of common-mode margin at worst over the four corners. The fast_1p32V_m40C run needed two repeats after stalls, and its end-of-phase-2 reading of +9.6 mV sits at the edge of a 10 mV aim |
+
+## 8. Calibration logic
+
+| Failure | Cause | Fix |
+|---|---|---|
+| cal_bench did not elaborate ("Unable to bind variable") | Icarus 13 does not pass a string parameter of one module on as the string parameter of an instance | The model keeps its default parameter file name, and each case runs vvp in a folder of its own that holds `model_parameters.txt` |
+| The model stopped on the first case's parameter file | The written value carried Python's quotes | Values are written bare |
