@@ -76,7 +76,7 @@ The first integrator samples its input through bootstrapped NMOS gates (`sw_boot
 
 `tone_typ` prints beside its SNDR the SNDR of the ideal loop fed the same input samples over the same 1024-cycle record (`ideal_sndr_db`, 73.9 dB in the run above). A record this short spreads the ideal loop's SNDR over 62 to 79 dB with the start state and tone phase, so `function_typ` shows that the modulator converts, not how well; the specification's SNDR belongs to the model.
 
-The rows of the real-number model (sndr_model and its stretch row, model_agreement), of the model-chosen trim code (offset_after_trim) and of the calibration logic's flow (the three cal_flow rows) have no bench yet. The calibration logic `rtl/sdm_cal.sv` meets cal_bench (0 failures in 21 cases around the model) and cal_reset (0 unknown outputs) in `signoff sim` on this tree, and is described in `doc/sdm_cal.md`. The `trim` bench runs five mismatch samples at every corner: a 41-cycle transient at code 0 gives the first integrator's whole input-referred offset by charge balance (`whole_offset_mv`) and the offsets of OTA1, OTA2 and the comparator, and a 282-cycle transient at the code that the whole offset gives reads the offset there over the 256-cycle sinc2 average (`offset_at_code_mv`). In the run above the offsets at that code were -0.12 to +0.31 mV.
+The rows of the real-number model (sndr_model and its stretch row, model_agreement) and of the model-chosen trim code (offset_after_trim) have no bench yet. The calibration logic `rtl/sdm_cal.sv` meets cal_bench (0 failures in 21 cases around the model) and cal_reset (0 unknown outputs) in `signoff sim` on this tree, and is described in `doc/sdm_cal.md`. Through the stock OpenROAD flow (`benches/cal_flow.py`) it meets the three cal_flow rows with 0.420 ns of setup slack at the slow corner, 0.127 ns of hold slack at the fast corner, both with a 5 % derate, and no routing or antenna violation (`doc/sdm_cal.md`, section 6). The `trim` bench runs five mismatch samples at every corner: a 41-cycle transient at code 0 gives the first integrator's whole input-referred offset by charge balance (`whole_offset_mv`) and the offsets of OTA1, OTA2 and the comparator, and a 282-cycle transient at the code that the whole offset gives reads the offset there over the 256-cycle sinc2 average (`offset_at_code_mv`). In the run above the offsets at that code were -0.12 to +0.31 mV.
 
 ngspice has no periodic noise analysis, so the noise figures are `.noise` estimates of the first integrator frozen in phase 2: the 1/f part referred like an offset, by (Cs + Ctop)/Cs, and the white part folded from the closed-loop noise bandwidth, both integrated from 977 Hz to 250 kHz, beside the kT/C of Cs.
 
@@ -132,6 +132,7 @@ A transient that stops with "timestep too small" is run again with a 0.3 ns step
 | `layout/` | KLayout Python scripts of the first integrator and of its picture |
 | `rtl/` | SystemVerilog: the calibration logic and the real-number model |
 | `benches/` | ngspice and Icarus testbenches and the scripts that measure them |
+| `flow/` | stock OpenROAD flow setup and timing script of the calibration logic |
 | `sdm/` | measurement code: bitstream sampling, sinc2, SNDR, ideal loop, settling, offsets, noise referral, trim step, start-up count, expected calibration results |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |

@@ -117,3 +117,14 @@ The n+ drains on G and the n-well of the boost PMOS sit at up to 2.04 V (fast_1p
 |---|---|---|
 | cal_bench did not elaborate ("Unable to bind variable") | Icarus 13 does not pass a string parameter of one module on as the string parameter of an instance | The model keeps its default parameter file name, and each case runs vvp in a folder of its own that holds `model_parameters.txt` |
 | The model stopped on the first case's parameter file | The written value carried Python's quotes | Values are written bare |
+
+## 9. Calibration logic through the stock flow
+
+The first two entries were met with a stand-in RTL of sdm_cal's ports, outside the tree, before `rtl/sdm_cal.sv` existed.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The clock tree stage stopped with RSZ-0060 (buffer limit) after 104 hold buffers | A hold margin of 0.2 ns on top of a clock uncertainty of 0.2 ns that applied to hold as well asked for 0.4 ns on every short register-to-register path | Uncertainty of 0.25 ns for setup and 0.05 ns for hold, and a hold margin of 0.05 ns |
+| Global and detailed routing took 43 s and 153 s of wall time for about 300 cells | The platform's Metal1 to Metal5 tracks miss the cell pins | Tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (`flow/cal/make_tracks.tcl`) and a layer adjustment of 0.3, which brought them to 11 s and 39 s |
+| The first STA session of `cal_flow` stopped with a segmentation fault | `sta::max_fanout_violation_count` crashes OpenROAD 26Q2 in a fresh session until `report_check_types` has run | `flow/cal/slack.tcl` writes the limit report first, and the bench failed as it should on the crash |
+| The root clock buffer of sdm_cal drove 16 branches against Liberty's fanout limit of 8 | With 100 um between clock buffers the tree of this 186 um die had no buffer between the root and the 16 branches | 50 um between clock buffers, after which no clock net drives more than 5 pins |

@@ -63,3 +63,30 @@ The figures below come from `signoff sim signoff/sdm.toml cal_bench --corner typ
 | cal_reset | cal_reset.unknown_outputs | 0 outputs | 0 |
 
 Every case raised DONE at cycle 2048. Generic Yosys synthesis (`synth -top sdm_cal` after `read_slang`) gives 68 falling-edge flip-flops and no latch.
+
+## 6. Stock flow
+
+`benches/cal_flow.py` takes `rtl/sdm_cal.sv` through the kit's stock OpenROAD flow on the ihp-sg13g2 platform, from synthesis to the merged GDS, with the setup in `flow/cal/`. The flow runs on 2 threads in a copy under the bench's run folder, and repairs the slow and fast Liberty corners (1.08 V, 125 C and 1.32 V, -40 C) together. The clock tree keeps Liberty's fanout limit of 8 with clusters of 8 sinks and a buffer every 50 um.
+
+After routing, `flow/cal/slack.tcl` times the final database with its extracted parasitics, one Liberty corner to a session, with cell and wire delays derated by 5 % (early × 0.95, late × 1.05). Setup slack is judged at the slow corner and hold slack at the fast corner. Routing violations are the detailed router's DRC count plus the nets that `check_antennas` flags. The bench exits non-zero on a failed step, a time-out, a missing report, an unparsed line, an unconstrained endpoint, or any slew, load or fanout beyond Liberty's limits.
+
+The interface is timed against CLK as listed below. The comparator changes D just after the rising edge, and the analog core takes SHORT and TRIM on the next rising edge.
+
+| Port | Max delay | Min delay | Basis |
+|---|---|---|---|
+| D (input) | 12 ns | 0 ns | 10 ns comparator decision limit plus 2 ns for its latch and wire |
+| RST_N (input) | 6.25 ns | 0 ns | Released by the chip's reset synchroniser on the rising edge |
+| SHORT, TRIM (output) | 2 ns | 0 ns | Switch drivers settled before the rising edge |
+| OFFSET_BEFORE, OFFSET_AFTER, DONE (output) | 6.25 ns | 0 ns | Read on the rising edge by the chip's logic |
+
+Clock uncertainty is 0.25 ns for setup and 0.05 ns for hold, every input is driven by sg13g2_buf_1, and every output carries 20 fF.
+
+The results below come from `signoff sim signoff/sdm.toml cal_flow --corner typ_1p20V_27C` on a fresh clone of commit db14b10 with an empty HOME. The flow itself does not depend on the corner.
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| cal_setup_slack | cal_flow.setup_slack_ns | at least 0 ns | 0.420 ns |
+| cal_hold_slack | cal_flow.hold_slack_ns | at least 0 ns | 0.127 ns |
+| cal_route_violations | cal_flow.route_violations | 0 violations | 0 |
+
+The worst setup path runs from D through the sinc2 adder and the keep decision to `magnitude[2]`, and the worst hold path ends at the SHORT register. Without the derate the flow's own report gives 0.590 ns of setup and 0.131 ns of hold slack. The block holds 695 cells on 9578 um² of a 34644 um² die, and the flow took 181.5 s of CPU in that run (165 s user and 20 s system for the whole `signoff sim`).
