@@ -129,10 +129,11 @@ module sdm_model #(
     $fclose(file);
 
     for (index = 0; index < COUNT; index++)
-      if (!seen[index])
-        $fatal(1, "sdm_model: %s has no %s", PARAMETERS,
-               index < SCALARS ? scalar_name(index) : gain_name(index < SCALARS + GAIN_POINTS ? 1 : 2,
-                                                               (index - SCALARS) % GAIN_POINTS));
+      if (!seen[index]) begin
+        if (index < SCALARS) name = scalar_name(index);
+        else name = gain_name(index < SCALARS + GAIN_POINTS ? 1 : 2, (index - SCALARS) % GAIN_POINTS);
+        $fatal(1, "sdm_model: %s has no %s", PARAMETERS, name);
+      end
   endtask
 
   // ---------------------------------------------------------------- random numbers
