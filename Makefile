@@ -10,7 +10,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
 # ----------------------------------------------------------------- targets
-.PHONY: all netlists layout picture test typ speed offset-before clean
+.PHONY: all netlists layout picture plots test typ speed offset-before clean
 
 all: netlists
 
@@ -34,6 +34,10 @@ build/int1.gds: layout/int1.py spice/int1.spice $(NETLISTS) | build
 # The layout picture in doc/ is committed; this target makes it again.
 picture: build/int1.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$< -rd out=doc/int1_layout.png -r layout/picture.py
+
+# The plots read the runs of signoff/sdm.toml; PLOT_OPTIONS="--sim" reads signoff sim runs instead
+plots:
+	python3 plots/plots.py $(PLOT_OPTIONS)
 
 test:
 	python3 -m pytest -q tests

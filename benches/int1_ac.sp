@@ -104,6 +104,7 @@ let tva = {$plotv}.tva
 let tvb = {$plotv}.tvb
 let ta = (tva*tia - 1)/(tva + tia + 2)
 let tb = (tvb*tib - 1)/(tvb + tib + 2)
+write loop.raw ta tb
 let ma = db(ta)
 let mb = db(tb)
 let pa = 180/pi*cph(ta)

@@ -78,3 +78,28 @@ def test_garbled_records_fail():
         spectrum.sndr_db(np.ones(10), 4)
     with pytest.raises(SpectrumError):
         spectrum.sndr_db(np.ones((2, POINTS)), 4)
+
+
+# ----------------------------------------------------------------- spectrum in dBFS
+
+@pytest.mark.parametrize("amplitude, expected", [(1.0, 0.0), (0.5, -6.0206)])
+def test_coherent_sine_reads_its_level_in_its_bin(amplitude, expected):
+    bins, level = spectrum.power_dbfs(tone(POINTS, 37, amplitude))
+    assert bins[37] == 37
+    assert level[37] == pytest.approx(expected, abs=1e-3)
+    assert level[37] == level.max()
+
+
+def test_averaged_records_of_one_tone_read_as_one():
+    single = spectrum.power_dbfs(tone(POINTS, 37, 0.5))[1]
+    averaged = spectrum.power_dbfs(np.tile(tone(POINTS, 37, 0.5), 4), records=4)[1]
+    assert averaged == pytest.approx(single)
+
+
+def test_garbled_stream_has_no_spectrum():
+    stream = tone(POINTS, 37, 0.5)
+    stream[5] = np.nan
+    with pytest.raises(SpectrumError):
+        spectrum.power_dbfs(stream)
+    with pytest.raises(SpectrumError):
+        spectrum.power_dbfs(stream[:-1], records=2)

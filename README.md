@@ -103,8 +103,9 @@ Its test step is `make test`, the project's pytest suite for the measurement cod
 | `make speed` | the 80-cycle cut of `tone_typ` on commit 0c6385f and on the working tree, each alone, and their CPU ratio |
 | `make crossings` | each block's shortest bench at the corner crossings, writing `doc/crossings.md` |
 | `make offset-before` | `trim` with the 256-cycle reading at code 0 as well, 5 samples at each corner |
+| `make plots` | `plots/plots.py`, writing the datasheet plots to `doc/*.png` from the runs of `signoff run signoff/sdm.toml`; `PLOT_OPTIONS="--sim"` reads the `signoff sim` folders of each bench instead, and `--corners` and `--only` narrow the plots to the runs that exist |
 
-The project needs these tools on the path: `signoff` (the sign-off command, `signoff help`), ngspice, xschem, KLayout, Icarus Verilog (iverilog and vvp), make and Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS from `signoff` counts as signed off.
+The project needs these tools on the path: `signoff` (the sign-off command, `signoff help`), ngspice, xschem, KLayout, Icarus Verilog (iverilog and vvp), make and Python 3 with NumPy, Matplotlib and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS from `signoff` counts as signed off.
 
 ## 4. Simulation time
 
@@ -135,4 +136,5 @@ A transient that stops with "timestep too small" is run again with a 0.3 ns step
 | `sdm/` | measurement code: bitstream sampling, sinc2, SNDR, ideal loop, settling, offsets, noise referral, trim step, start-up count, expected calibration results |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes, crossings and the layout picture |
+| `plots/` | the script of the datasheet plots |
+| `doc/` | design review, design notes, crossings, the layout picture and the datasheet plots |
