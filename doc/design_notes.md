@@ -128,3 +128,13 @@ The first two entries were met with a stand-in RTL of sdm_cal's ports, outside t
 | Global and detailed routing took 43 s and 153 s of wall time for about 300 cells | The platform's Metal1 to Metal5 tracks miss the cell pins | Tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (`flow/cal/make_tracks.tcl`) and a layer adjustment of 0.3, which brought them to 11 s and 39 s |
 | The first STA session of `cal_flow` stopped with a segmentation fault | `sta::max_fanout_violation_count` crashes OpenROAD 26Q2 in a fresh session until `report_check_types` has run | `flow/cal/slack.tcl` writes the limit report first, and the bench failed as it should on the crash |
 | The root clock buffer of sdm_cal drove 16 branches against Liberty's fanout limit of 8 | With 100 um between clock buffers the tree of this 186 um die had no buffer between the root and the 16 branches | 50 um between clock buffers, after which no clock net drives more than 5 pins |
+
+## 10. Real-number model and its benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| `rtl/sdm_model.sv` did not compile in Icarus at its Newton function | `solve` is an SystemVerilog keyword (constraint ordering) | The function is named `balance` |
+| The model's first uniform draws averaged 1.1e-11 instead of 0.5 | `$itor` of a 53-bit slice of the generator state kept only its low 32 bits as a signed integer | The uniform draw takes the top 31 bits |
+| The model's error for a missing parameter named none | Icarus 13 prints an empty string for a conditional operator between two string function calls in `$fatal` | The name is put in a variable first |
+| `trim` and `dc_transfer` stopped at slow_1p08V_85C and typ_1p20V_27C: phase-1 gain 0.998 below 1 | On int1's schematic, which carries no wire loads, the summing node holds almost no parasitic beside Ci, and mismatch moves the AC reading by 0.2 % | A phase-1 gain within 1 % below 1 is read as Cp = 0; the extraction reads 1.12 (Cp 0.25 pF) at typ_1p20V_27C |
+| The model's Cp leaves out OTA1's input gate capacitance | The injection source of `int1_ac` sits in series with the gates, so the gates lie beyond it and the phase gains do not see them | Open: the model's leak from finite gain is about the gate capacitance over Ci low, which moves its SNDR by far less than the record's scatter |
