@@ -133,8 +133,8 @@ The first two entries were met with a stand-in RTL of sdm_cal's ports, outside t
 
 | Failure | Cause | Fix |
 |---|---|---|
-| `rtl/sdm_model.sv` did not compile in Icarus at its Newton function | `solve` is an SystemVerilog keyword (constraint ordering) | The function is named `balance` |
+| `rtl/sdm_model.sv` did not compile in Icarus at its Newton function | `solve` is a SystemVerilog keyword (constraint ordering) | The function is named `balance` |
 | The model's first uniform draws averaged 1.1e-11 instead of 0.5 | `$itor` of a 53-bit slice of the generator state kept only its low 32 bits as a signed integer | The uniform draw takes the top 31 bits |
 | The model's error for a missing parameter named none | Icarus 13 prints an empty string for a conditional operator between two string function calls in `$fatal` | The name is put in a variable first |
 | `trim` and `dc_transfer` stopped at slow_1p08V_85C and typ_1p20V_27C: phase-1 gain 0.998 below 1 | On int1's schematic, which carries no wire loads, the summing node holds almost no parasitic beside Ci, and mismatch moves the AC reading by 0.2 % | A phase-1 gain within 1 % below 1 is read as Cp = 0; the extraction reads 1.12 (Cp 0.25 pF) at typ_1p20V_27C |
-| The model's Cp leaves out OTA1's input gate capacitance | The injection source of `int1_ac` sits in series with the gates, so the gates lie beyond it and the phase gains do not see them | Open: the model's leak from finite gain is about the gate capacitance over Ci low, which moves its SNDR by far less than the record's scatter |
+| The model's Cp leaves out OTA1's input gate capacitance | The injection source of `int1_ac` sits in series with the gates, so the gates lie beyond it and the phase gains do not see them | Open: the leak that the model computes from finite gain is low by that capacitance over Ci; its effect on the SNDR was not measured |
