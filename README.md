@@ -119,7 +119,7 @@ The record lengths are the shortest that the measurements allow.
 | `dc_transfer` | 24 warm-up cycles and one 256-cycle sinc2 reading at each of three levels | 846 | 4 |
 | `startup` | 32-cycle supply ramp, then 128 cycles, twice the startup row's 64 | 160 | 4 |
 
-That is 11,534 whole-circuit cycles a CI run before repeats. No planted fault reruns a whole-circuit bench: the OTA1 fault reruns `int1_ac` and the layout fault reruns LVS. `int1_step` holds its 100 ps step only through its two timed windows (a breakpoint grid) and runs at the 1 ns limit before them. `.ci/run` prints the CPU of all its simulations at the end: 13,734 s (229 minutes) in the run above, on a machine with 8 cores.
+That is 11,534 whole-circuit cycles a CI run before repeats. Of the planted faults, only the model fault reruns whole-circuit cycles, because `model_sndr` holds one in-situ transient of 41 cycles at each corner. The OTA1 fault reruns `int1_ac`, and the layout fault reruns LVS. `int1_step` holds its 100 ps step only through its two timed windows (a breakpoint grid) and runs at the 1 ns limit before them. `.ci/run` prints the CPU of all its simulations at the end: 13,734 s (229 minutes) in the run above, on a machine with 8 cores.
 
 A transient that stops with "timestep too small" is run again with a 0.3 ns step limit, then with 0.1 ns and last with 0.05 ns, and each whole-circuit bench prints its repeats as `retries`. In the run above 11 of the 29 whole-circuit bench runs repeated a transient at least once (3 once, 6 twice and 2 three times), so the run simulated about a third more whole-circuit cycles than the record lengths give. These stalls start in a Newton step through a half-resolved comparator latch, whose loop gain meets the integration formula's 1.5 C/h, and ngspice then hands the diverged iterate to every shorter step (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
 
