@@ -2,7 +2,7 @@
 
 ocotillo-sigma is the baseband ADC channel of a zero-IF receiver: a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator on IHP SG13G2. It is clocked at 32 MHz with a 250 kHz band (oversampling ratio 64) and runs from a 1.08 to 1.32 V supply over -40 to 85 C. Full scale is ±0.5 V differential, set by the bench references. The loop is the Boser-Wooley form with half-gain branches, and a 6-bit trim array on the first summing node takes out the loop's offset under a start-up calibration.
 
-Only what `signoff` reports as SIGNOFF PASS is signed off. The modulator is not signed off yet: the rows and parts that stand open are listed in `signoff/pending`, which CI prints.
+Only what `signoff` reports as SIGNOFF PASS is signed off. Both sign-off configurations reach SIGNOFF PASS in CI. Four items of the project's own stay open and are listed in `signoff/pending`, which CI prints: the whole-circuit testbenches on the first integrator's extraction, transients that stall and are repeated, the CPU of a CI run on a slower machine, and an overstress on the edges of the bootstrapped sampling gate.
 
 ## 1. Block diagram
 
@@ -49,40 +49,55 @@ The ports of `sdm_core` are listed below, in their netlist order.
 
 ## 2. Results
 
-The figures below come from the `.ci/run` of commit 4837896 on a clean clone with an empty HOME (started 00:23 UTC on 2026-12-24). The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from. Every figure in the table meets its limit; the rows and parts still open are listed in `signoff/pending`.
+The figures below come from the `.ci/run` of commit acccf29 on a clean clone with an empty HOME, started at 04:18 UTC on 2026-12-24. Both configurations gave SIGNOFF PASS, and every row of the specification is met at every corner except the stretch row, which gates nothing. The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from; rows with five mismatch samples give the range over them. The datasheet, `doc/datasheet.md`, describes the design and its results in full.
 
 | Row | Figure | Limit | From | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|---|---|---|
+| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.87 | 69.61 | 69.92 | 69.68 |
+| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.87 | 69.61 | 69.92 | 69.68 |
 | ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | extraction | 57.2 | 55.2 | 58.1 | 59.4 |
-| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 65.9 | 66.7 | 63.1 | 65.3 |
-| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.8 | 120.4 | 108.9 |
 | int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.71 | 9.83 | 8.19 |
-| int1_settling_extracted | int1_step.settle_ns (signoff/int1.toml) | ≤ 12 ns | extraction | 8.97 | 11.71 | 9.83 | 8.19 |
+| int1_settling_extracted | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.71 | 9.83 | 8.19 |
+| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 65.9 | 66.7 | 63.1 | 65.3 |
 | ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic | 66.4 | 61.6 | 59.0 | 70.3 |
+| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | schematic, model-chosen code | -0.06 to 0.18 | -0.12 to 0.12 | -0.12 to 0.18 | -0.06 to 0.31 |
+| power | tone_typ.power_mw | ≤ 3 mW | schematic | 1.43 |  |  |  |
+| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and schematic | 0.024 | 0.012 | 0.037 | 0.037 |
+| function_typ | tone_typ.sndr_db | ≥ 60 dB | schematic | 72.0 |  |  |  |
+| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | schematic | 0.09 | 0.16 | 0.04 | 0.05 |
+| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.8 | 120.4 | 108.9 |
 | ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic | 79.2 | 86.1 | 108.0 | 79.7 |
 | startup | startup.settle_cycles | ≤ 64 cycles | schematic | 2 | 6 | 11 | 0 |
-| function_typ | tone_typ.sndr_db | ≥ 60 dB | schematic | 72.0 |  |  |  |
-| power | tone_typ.power_mw | ≤ 3 mW | schematic | 1.43 |  |  |  |
-| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | schematic | 0.09 | 0.16 | 0.04 | 0.05 |
-| added_noise (own) | int1_ac.noise_total_uv | ≤ 30 uV, ≤ 25 uV at slow 85 C | extraction, `.noise` estimate | 18.8 | 19.6 | 15.7 | 17.2 |
+| cal_bench | cal_bench.failures | 0 cases | RTL and model | 0 |  |  |  |
+| cal_reset | cal_reset.unknown_outputs | 0 outputs | RTL | 0 |  |  |  |
+| cal_setup_slack | cal_flow.setup_slack_ns | ≥ 0 ns | routed, slow Liberty, 5 % derate | 0.420 |  |  |  |
+| cal_hold_slack | cal_flow.hold_slack_ns | ≥ 0 ns | routed, fast Liberty, 5 % derate | 0.127 |  |  |  |
+| cal_route_violations | cal_flow.route_violations | 0 | routed | 0 |  |  |  |
+| residual_agreement (own) | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and schematic | 0.000 | 0.061 to 0.122 | 0.061 to 0.122 | 0.000 to 0.122 |
+| added_noise (own) | int1_ac.noise_total_uv | ≤ 30 uV | extraction, .noise estimate | 18.8 | 19.6 | 15.7 | 17.2 |
+| added_noise_slow_hot (own) | int1_ac.noise_total_uv | ≤ 25 uV | extraction, .noise estimate |  | 19.6 |  |  |
+| ota1_noise_slow_hot (own) | int1_ac.noise_ota1_uv | ≤ 18 uV | extraction, .noise estimate |  | 10.7 |  |  |
 | trim_step (own) | trim_step.trim_step_mv | 0.55 to 0.70 mV | extraction | 0.634 | 0.630 | 0.605 | 0.639 |
 | trim_range (own) | trim_step.trim_range_mv | ≥ 18 mV | extraction | 19.7 | 19.5 | 18.8 | 19.8 |
+| trim_code0_repeat (own) | trim_step.code0_spread_mv | ≤ 0.1 mV | extraction | 0.011 | 0.007 | 0.022 | 0.028 |
 | comp_decision (own) | comp.decision_ns | ≤ 10 ns | schematic | 0.88 | 1.91 | 4.85 | 0.50 |
+| comp_wrong (own) | comp.wrong_decisions | 0 | schematic | 0 | 0 | 0 | 0 |
+| comp_both_high (own) | comp.both_high | 0 | schematic | 0 | 0 | 0 | 0 |
 | input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic | 0.043 | 0.068 | 0.065 | 0.030 |
 
-"Extraction" means the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics; "schematic" means every block on its schematic. The drawn block has no estimated wire loads any more, and the whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) simulate its schematic without them, because its extraction holds 686 transistors against 107 and would more than triple their CPU; that stands in `signoff/pending`. About 0.55 fF of wiring capacitance between each trim unit's top plate and its bottom plate remains on the extraction. It does not scale with the MIM corner (±10 % at cap bcs and wcs) as the units and Cs do, so it moves the trim step by about ±0.5 % between the fast and slow corners.
+"Model" means the real-number model `rtl/sdm_model.sv` with the block figures of that corner, "extraction" the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. The whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) and the in-situ transient of `model_sndr` simulate the first integrator's schematic, without wire loads, because its extraction holds 686 transistors against 107 and would more than triple their CPU; that stands in `signoff/pending`.
 
-The first integrator samples its input through bootstrapped NMOS gates (`sw_boot`), whose 665 fF boost capacitor holds the gate about VDD above the input through phase 1. The boost capacitor shares its charge with about 115 fF on the drawn gate, and with the first cut of 340 fF one side settled too slowly at ss, bcs, 1.08 V, -40 C (see `doc/design_notes.md`, section 7). At fast_1p32V_m40C the gate's turn-off puts up to 1.53 V across two PMOS gate oxides for about 30 ps, which stands in `signoff/pending`.
+`model_sndr` runs `int1_ac`, `int1_step`, `int2_ac` and `int2_step` at the corner, measures the trim unit and the second integrator's Cs, takes the offsets from a 41-cycle in-situ transient, and runs the model over the -6 dBFS tone for four records of 65536 cycles, whose Hann spectra are averaged. `dc_transfer` runs the model beside the transistors at -0.25, 0 and +0.25 V with the same block figures and the offsets of the first 16 cycles of its own 0 V run. `trim` takes the offsets of each mismatch sample in situ, lets the model with `sdm_cal` choose the code in Icarus, and reads the transistors at that code; the model's prediction of that residual is held to the transistors' by the own row residual_agreement. The noise in the model and in the noise rows is a `.noise` estimate: ngspice has no periodic noise analysis, so the first integrator is frozen in phase 2, its 1/f part is referred like an offset and its white part is folded from the closed-loop bandwidth.
 
 `tone_typ` prints beside its SNDR the SNDR of the ideal loop fed the same input samples over the same 1024-cycle record (`ideal_sndr_db`, 73.9 dB in the run above). A record this short spreads the ideal loop's SNDR over 62 to 79 dB with the start state and tone phase, so `function_typ` shows that the modulator converts, not how well; the specification's SNDR belongs to the model.
 
-The rows of the real-number model (sndr_model and its stretch row, model_agreement) and of the model-chosen trim code (offset_after_trim) have no bench yet. The calibration logic `rtl/sdm_cal.sv` meets cal_bench (0 failures in 21 cases around the model) and cal_reset (0 unknown outputs) in `signoff sim` on this tree, and is described in `doc/sdm_cal.md`. Through the stock OpenROAD flow (`benches/cal_flow.py`) it meets the three cal_flow rows with 0.420 ns of setup slack at the slow corner, 0.127 ns of hold slack at the fast corner, both with a 5 % derate, and no routing or antenna violation (`doc/sdm_cal.md`, section 6). The `trim` bench runs five mismatch samples at every corner: a 41-cycle transient at code 0 gives the first integrator's whole input-referred offset by charge balance (`whole_offset_mv`) and the offsets of OTA1, OTA2 and the comparator, and a 282-cycle transient at the code that the whole offset gives reads the offset there over the 256-cycle sinc2 average (`offset_at_code_mv`). In the run above the offsets at that code were -0.12 to +0.31 mV.
+The calibration logic `rtl/sdm_cal.sv` is described in `doc/sdm_cal.md`. Its flow script `benches/cal_flow.py` takes it through the kit's stock OpenROAD flow on ihp-sg13g2 and times the routed block at the slow and fast Liberty corners with a 5 % derate.
 
-ngspice has no periodic noise analysis, so the noise figures are `.noise` estimates of the first integrator frozen in phase 2: the 1/f part referred like an offset, by (Cs + Ctop)/Cs, and the white part folded from the closed-loop noise bandwidth, both integrated from 977 Hz to 250 kHz, beside the kT/C of Cs.
+The first integrator's layout passes DRC and LVS in `signoff run signoff/int1.toml`, its area is 1.051e5 um2, and its planted fault (a trim unit of bit 3 moved to bit 4) is caught by LVS. A picture is in `doc/int1_layout.png`, made by `make picture` (`layout/picture.py`), and the plots of the datasheet are made by `make plots`.
 
-The first integrator's layout passes DRC and LVS in `signoff run signoff/int1.toml` (SIGNOFF PASS in the run above), its area is 1.051e5 um2, and its planted fault (a trim unit of bit 3 moved to bit 4) is caught by LVS. A picture is in `doc/int1_layout.png`, made by `make picture` (`layout/picture.py`).
+The first integrator samples its input through bootstrapped NMOS gates (`sw_boot`). At fast_1p32V_m40C two of the gate's thin-oxide terminal pairs see up to 1.49 V on the clock edges, which stands in `signoff/pending`.
 
-The crossings of the specification's ranges (ss and ff transistors against the other capacitor corner, and fast and hot at the lowest supply) are in `doc/crossings.md`, made by `make crossings` on commit 4837896, where every row was met at every crossing.
+The crossings of the specification's ranges (ss and ff transistors against the other capacitor corner, and fast and hot at the lowest supply) are in `doc/crossings.md`, made by `make crossings` on commit 4837896, where every row was met at every crossing. The model did not exist then and was not run at the crossings.
 
 ## 3. Running it
 
@@ -105,11 +120,11 @@ Its test step is `make test`, the project's pytest suite for the measurement cod
 | `make offset-before` | `trim` with the 256-cycle reading at code 0 as well, 5 samples at each corner |
 | `make plots` | `plots/plots.py`, writing the datasheet plots to `doc/*.png` from the runs of `signoff run signoff/sdm.toml`; `PLOT_OPTIONS="--sim"` reads the `signoff sim` folders of each bench instead, and `--corners` and `--only` narrow the plots to the runs that exist |
 
-The project needs these tools on the path: `signoff` (the sign-off command, `signoff help`), ngspice, xschem, KLayout, Icarus Verilog (iverilog and vvp), make and Python 3 with NumPy, Matplotlib and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS from `signoff` counts as signed off.
+The project needs these tools on the path: `signoff` (the sign-off command, `signoff help`), ngspice, xschem, KLayout, Icarus Verilog (iverilog and vvp), Yosys and OpenROAD with the stock flow under `$FLOW_HOME`, make and Python 3 with NumPy, Matplotlib and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS from `signoff` counts as signed off.
 
 ## 4. Simulation time
 
-`make speed` (run alone from 01:07 to 01:12 UTC on 2026-12-24, after the CI run above) ran the 80-cycle cut of `tone_typ` at typ_1p20V_27C on commit 0c6385f (84.9 s of CPU) and on the tree of commit 7515f6c (30.5 s), one after the other: a ratio of 0.36, or 0.38 s of CPU a cycle. The gain comes from the static trim switches and the shorter clock generator, from a charge tolerance of 1e-13 C with a 1 ns step limit in the whole-circuit decks that judge bit densities and spectra, and from 300 ps bench clock edges. At 3e-13 C the ratio was 0.23, but the truncation test then missed the comparator's regeneration (`doc/design_notes.md`, section 6), and the bootstrapped sampling gates added devices since. The ratio misses the 0.3 aimed at and stands in `signoff/pending`. On a machine 3.4 times slower with 2 cores, a CI run would need several hours, so the whole-circuit runs do not yet fit every machine that CI may get.
+`make speed` (run alone from 01:07 to 01:12 UTC on 2026-12-24, after the CI run of commit 4837896) ran the 80-cycle cut of `tone_typ` at typ_1p20V_27C on commit 0c6385f (84.9 s of CPU) and on the tree of commit 7515f6c (30.5 s), one after the other: a ratio of 0.36, or 0.38 s of CPU a cycle. The whole-circuit decks have not changed since. The gain comes from the static trim switches and the shorter clock generator, from a charge tolerance of 1e-13 C with a 1 ns step limit in the whole-circuit decks that judge bit densities and spectra, and from 300 ps bench clock edges. At 3e-13 C the ratio was 0.23, but the truncation test then missed the comparator's regeneration (`doc/design_notes.md`, section 6), and the bootstrapped sampling gates added devices since. The ratio misses the 0.3 aimed at and stands in `signoff/pending`. On a machine 3.4 times slower with 2 cores, a CI run would need several hours, so the whole-circuit runs do not yet fit every machine that CI may get.
 
 The record lengths are the shortest that the measurements allow.
 
@@ -117,12 +132,13 @@ The record lengths are the shortest that the measurements allow.
 |---|---|---|---|
 | `tone_typ` | 24 warm-up cycles, then 1024 for the spectrum (tone in bin 3, 93.75 kHz) | 1050 | 1 |
 | `trim` | 24 warm-up cycles and 16 in situ at code 0, then 24 and a 256-cycle sinc2 reading at the chosen code | 41 + 282 | 20 (5 samples at 4 corners) |
-| `dc_transfer` | 24 warm-up cycles and one 256-cycle sinc2 reading at each of three levels | 846 | 4 |
+| `dc_transfer` | 24 warm-up cycles and one 256-cycle sinc2 reading at each of three levels; the model's offsets come from the first 16 cycles of the 0 V run | 846 | 4 |
 | `startup` | 32-cycle supply ramp, then 128 cycles, twice the startup row's 64 | 160 | 4 |
+| `model_sndr` | 24 warm-up cycles and 16 in situ at code 0 for the model's offsets | 41 | 4, and 4 more under the model fault |
 
-That is 11,534 whole-circuit cycles a CI run before repeats. Of the planted faults, only the model fault reruns whole-circuit cycles, because `model_sndr` holds one in-situ transient of 41 cycles at each corner. The OTA1 fault reruns `int1_ac`, and the layout fault reruns LVS. `int1_step` holds its 100 ps step only through its two timed windows (a breakpoint grid) and runs at the 1 ns limit before them. `.ci/run` prints the CPU of all its simulations at the end: 13,734 s (229 minutes) in the run above, on a machine with 8 cores.
+That is 11,862 whole-circuit cycles a CI run before repeats, planted faults included. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through its two timed windows (a breakpoint grid) and runs at the 1 ns limit before them. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 18,578 s (310 minutes) in the run of commit acccf29, which took 59 minutes on a machine with 8 cores, without the model fault, which was added after it.
 
-A transient that stops with "timestep too small" is run again with a 0.3 ns step limit, then with 0.1 ns and last with 0.05 ns, and each whole-circuit bench prints its repeats as `retries`. In the run above 11 of the 29 whole-circuit bench runs repeated a transient at least once (3 once, 6 twice and 2 three times), so the run simulated about a third more whole-circuit cycles than the record lengths give. These stalls start in a Newton step through a half-resolved comparator latch, whose loop gain meets the integration formula's 1.5 C/h, and ngspice then hands the diverged iterate to every shorter step (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
+A transient that stops with "timestep too small" is run again with a 0.3 ns step limit, then with 0.1 ns and last with 0.05 ns, and each whole-circuit bench prints its repeats as `retries`. In the run of commit acccf29, 12 of the 33 whole-circuit bench runs repeated a transient at least once (4 once, 6 twice and 2 three times). These stalls start in a Newton step through a half-resolved comparator latch, whose loop gain meets the integration formula's 1.5 C/h, and ngspice then hands the diverged iterate to every shorter step (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
 
 ## 5. Layout of the repository
 
