@@ -11,8 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "rtl" / "sdm_model.sv"
-TONE_BENCH = ROOT / "benches" / "model_tone.sv"
-DC_BENCH = ROOT / "benches" / "model_dc.sv"
+BENCH = ROOT / "benches" / "model_bench.sv"
 FILE_NAME = "model_parameters.txt"
 
 SCALARS = (
@@ -206,7 +205,7 @@ def tone(folder, parameters, points, records, tone_bin, amplitude, warm_up=4096,
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write(folder / FILE_NAME, parameters, comment)
-    compiled = compile_bench(folder, TONE_BENCH)
+    compiled = compile_bench(folder, BENCH)
     count = points * records
     run(folder, compiled, {
         "bits": "bits.txt", "warm_up": warm_up, "cycles": count, "points": points,
@@ -220,7 +219,7 @@ def dc(folder, parameters, level=0.0, code=0, short=False, cycles=256, warm_up=2
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write(folder / FILE_NAME, parameters, comment)
-    compiled = compile_bench(folder, DC_BENCH)
+    compiled = compile_bench(folder, BENCH)
     run(folder, compiled, {
         "bits": "bits.txt", "warm_up": warm_up, "cycles": cycles, "level": f"{level:.9g}",
         "short": int(short), "code": code,

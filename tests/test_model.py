@@ -176,12 +176,12 @@ def test_model_rejects_bad_parameter_files(tmp_path, change, message):
     model.write(tmp_path / model.FILE_NAME, model.ideal())
     path = tmp_path / model.FILE_NAME
     path.write_text(change(path.read_text()))
-    compiled = model.compile_bench(tmp_path, model.DC_BENCH)
+    compiled = model.compile_bench(tmp_path, model.BENCH)
     with pytest.raises(ModelError, match=message):
         model.run(tmp_path, compiled, {"bits": "bits.txt", "warm_up": 1, "cycles": 4})
 
 
 def test_model_fails_without_parameter_file(tmp_path):
-    compiled = model.compile_bench(tmp_path, model.DC_BENCH)
+    compiled = model.compile_bench(tmp_path, model.BENCH)
     with pytest.raises(ModelError, match="cannot open"):
         model.run(tmp_path, compiled, {"bits": "bits.txt", "warm_up": 1, "cycles": 4})
