@@ -92,7 +92,7 @@ def core_deck(title, header, netlist, cycles, data_file, differential=0.0, short
     """Text of a transient deck around xcore with its bench sources.
 
     The input is a DC differential level in volts around VCM. Every source
-    sits behind a series resistor and the clock has 100 ps edges.
+    sits behind a series resistor and the clock has 300 ps edges.
     """
     core_files = core_files or [ROOT / name for name in CORE_FILES]
     levels = trim_levels(code)
