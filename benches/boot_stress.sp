@@ -19,15 +19,21 @@ rclk  clk_s clk 50
 cclk  clk   0   1p
 xclk  dd ss clk p1 enb ene p2 p2b p2e clkgen
 
-vd    d_s   0 pulse(0 {vdd} {0.25*tck} 100p 100p {tck-100p} {2*tck})
+* D moves in phase 1. At a quarter period, on the 31.25 ns grid, the
+* transient stopped at both slow corners with a timestep of 6e-24 s on its
+* falling edge, so it moves at 0.3 of the period instead.
+vd    d_s   0 pulse(0 {vdd} {0.3*tck} 100p 100p {tck-100p} {2*tck})
 rd    d_s   d 50
-vdb   db_s  0 pulse({vdd} 0 {0.25*tck} 100p 100p {tck-100p} {2*tck})
+vdb   db_s  0 pulse({vdd} 0 {0.3*tck} 100p 100p {tck-100p} {2*tck})
 rdb   db_s  db 50
 xdac  dd ss p2 d db dp dpb dn dnb dacdrv
 
-vrp   vrefp 0 {vcm+0.25}
-vrn   vrefn 0 {vcm-0.25}
-vtop  top   0 0.30
+vrp   vrefp_s 0 {vcm+0.25}
+rrp   vrefp_s vrefp 10
+vrn   vrefn_s 0 {vcm-0.25}
+rrn   vrefn_s vrefn 10
+vtop  top_s 0 0.30
+rtop  top_s top 10
 vin   in_s  0 {vin}
 rin   in_s  in 50
 
