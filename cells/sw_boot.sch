@@ -16,8 +16,8 @@ C {lab_pin.sym} -100 -440 0 0 {name=l1 lab=VDD}
 N -100 440 700 440 {lab=VSS}
 C {lab_pin.sym} -100 440 0 0 {name=l2 lab=VSS}
 T {boost capacitor, charged to VDD while off} -140 -520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -370 0 0 {name=MT l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {recharges CT within phase 2} -230 -410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -370 0 0 {name=MT l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6 um: feeds G's first charge from VDD, so CB stays above ground} -330 -410 0 0 0.15 0.15 {}
 N 20 -400 20 -440 {lab=VDD}
 N 20 -340 20 -300 {lab=CT}
 N 20 -370 50 -370 {lab=CT}
@@ -89,8 +89,8 @@ N 420 -220 450 -220 {lab=CT}
 N 450 -220 450 -300 {lab=CT}
 N 420 -190 420 -130 {lab=G}
 N 420 -130 420 -70 {lab=G}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -40 0 0 {name=MC l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode: MOF never sees VDD + A} 460 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -40 0 0 {name=MC l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, 16 um: X stays up until G has fallen} 460 -60 0 0 0.15 0.15 {}
 N 380 -40 340 -40 {lab=VDD}
 C {lab_pin.sym} 340 -40 0 0 {name=l12 lab=VDD}
 N 420 -40 450 -40 {lab=VSS}
