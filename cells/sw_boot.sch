@@ -17,7 +17,7 @@ N -100 440 700 440 {lab=VSS}
 C {lab_pin.sym} -100 440 0 0 {name=l2 lab=VSS}
 T {boost capacitor, charged to VDD while off} -140 -520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -370 0 0 {name=MT l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {6 um: feeds G's first charge from VDD, so CB stays above ground} -330 -410 0 0 0.15 0.15 {}
+T {6 um: G's first charge comes from VDD, not from the plates} -330 -410 0 0 0.15 0.15 {}
 N 20 -400 20 -440 {lab=VDD}
 N 20 -340 20 -300 {lab=CT}
 N 20 -370 50 -370 {lab=CT}

@@ -2,7 +2,7 @@
 
 ocotillo-sigma is the baseband ADC channel of a zero-IF receiver: a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator on IHP SG13G2. It is clocked at 32 MHz with a 250 kHz band (oversampling ratio 64) and runs from a 1.08 to 1.32 V supply over -40 to 85 C. Full scale is ±0.5 V differential, set by the bench references. The loop is the Boser-Wooley form with half-gain branches, and a 6-bit trim array on the first summing node takes out the loop's offset under a start-up calibration.
 
-Only what `signoff` reports as SIGNOFF PASS is signed off. Both sign-off configurations reach SIGNOFF PASS in CI. Four items of the project's own stay open and are listed in `signoff/pending`, which CI prints: the whole-circuit testbenches on the first integrator's extraction, transients that stall and are repeated, the CPU of a CI run on a slower machine, and an overstress on the edges of the bootstrapped sampling gate.
+Only what `signoff` reports as SIGNOFF PASS is signed off. Both sign-off configurations reach SIGNOFF PASS in CI. Three items of the project's own stay open and are listed in `signoff/pending`, which CI prints: the whole-circuit testbenches on the first integrator's extraction, transients that stall and are repeated, and the CPU of a CI run on a slower machine.
 
 ## 1. Block diagram
 
@@ -95,7 +95,7 @@ The calibration logic `rtl/sdm_cal.sv` is described in `doc/sdm_cal.md`. Its flo
 
 The first integrator's layout passes DRC and LVS in `signoff run signoff/int1.toml`, its area is 1.051e5 um2, and its planted fault (a trim unit of bit 3 moved to bit 4) is caught by LVS. A picture is in `doc/int1_layout.png`, made by `make picture` (`layout/picture.py`), and the plots of the datasheet are made by `make plots`.
 
-The first integrator samples its input through bootstrapped NMOS gates (`sw_boot`). At fast_1p32V_m40C two of the gate's thin-oxide terminal pairs see up to 1.49 V on the clock edges, which stands in `signoff/pending`.
+The first integrator samples its input through bootstrapped NMOS gates (`sw_boot`). The testbench `boot_stress` holds every gate, drain and source pair of the gate to 1.40 V on the clock edges (own row boot_oxide_stress).
 
 The crossings of the specification's ranges (ss and ff transistors against the other capacitor corner, and fast and hot at the lowest supply) are in `doc/crossings.md`, made by `make crossings` on commit 4837896, where every row was met at every crossing. The model did not exist then and was not run at the crossings.
 

@@ -276,7 +276,6 @@ The items below were not run or stay open, and each open one stands in `signoff/
 | Whole circuit on the extraction | The whole-circuit testbenches simulate int1's schematic, whose extraction holds 686 transistors against 107 |
 | Stalled transients | 12 of the 33 whole-circuit testbench runs repeated a transient at a shorter step (4 once, 6 twice, 2 three times) |
 | CPU of a CI run | `make speed` reads 0.36 of the first cut's CPU a cycle against 0.3, and a CI run does not fit two cores of a slower machine in 120 minutes |
-| Sampling gate edges | At fast_1p32V_m40C two thin-oxide terminal pairs of `sw_boot` see up to 1.49 V for tens of picoseconds on the clock edges |
 | Periodic noise | ngspice has no periodic noise analysis, so every noise figure is a `.noise` estimate |
 | Stretch row | The model reads 69.6 to 69.9 dB against the 74 dB stretch row, which gates nothing |
 | Crossings | `doc/crossings.md` holds the block testbenches at the corner crossings, run on commit 4837896, before the model existed; the model was not run at the crossings |

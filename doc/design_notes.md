@@ -105,7 +105,9 @@ The input sampling gates of the first integrator are sw_boot cells: an NMOS swit
 | `switch_ron` transient stalled at the turn-off edge at slow_1p08V_m40C at reltol = 1e-3, and its operating point failed at 1e-4 | G falls by 1.9 V in 50 ps at that edge | The transient runs at reltol = 1e-4 from zero (uic), and the first cycle settles the clock generator and the boost capacitor |
 | `trim_step` at the crossing ss_bcs_1p08V_m40C read +7.70 mV at code 0 and a code-0 spread of 2.88 mV, with v1 rising about 5 mV a cycle (build/crossings/runs/trim_step/ss_bcs_1p08V_m40C). The same run on the trim layout branch read -0.14 mV and on the CMFB branch +0.16 mV, and on the sampling gate branch +9.68 mV | On the extraction the 340 fF capacitor lifted G only 0.63 to 0.70 V above VCM at ss, -40 C, since G carries about 115 fF. At bcs the P-side gate, which has more wiring on G and CT than the N side, reached VCM + 0.4 V only 8 ns into phase 1, so a bottom plate that started at VREFP still sat 14 to 21 mV above VIP when P1E fell. This happens in every other cycle on one side only, so it reads as a constant charge (saved nodes of the same deck, 40 cycles at ss_bcs and ss_typ) | Boost capacitor 21 um square (665 fF). The same crossing reads -0.55 mV at code 0, a spread of 0.017 mV and a step of 0.622 mV |
 | The larger lift raises the largest transient across MP and MNP (G to N, after P1E falls) from 1.40 to 1.53 V, and across MND from 1.39 to 1.44 V, at fast_1p32V_m40C with VIN = VCM + 0.25 V (cell alone with the bench clock, a design deck not kept) | The falling P1E pulls the floating node N from VIN down by 0.42 V through MND's gate, about 50 ps before G falls, and G now sits 0.14 V higher | An NMOS (MNH, 1 um) from N to the bottom plate, gated by G, holds N at the input until G has fallen below the input plus a threshold, which is also where MNP starts to lift N. In a transient of three cells alone with the bench clock, at VCM - 0.25 V, VCM and VCM + 0.25 V (a design deck not kept, run through `signoff sim` at fast_1p32V_m40C and typ_1p20V_27C), G to N peaks at 1.37 and 1.25 V, against 1.57 and 1.45 V without MNH in the same deck. No pair of MP, MNP or MNH then exceeds 1.39 and 1.27 V, which is what the clock phases alone reach (1.385 and 1.267 V). `switch_ron` reads 0.030 ns and a boosted Vgs of 1.11 V at fast_1p32V_m40C, 0.065 ns and 0.96 V at slow_1p08V_m40C, 0.043 ns at typ_1p20V_27C and 0.068 ns at slow_1p08V_85C. `signoff run signoff/int1.toml` passes with MNH drawn |
-| The same deck shows two pairs still over 1.4 V at fast_1p32V_m40C. MC's drain to source reaches 1.49 V at VCM + 0.25 V (1.43 V at typ_1p20V_27C), and MND's gate to the bottom plate 1.43 V at every input level (1.32 V at typ_1p20V_27C) | MOF pulls X to ground at turn-off while G still sits at the input plus the lift. MND's gate carries the clock's own overshoot to 1.385 V while the bottom plate dips under ground as G charges at turn-on | Open |
+| The same deck shows two pairs still over 1.4 V at fast_1p32V_m40C. MC's drain to source reaches 1.49 V at VCM + 0.25 V (1.43 V at typ_1p20V_27C), and MND's gate to the bottom plate 1.43 V at every input level (1.32 V at typ_1p20V_27C) | MOF pulls X to ground at turn-off while G still sits at the input plus the lift. MND's gate carries the clock's own overshoot to 1.385 V while the bottom plate dips under ground as G charges at turn-on | `benches/boot_stress.sp` now repeats that deck and is kept (row boot_oxide_stress, at most 1.40 V). On the old sizes its first version read 1.462 V on MC's drain to source at VCM + 0.25 V, 1.431 V on MND's gate to the bottom plate and 1.407 V on MND's gate to N at fast_1p32V_m40C. The bottom plate fell to -0.11 V while P1E had already settled at 1.32 V: until MI turns on, G's first charge comes from the floating plates, because MT (2 um) feeds too little from VDD. MT at 6 um holds that dip to -0.02 V. MC at 16 um keeps X higher while MOF pulls it down, so that G follows X closely. In the same deck at fast_1p32V_m40C with the cell netlist edited, MC's drain to source still read 1.448 V with MT alone and 1.408 V with MOF at 2 um alone. MOF at 2 um with MT read 1.392 V but opened the gate 20 to 30 ps later, so MC was widened instead. `signoff sim signoff/sdm.toml boot_stress` reads 1.287, 1.246, 1.311 and 1.383 V at typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C and fast_1p32V_m40C. At fast_1p32V_m40C MC's drain to source is 1.331 V and MND's pairs 1.326 and 1.349 V, and the largest pair is MOF's gate to source at 1.383 V, the overshoot of P1B itself. MC's drain and MT's gate add to G's load, so `switch_ron` reads 0.046, 0.073, 0.070 and 0.033 ns at the same four corners, with a boosted Vgs of at least 0.937 V. `trim_step` at slow_1p08V_m40C reads a step of 0.605 mV, a range of 18.76 mV and a code-0 spread of 0.009 mV, and `signoff run signoff/int1.toml` passes with extracted settling of 8.97, 11.71, 9.83 and 8.19 ns |
+| `boot_stress` first read 2.03 V, MNH's gate to bulk at VCM + 0.25 V at fast_1p32V_m40C on the old sizes | G stands at the input plus the lift over the substrate while MNH, MI and MS are on, and then their channels, not the substrate, face the gate oxide | Gate to bulk is counted only while the gate is below both source and drain, where it bounds the oxide voltage. A stand-in gate in `tests/test_boot_stress.py` shows both cases |
+| `boot_stress` stopped at both slow corners with a timestep of 6e-24 s at 39.06 ns, on the falling edge of the DAC data | Not traced. The typical and fast runs completed with the same edge | D moves at 0.3 of the period, and every corner completes |
 
 The n+ drains on G and the n-well of the boost PMOS sit at up to 2.04 V (fast_1p32V_m40C, VIN = VCM + 0.25 V) against the substrate. That is a junction to the substrate only, whose breakdown is far above it; no gate oxide and no drain-to-source path carries more than VDD plus the edge transients above.
 
