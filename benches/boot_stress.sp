@@ -11,6 +11,7 @@
 * two static short gates of int1, and B carries Cs with the DAC switches,
 * whose level alternates between VREFP and VREFN every cycle.
 .subckt boot_level vdd vin=0.6
+* rails copied inside, so that every node of a pair is named in the level
 vdd_copy dd  vdd 0
 vss_copy ss  0   0
 
@@ -19,9 +20,9 @@ rclk  clk_s clk 50
 cclk  clk   0   1p
 xclk  dd ss clk p1 enb ene p2 p2b p2e clkgen
 
-* D moves in phase 1. At a quarter period, on the 31.25 ns grid, the
-* transient stopped at both slow corners with a timestep of 6e-24 s on its
-* falling edge, so it moves at 0.3 of the period instead.
+* D moves in phase 1. At a quarter period the transient stopped at both
+* slow corners with a timestep of 6e-24 s on its falling edge, so it moves
+* at 0.3 of the period instead.
 vd    d_s   0 pulse(0 {vdd} {0.3*tck} 100p 100p {tck-100p} {2*tck})
 rd    d_s   d 50
 vdb   db_s  0 pulse({vdd} 0 {0.3*tck} 100p 100p {tck-100p} {2*tck})
