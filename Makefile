@@ -10,7 +10,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
 # ----------------------------------------------------------------- targets
-.PHONY: all netlists layout picture plots test typ speed offset-before clean
+.PHONY: all netlists layout merged picture plots test typ speed offset-before clean
 
 all: netlists
 
@@ -31,6 +31,16 @@ layout: build/int1.gds
 build/int1.gds: layout/int1.py spice/int1.spice $(NETLISTS) | build
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=$@ -r $<
 
+merged: build/int1_merged.spice
+
+# Magic writes every finger as its own device, so signoff simulates a copy
+# with the parallel fingers merged. The extraction is made through
+# signoff/int1.toml because the extracted key in signoff/sdm.toml makes
+# signoff extract write the merged copy back instead of Magic's netlist.
+build/int1_merged.spice: build/int1.gds sdm/merge_fingers.py
+	signoff extract signoff/int1.toml int1
+	python3 -m sdm.merge_fingers build/extracted/int1.spice $@
+
 # The layout picture in doc/ is committed; this target makes it again.
 picture: build/int1.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$< -rd out=doc/int1_layout.png -r layout/picture.py
@@ -49,7 +59,7 @@ typ: netlists
 
 # CPU per whole-circuit cycle against the first transistor landing, each run alone
 SPEED_BASE := 0c6385f
-speed: netlists
+speed: netlists merged
 	cd benches && python3 speed.py $(SPEED_BASE) 80
 
 # 256-cycle offset at code 0 besides the in-situ offsets, 5 samples at each corner
