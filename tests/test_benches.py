@@ -323,3 +323,25 @@ def test_trim_block_offsets(comparator, ota1, ota2):
     assert found["comp_resolution"] < 3e-3
     assert found["ota1"] == pytest.approx(ota1, abs=1e-6)
     assert found["ota2"] == pytest.approx(ota2, abs=1e-6)
+
+
+# ----------------------------------------------------------------- speed cut
+
+def test_speed_cut_swaps_int1_for_the_given_netlist():
+    import speed
+    merged = ROOT / "build" / "int1_merged.spice"
+    text = speed.cut_deck(ROOT, 80, "* header", merged)
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert str(merged) in includes
+    assert not any(name.endswith("/spice/int1.spice") for name in includes)
+    assert str(ROOT / "spice" / "int2.spice") in includes
+    assert str(ROOT / "build" / "ota1.spice") in includes
+    assert "tran 0.1n 2.5e-06 0 1n" in text
+
+
+def test_speed_cut_keeps_the_deck_own_int1_without_a_netlist():
+    import speed
+    text = speed.cut_deck(ROOT, 80, "* header")
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes.count(str(ROOT / "spice" / "int1.spice")) == 1
+    assert not any(name.endswith("int1_merged.spice") for name in includes)
