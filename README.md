@@ -85,7 +85,7 @@ The figures below come from the `.ci/run` of commit acccf29 on a clean clone wit
 | comp_both_high (own) | comp.both_high | 0 | schematic | 0 | 0 | 0 | 0 |
 | input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic | 0.043 | 0.068 | 0.065 | 0.030 |
 
-"Model" means the real-number model `rtl/sdm_model.sv` with the block figures of that corner, "extraction" the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. The whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) and the in-situ transient of `model_sndr` simulate the first integrator's schematic, without wire loads, because its extraction holds 686 transistors against 107 and would more than triple their CPU; that stands in `signoff/pending`.
+"Model" means the real-number model `rtl/sdm_model.sv` with the block figures of that corner, "extraction" the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. The block benches take that extraction with its parallel fingers merged (`make merged`, 112 transistors against Magic's 686, every capacitor kept), which reads the same `int1_ac` figures as Magic's netlist, `int1_step` within 1 ps and `trim_step` within 0.03 mV, at about a third of the CPU. The whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) and the in-situ transient of `model_sndr` simulate the first integrator's schematic, without wire loads, because even the merged extraction took about 1.4 times the schematic's CPU in the whole-circuit cut. That stands in `signoff/pending`.
 
 `model_sndr` runs `int1_ac`, `int1_step`, `int2_ac` and `int2_step` at the corner, measures the trim unit and the second integrator's Cs, takes the offsets from a 41-cycle in-situ transient, and runs the model over the -6 dBFS tone for four records of 65536 cycles, whose Hann spectra are averaged. `dc_transfer` runs the model beside the transistors at -0.25, 0 and +0.25 V with the same block figures and the offsets of the first 16 cycles of its own 0 V run. `trim` takes the offsets of each mismatch sample in situ, lets the model with `sdm_cal` choose the code in Icarus, and reads the transistors at that code; the model's prediction of that residual is held to the transistors' by the own row residual_agreement. The noise in the model and in the noise rows is a `.noise` estimate: ngspice has no periodic noise analysis, so the first integrator is frozen in phase 2, its 1/f part is referred like an offset and its white part is folded from the closed-loop bandwidth.
 
@@ -114,8 +114,9 @@ Its test step is `make test`, the project's pytest suite for the measurement cod
 | Target | Runs |
 |---|---|
 | `make layout` | `layout/int1.py` in KLayout, writing `build/int1.gds` |
+| `make merged` | `signoff extract` of int1 and `sdm/merge_fingers.py`, writing `build/int1_merged.spice` |
 | `make picture` | `layout/picture.py` in KLayout, writing `doc/int1_layout.png` from the layout |
-| `make speed` | the 80-cycle cut of `tone_typ` on commit 0c6385f and on the working tree, each alone, and their CPU ratio |
+| `make speed` | the 80-cycle cut of `tone_typ` on commit 0c6385f, on the working tree and on the working tree with int1's merged extraction, each alone, with the CPU ratios of the tree to the base (`ratio`) and of the extraction to the schematic (`ratio_extracted`) |
 | `make crossings` | each block's shortest bench at the corner crossings, writing `doc/crossings.md` |
 | `make offset-before` | `trim` with the 256-cycle reading at code 0 as well, 5 samples at each corner |
 | `make plots` | `plots/plots.py`, writing the datasheet plots to `doc/*.png` from the runs of `signoff run signoff/sdm.toml`; `PLOT_OPTIONS="--sim"` reads the `signoff sim` folders of each bench instead, and `--corners` and `--only` narrow the plots to the runs that exist |
@@ -125,6 +126,8 @@ The project needs these tools on the path: `signoff` (the sign-off command, `sig
 ## 4. Simulation time
 
 `make speed` (run alone from 01:07 to 01:12 UTC on 2026-12-24, after the CI run of commit 4837896) ran the 80-cycle cut of `tone_typ` at typ_1p20V_27C on commit 0c6385f (84.9 s of CPU) and on the tree of commit 7515f6c (30.5 s), one after the other: a ratio of 0.36, or 0.38 s of CPU a cycle. The whole-circuit decks have not changed since. The gain comes from the static trim switches and the shorter clock generator, from a charge tolerance of 1e-13 C with a 1 ns step limit in the whole-circuit decks that judge bit densities and spectra, and from 300 ps bench clock edges. At 3e-13 C the ratio was 0.23, but the truncation test then missed the comparator's regeneration (`doc/design_notes.md`, section 6), and the bootstrapped sampling gates added devices since. The ratio misses the 0.3 aimed at and stands in `signoff/pending`. On a machine 3.4 times slower with 2 cores, a CI run would need several hours, so the whole-circuit runs do not yet fit every machine that CI may get.
+
+With int1's merged extraction in place of its schematic, the same cut took 1.13 to 1.56 times the CPU in five pairs of runs at typ_1p20V_27C on a machine shared with other simulations (`make speed` twice and three repeats of its decks), 1.37 over all. The time points and iterations stay the same, but the extraction's capacitors more than double the matrix fill-in (`doc/design_notes.md`, section 6), so the whole-circuit benches keep the schematic.
 
 The record lengths are the shortest that the measurements allow.
 
@@ -150,7 +153,7 @@ A transient that stops with "timestep too small" is run again with a 0.3 ns step
 | `rtl/` | SystemVerilog: the calibration logic and the real-number model |
 | `benches/` | ngspice and Icarus testbenches and the scripts that measure them |
 | `flow/` | stock OpenROAD flow setup and timing script of the calibration logic |
-| `sdm/` | measurement code: bitstream sampling, sinc2, SNDR, ideal loop, settling, offsets, noise referral, trim step, start-up count, expected calibration results |
+| `sdm/` | measurement code: bitstream sampling, sinc2, SNDR, ideal loop, settling, offsets, noise referral, trim step, start-up count, expected calibration results, and the finger merging of int1's extraction |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `plots/` | the script of the datasheet plots |

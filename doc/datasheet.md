@@ -113,7 +113,7 @@ The figures come from the `.ci/run` of commit acccf29 on a clean clone with an e
 | comp_both_high | comp.both_high | 0 | schematic | 0 | 0 | 0 | 0 |
 | input_switch_rc | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic | 0.043 | 0.068 | 0.065 | 0.030 |
 
-The sign-off command labels every figure of this configuration "on the schematic", because its kind (models) has no drawn top. The rows marked "extraction" simulate the extracted int1 all the same: their run folders hold its 686-transistor subcircuit. The whole-circuit testbenches (`tone_typ`, `dc_transfer`, `trim`, `startup`) and the in-situ offset transient of `model_sndr` simulate int1's schematic, which carries no wire loads, because the extraction would more than triple their CPU.
+The sign-off command labels every figure of this configuration "on the schematic", because its kind (models) has no drawn top. The rows marked "extraction" simulated the extracted int1 all the same, and the run folders of that run hold its 686-transistor subcircuit from Magic. They now simulate the same extraction with its parallel fingers merged (112 transistors, every capacitor kept), which read the same `int1_ac` figures and an `int1_step` settling within 1 ps of Magic's netlist at typ_1p20V_27C. The whole-circuit testbenches (`tone_typ`, `dc_transfer`, `trim`, `startup`) and the in-situ offset transient of `model_sndr` simulate int1's schematic, which carries no wire loads, because even the merged extraction costs them about 1.4 times the CPU.
 
 Every row of the specification is met at every corner in that run, except the stretch row sndr_model_stretch (74 dB), which gates nothing. `function_typ` is a 1024-cycle transistor record at typical, whose SNDR shows that the modulator converts (an ideal loop fed the same input over the same record read 73.9 dB); the specification's SNDR belongs to the model.
 
@@ -273,7 +273,7 @@ The items below were not run or stay open, and each open one stands in `signoff/
 
 | Item | State |
 |---|---|
-| Whole circuit on the extraction | The whole-circuit testbenches simulate int1's schematic, whose extraction holds 686 transistors against 107 |
+| Whole circuit on the extraction | The whole-circuit testbenches simulate int1's schematic, because its merged extraction (112 transistors) took 1.13 to 1.56 times the schematic's CPU in the whole-circuit cut |
 | Stalled transients | 12 of the 33 whole-circuit testbench runs repeated a transient at a shorter step (4 once, 6 twice, 2 three times) |
 | CPU of a CI run | `make speed` reads 0.36 of the first cut's CPU a cycle against 0.3, and a CI run does not fit two cores of a slower machine in 120 minutes |
 | Sampling gate edges | At fast_1p32V_m40C two thin-oxide terminal pairs of `sw_boot` see up to 1.49 V for tens of picoseconds on the clock edges |
