@@ -57,7 +57,8 @@ typ: netlists
 	@echo "tone_typ: 1050 whole-circuit cycles, about 7 minutes of CPU, up to 23 on a slow machine"
 	signoff sim signoff/sdm.toml tone_typ --corner typ_1p20V_27C
 
-# CPU per whole-circuit cycle against the first transistor landing, each run alone
+# CPU per whole-circuit cycle against the first transistor landing, and of
+# int1's merged extraction against its schematic, each run alone
 SPEED_BASE := 0c6385f
 speed: netlists merged
 	cd benches && python3 speed.py $(SPEED_BASE) 80
