@@ -46,25 +46,6 @@ class BenchError(RuntimeError):
 
 # ----------------------------------------------------------------- environment
 
-def defined_subcircuits(netlist):
-    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(),
-                                                  re.IGNORECASE | re.MULTILINE)}
-
-
-def without_own_copies(text, netlist):
-    """Drop a deck's .include of spice/NAME.spice where the netlist defines NAME,
-    as signoff does for a deck bench, so the drawn int1 is not defined twice."""
-    defined = defined_subcircuits(netlist)
-    kept = []
-    for line in text.split("\n"):
-        match = re.match(r"^\s*\.include\s+\S*/(spice|build)/(\w+)\.spice\s*$", line, re.IGNORECASE)
-        if match and match.group(2).lower() in defined:
-            continue
-        kept.append(line)
-    return "\n".join(kept)
-
-
-
 def environment():
     """Run settings from signoff's variables, checked."""
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
@@ -114,8 +95,6 @@ def core_deck(title, header, netlist, cycles, data_file, differential=0.0, short
     sits behind a series resistor and the clock has 300 ps edges.
     """
     core_files = core_files or [ROOT / name for name in CORE_FILES]
-    defined = defined_subcircuits(netlist)
-    core_files = [name for name in core_files if Path(name).stem.lower() not in defined]
     levels = trim_levels(code)
     stop = cycles * PERIOD
     saves = ["v(d)", "v(db)"] + ([f"v({node})" for node in INNER_NODES] if inner else [])

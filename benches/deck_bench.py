@@ -35,8 +35,7 @@ def main():
     core_bench.write_spiceinit(folder, settings["header"])
 
     run = folder / deck.name
-    run.write_text(core_bench.without_own_copies(expanded(deck, settings["header"], settings["netlist"]),
-                                                 settings["netlist"]))
+    run.write_text(expanded(deck, settings["header"], settings["netlist"]))
     core_bench.run_ngspice(run)
 
     # Figures that the deck itself echoes, then those of its post script

@@ -39,39 +39,16 @@ def instance_lines(text):
 # ----------------------------------------------------------------- deck text
 
 def test_core_is_instantiated_first_after_the_includes(tmp_path):
-    netlist = tmp_path / "n.spice"
-    netlist.write_text(".subckt ota1 a b\n.ends\n")
-    text = core_bench.core_deck("t", "/h.spice", netlist, 10, "x.txt")
+    text = core_bench.core_deck("t", "/h.spice", "/n.spice", 10, "x.txt")
     includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
-    assert includes[:2] == ["/h.spice", str(netlist)]
+    assert includes[:2] == ["/h.spice", "/n.spice"]
     assert [name.split("/")[-1] for name in includes[2:]] == ["int1.spice", "int2.spice", "sdm_core.spice"]
     assert all(name.startswith(str(ROOT)) for name in includes[2:])
     assert instance_lines(text)[0].startswith("xcore ")
 
 
-def test_drawn_int1_of_the_netlist_replaces_its_schematic(tmp_path):
-    netlist = tmp_path / "n.spice"
-    netlist.write_text("* extracted\n.SUBCKT int1 vdd vss\n.ends\n")
-    text = core_bench.core_deck("t", "/h.spice", netlist, 10, "x.txt")
-    includes = [line.split()[1].split("/")[-1] for line in text.splitlines() if line.startswith(".include")]
-    assert includes == ["h.spice", "n.spice", "int2.spice", "sdm_core.spice"]
-
-
-def test_deck_include_of_a_defined_cell_is_dropped(tmp_path):
-    netlist = tmp_path / "n.spice"
-    netlist.write_text(".subckt int1 vdd vss\n.ends\n")
-    deck = ".include /x/spice/int1.spice\n.include /x/spice/int2.spice\n.include /x/build/comp.spice"
-    assert core_bench.without_own_copies(deck, netlist).split("\n") == \
-        [".include /x/spice/int2.spice", ".include /x/build/comp.spice"]
-
-
-def test_missing_netlist_fails():
-    with pytest.raises(OSError):
-        core_bench.core_deck("t", "/h.spice", "/no/such/netlist.spice", 10, "x.txt")
-
-
 def test_trim_code_and_short_levels():
-    text = core_bench.core_deck("t", "h", CASES / "cells_stub.spice", 10, "x.txt", short=True, code=-5)
+    text = core_bench.core_deck("t", "h", "n", 10, "x.txt", short=True, code=-5)
     drives = {line.split()[2]: line.split()[1] for line in instance_lines(text) if line.startswith("r")}
     assert drives["short"] == "high_s"
     assert [drives[name] for name in ("t5", "t4", "t3", "t2", "t1", "t0")] == \
@@ -80,14 +57,14 @@ def test_trim_code_and_short_levels():
 
 @pytest.mark.parametrize("level, plus, minus", [(0.25, "+0.125", "-0.125"), (-0.25, "-0.125", "+0.125")])
 def test_input_sign(level, plus, minus):
-    text = core_bench.core_deck("t", "h", CASES / "cells_stub.spice", 10, "x.txt", differential=level)
+    text = core_bench.core_deck("t", "h", "n", 10, "x.txt", differential=level)
     assert f"vinp_s   0 {{vdd/2{plus}}}" in text
     assert f"vinn_s   0 {{vdd/2{minus}}}" in text
 
 
 def test_inner_nodes_saved_only_when_asked():
-    plain = core_bench.core_deck("t", "h", CASES / "cells_stub.spice", 10, "x.txt")
-    inner = core_bench.core_deck("t", "h", CASES / "cells_stub.spice", 10, "x.txt", inner=True)
+    plain = core_bench.core_deck("t", "h", "n", 10, "x.txt")
+    inner = core_bench.core_deck("t", "h", "n", 10, "x.txt", inner=True)
     assert "xcore.xint1.sump" not in plain
     assert "v(xcore.xint2.sumn)" in inner and "v(xcore.o1p)" in inner
 
