@@ -93,7 +93,7 @@ Each entry is a design failure met while building the modulator, with its cause 
 | Whole-circuit benches could not take int1's extraction, whose netlist from Magic holds 686 transistors against the schematic's 107 | Magic writes every finger as its own device | `sdm/merge_fingers.py` (`make merged`) merges parallel fingers (same model, gate, bulk, width and length, drain and source up to a swap) into m copies of one device with the mean junction areas and perimeters, and keeps every capacitor, which leaves 112 transistors. `signoff/sdm.toml` takes the result as int1's `extracted` netlist, and netgen matches it uniquely to the schematic. At typ_1p20V_27C `int1_step` read 8.9713 ns with steps of 503.34 and -505.00 mV at 42 s of CPU, against 8.9722 ns, 503.34 and -504.98 mV at 133 s on Magic's netlist (`signoff sim` of `signoff/int1.toml`). `int1_ac` gave the same figures to the last printed digit on both netlists, at 16 s of CPU against 53 s, and `trim_step` a step of 0.6340 against 0.6345 mV and a range of 19.64 against 19.67 mV, at 79 s against 250 s (those two on Magic's netlist through a copy of `signoff/sdm.toml` without the `extracted` key) |
 | The first merge read `int1_step` 9.794 ns against 8.972 ns on Magic's netlist (typ_1p20V_27C) | The fingers were summed into one device of ng fingers, and PSP then treats the diffusions as shared. At one operating point, OTA1's input-pair fingers and the input switch fingers read 2 to 10 % less gate capacitance as one device of 48 or 32 fingers than one by one | m copies of one finger, which agree with the fingers one by one in current and in gate, drain and bulk capacitance to every printed digit |
 | The merged extraction took 1.37 times the schematic's CPU in the 80-cycle cut of `tone_typ` (typ_1p20V_27C) | Its 1,572 capacitors join as many distinct pairs of int1's 108 nets. The matrix fill-in rose from 1,574 to 3,562 non-zeros, and with the same time points and iterations (5,473 and 28,479 against 5,543 and 28,741) the factor time went from 2.4 to 14.2 s and the load time from 35.6 to 40.9 s (ngspice `rusage all`) | Open (see the next row). Five pairs of cuts, each merged run right after its schematic run while other simulations shared the machine, gave ratios of 1.44, 1.13, 1.56, 1.44 and 1.32 (`make speed` twice, the rest by hand on its decks). With the 1,020 capacitors under 0.5 fF that do not touch VSS left out (116 fF of 3,576 fF), one cut took 46.5 s against 45.5 s on the schematic. On the merged extraction `startup` at typ_1p20V_27C read 1 cycle, with the common modes 7.7 and 4.4 mV from VCM at the end and no retries (cell lists changed for that run only). `tone_typ`, `dc_transfer` and `trim` were not run on it |
-| With int1's merged extraction listed in the whole-circuit benches, `trim` at slow_1p08V_m40C lost sample 5: the operating point of its in-situ deck failed in dynamic gmin, true gmin and source stepping and in the transient operating point, with every node NaN, and the three repeats at shorter steps failed the same way (`signoff sim signoff/sdm.toml trim --corner slow_1p08V_m40C`, samples 1 to 4 completed). In the same run `startup` at slow_1p08V_85C read 4 cycles and `dc_transfer` at typ_1p20V_27C 0.110 % FS with 4 repeats | Not traced. The same deck with int1's schematic in place of the extraction found its operating point by dynamic gmin stepping, and with Magic's unmerged extraction it failed the three stepping methods and reached an operating point only through the transient one. `.option itl1=1000`, `gminsteps=100 srcsteps=100` and a longer transient operating point did not help the merged deck. Mismatch is drawn per instance, so the extraction is a different sample of the same seed | Open: the whole-circuit benches keep int1's schematic, and the pending row `whole_circuit_extracted` holds the failing case |
+| With int1's merged extraction listed in the whole-circuit benches, `trim` at slow_1p08V_m40C lost sample 5: the operating point of its in-situ deck failed in dynamic gmin, true gmin and source stepping and in the transient operating point, with every node NaN, and the three repeats at shorter steps failed the same way (`signoff sim signoff/sdm.toml trim --corner slow_1p08V_m40C`, samples 1 to 4 completed). In the same run `startup` at slow_1p08V_85C read 4 cycles and `dc_transfer` at typ_1p20V_27C 0.110 % FS with 4 repeats | A marginal operating point rather than a fault of the netlist: the same merged deck found its operating point by dynamic gmin stepping both with the extracted junction areas and perimeters left out (the model computes them) and with int1's mismatch switched off (mm_ok=0), two small changes of the same circuit. The same deck with int1's schematic in place of the extraction found its operating point by dynamic gmin stepping, and with Magic's unmerged extraction it failed the three stepping methods and reached an operating point only through the transient one. `.option itl1=1000`, `gminsteps=100 srcsteps=100` and a longer transient operating point did not help the merged deck. Mismatch is drawn per instance, so the extraction is a different sample of the same seed | Open: the whole-circuit benches keep int1's schematic, and the pending row `whole_circuit_extracted` holds the failing case |
 
 ## 7. Bootstrapped input sampling gate
 
