@@ -2,6 +2,7 @@
 # core_bench.py                     whole-modulator transient decks and runs
 # =============================================================================
 
+import math
 import os
 import re
 import resource
@@ -231,6 +232,236 @@ def run_ngspice(deck_path, timeout=3600):
 
 
 RETRIES = []
+
+
+# ----------------------------------------------------------------- continuation of core decks
+
+# A core deck that stalls is not run again from zero. Its record is kept up to
+# a restart point 1 ns before the rising CLK edge that precedes the stall, where
+# CLK is low and settled. The same deck runs again to that point and writes
+# every node there, one or two periods from that state run at a shorter step,
+# and the rest continues from the end of that window with the deck's own
+# settings. A stall therefore costs the run up to it once more, not the whole
+# deck at a shorter step. Restart points lie on n x PERIOD - 1 ns, so a
+# continued deck only delays its clock by 1 ns.
+RESTART_LEAD = 1e-9
+WINDOW_WITH = RETRIES_WITH[1:]
+MOST_STALLS = 8
+CLOCK = re.compile(r"^(vclk\s+clk_s\s+0\s+pulse\(0\s+\{vdd\}\s+)0(\s+300p)", re.IGNORECASE)
+WRDATA = re.compile(r"^wrdata\s+(\S+)\s+(.*)$", re.IGNORECASE)
+
+
+def restart_point(stalled_at, start):
+    """Latest n x PERIOD - RESTART_LEAD before a stall at `stalled_at`, or `start` if none is later."""
+    edge = math.floor((stalled_at + RESTART_LEAD) / PERIOD)
+    point = edge * PERIOD - RESTART_LEAD
+    if point >= stalled_at:
+        point -= PERIOD
+    return point if point > start + PERIOD / 2 else start
+
+
+def window_end(stalled_at):
+    """First n x PERIOD - RESTART_LEAD after the rising edge that follows a stall."""
+    return (math.floor((stalled_at + RESTART_LEAD) / PERIOD) + 1) * PERIOD - RESTART_LEAD
+
+
+def segment_deck(lines, data_file, start, stop, initial=None, setting=(None, MAX_STEP), state=None,
+                 tail=False):
+    """Lines of a core deck run from `start` to `stop` (absolute seconds).
+
+    A deck that starts after zero takes its node voltages from the `.ic` file
+    `initial` and delays its clock by RESTART_LEAD. With `state`, every node is
+    saved and the plot is written there as an ASCII raw file, and with `tail`
+    only its last RESTART_LEAD is kept.
+    """
+    option, max_step = setting
+    lines = list(lines)
+    clock = [index for index, line in enumerate(lines) if CLOCK.match(line)]
+    control = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    trans = [index for index, line in enumerate(lines) if TRAN.match(line.strip())]
+    writes = [index for index, line in enumerate(lines) if WRDATA.match(line.strip())]
+    if len(clock) != 1 or len(control) != 1 or len(trans) != 1 or len(writes) != 1:
+        raise BenchError("not a core deck: needs one bench clock, .control, tran and wrdata line")
+    if start > 0:
+        if initial is None:
+            raise BenchError("a deck that starts after zero needs its node voltages")
+        lines[clock[0]] = CLOCK.sub(lambda match: f"{match.group(1)}{RESTART_LEAD:.6g}{match.group(2)}",
+                                    lines[clock[0]])
+    length = stop - start
+    first = max(length - RESTART_LEAD, 0) if tail else 0
+    lines[trans[0]] = f"tran 0.1n {length:.12g} {first:.12g} {max_step}"
+    saved = WRDATA.match(lines[writes[0]].strip()).group(2)
+    lines[writes[0]] = f"wrdata {data_file} {saved}"
+    if state:
+        save = next(index for index, line in enumerate(lines) if line.lower().startswith("save "))
+        lines[save] = "save all"
+        lines[writes[0] + 1:writes[0] + 1] = ["set filetype=ascii", f"write {state}"]
+    if start > 0:
+        lines[control[0]:control[0]] = [f".include {initial}"]
+    if option:
+        return with_retry_settings(lines, option, max_step)
+    return lines
+
+
+def read_state(path):
+    """Node voltages at the last point of an ASCII raw file, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    head, _, values = text.partition("\nValues:\n")
+    variables = re.search(r"^Variables:\s*\n(.*)\Z", head, re.MULTILINE | re.DOTALL)
+    count = re.search(r"^No\. Variables:\s*(\d+)", head, re.MULTILINE)
+    if not values or not variables or not count:
+        raise BenchError(f"{path}: not an ASCII raw file")
+    names = []
+    for line in variables.group(1).strip().splitlines():
+        fields = line.split()
+        if len(fields) < 3:
+            raise BenchError(f"{path}: garbled variable line {line.strip()!r}")
+        names.append((fields[1], fields[2]))
+    if len(names) != int(count.group(1)):
+        raise BenchError(f"{path}: {len(names)} variables listed against {count.group(1)}")
+    numbers = values.split()
+    width = len(names) + 1
+    if len(numbers) < width or len(numbers) % width:
+        raise BenchError(f"{path}: values do not fill whole points")
+    last = numbers[-width:]
+    try:
+        point = [float(field) for field in last[1:]]
+    except ValueError:
+        raise BenchError(f"{path}: not a number in the last point") from None
+    if any(math.isnan(value) for value in point):
+        raise BenchError(f"{path}: NaN in the last point")
+    # Device-internal nodes (name#gp, name#si) are left to the operating point
+    nodes = {}
+    for (name, kind), value in zip(names, point):
+        inner = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and "#" not in name:
+            nodes[inner.group(1) if inner else name] = value
+    return nodes, point[0]
+
+
+def write_initial(state, path):
+    """An .ic file that holds every node at its value in `state`."""
+    if not state:
+        raise BenchError("no node voltages to start from")
+    lines = [f".ic v({name})={value:.12g}" for name, value in sorted(state.items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def record_end(path):
+    """Time of the last row of a wrdata file, or -1 if it has none."""
+    try:
+        lines = Path(path).read_text().split("\n")
+        return float(next(line for line in reversed(lines) if line.strip()).split()[0])
+    except (OSError, StopIteration, ValueError):
+        return -1.0
+
+
+def merge_records(parts, path):
+    """One wrdata file from (start, stop, file) parts in time order, each shifted by its start."""
+    header, rows = None, []
+    for start, stop, part in parts:
+        lines = Path(part).read_text().splitlines()
+        if not lines or header is not None and lines[0] != header:
+            raise BenchError(f"{part}: empty or with other columns than the first part")
+        header = lines[0]
+        last = None
+        for line in lines[1:]:
+            fields = line.split()
+            if not fields:
+                continue
+            time = float(fields[0]) + start
+            if time > stop + 1e-15 or rows and time <= rows[-1][0]:
+                continue
+            rows.append((time, fields[1:]))
+            last = time
+        if last is None or last < stop - PERIOD / 2:
+            raise BenchError(f"{part}: ends at {last} s, before {stop:.6g} s")
+    Path(path).write_text("\n".join([header, *(f"{time:.12e} {' '.join(fields)}" for time, fields in rows)]) + "\n")
+
+
+def run_core(deck_path, timeout=3600):
+    """Run a core deck; a stall continues from a restart point before it. Returns CPU seconds."""
+    deck_path = Path(deck_path)
+    folder, stem = deck_path.parent, deck_path.stem
+    original = deck_path.read_text().split("\n")
+    writes = [WRDATA.match(line.strip()) for line in original if WRDATA.match(line.strip())]
+    trans = [TRAN.match(line.strip()) for line in original if TRAN.match(line.strip())]
+    if len(writes) != 1 or len(trans) != 1:
+        raise BenchError(f"{deck_path.name}: not a core deck")
+    data_file, end = writes[0].group(1), float(trans[0].group(1).split()[2])
+
+    cpu, text, code = _run_once(deck_path, timeout)
+    parts, start, initial, setting, stop = [], 0.0, None, None, end
+    run_path, run_data, tries, states = deck_path, data_file, 0, 0
+    while STALL.search(text) or setting:
+        if not STALL.search(text):
+            # Window done: the rest runs with the deck's own settings
+            _check(run_path, text, code)
+            parts.append((start, stop, folder / run_data))
+            if stop >= end:
+                break
+            states += 1
+            initial = folder / f"{stem}.ic{states}"
+            write_initial(read_state(folder / f"{stem}.window{len(parts)}.raw")[0], initial)
+            start, stop, setting = stop, end, None
+        else:
+            RETRIES.append(deck_path.name)
+            kept = folder / f"{stem}.stall{len(RETRIES)}.log"
+            run_path.with_suffix(".log").rename(kept)
+            when = STALL_TIME.search(text)
+            if when is None or len(RETRIES) > MOST_STALLS:
+                raise BenchError(f"{deck_path.name}: stalled, see {kept.name}")
+            stalled_at = start + float(when.group(1))
+            print(f"{deck_path.name}: stalled at {stalled_at:.6g} s ({kept.name} kept)", file=sys.stderr)
+            if setting:
+                tries += 1
+                if tries >= len(WINDOW_WITH):
+                    raise BenchError(f"{deck_path.name}: stalled at every step limit, see {kept.name}")
+                setting = WINDOW_WITH[tries]
+            else:
+                # A record that ends before the restart point starts the window with the part
+                restart = restart_point(stalled_at, start)
+                if record_end(folder / run_data) < restart:
+                    restart = start
+                if restart > start:
+                    parts.append((start, restart, folder / run_data))
+                    states += 1
+                    rerun = folder / f"{stem}.restart{states}.sp"
+                    rerun.write_text("\n".join(segment_deck(
+                        original, f"{stem}.restart{states}.txt", start, restart, initial,
+                        state=f"{stem}.restart{states}.raw", tail=True)))
+                    more, text, code = _run_once(rerun, timeout)
+                    cpu += more
+                    _check(rerun, text, code)
+                    initial = folder / f"{stem}.ic{states}"
+                    write_initial(read_state(folder / f"{stem}.restart{states}.raw")[0], initial)
+                    start = restart
+                setting, tries, stop = WINDOW_WITH[0], 0, min(window_end(stalled_at), end)
+
+        number = len(parts) + 1
+        run_path, run_data = folder / f"{stem}.part{number}.sp", f"{stem}.part{number}.txt"
+        state = f"{stem}.window{number}.raw" if setting and stop < end else None
+        run_path.write_text("\n".join(segment_deck(original, run_data, start, stop, initial,
+                                                    setting or (None, MAX_STEP), state=state)))
+        more, text, code = _run_once(run_path, timeout)
+        cpu += more
+    else:
+        _check(run_path, text, code)
+        if not parts:
+            return cpu
+        parts.append((start, end, folder / run_data))
+    merge_records(parts, folder / data_file)
+    return cpu
+
+
+def _check(deck_path, text, code):
+    failure = FAILURE.search(text)
+    if code != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit code {code}"
+        raise BenchError(f"{deck_path.name}: ngspice failed ({reason}), see {deck_path.with_suffix('.log')}")
 
 
 def _run_once(deck_path, timeout):

@@ -37,7 +37,7 @@ def main():
         deck.write_text(core_bench.core_deck(
             f"dc_transfer: {level:+.3f} V differential, trim code 0",
             settings["header"], settings["netlist"], CYCLES, data, differential=level, inner=level == 0))
-        core_bench.run_ngspice(deck)
+        core_bench.run_core(deck)
 
         time, vectors = core_bench.read_run(folder / data, inner=level == 0)
         bits = core_bench.read_bits(time, vectors, settings["vdd"], core_bench.WARM_UP, core_bench.READING)

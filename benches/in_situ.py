@@ -22,7 +22,7 @@ def transient(settings, name, code, cycles, inner):
     deck.write_text(core_bench.core_deck(
         f"in situ: inputs shorted, trim code {code}", settings["header"], settings["netlist"],
         cycles, data, short=True, code=code, inner=inner))
-    cpu = core_bench.run_ngspice(deck)
+    cpu = core_bench.run_core(deck)
     time, vectors = core_bench.read_run(folder / data, inner=inner)
     return cpu, time, vectors
 

@@ -323,3 +323,202 @@ def test_trim_block_offsets(comparator, ota1, ota2):
     assert found["comp_resolution"] < 3e-3
     assert found["ota1"] == pytest.approx(ota1, abs=1e-6)
     assert found["ota2"] == pytest.approx(ota2, abs=1e-6)
+
+
+# ----------------------------------------------------------------- continuation after a stall
+
+@pytest.mark.parametrize("stalled_at, restart, end", [
+    (10 * PERIOD + 3e-9, 10 * PERIOD - 1e-9, 11 * PERIOD - 1e-9),
+    (10 * PERIOD - 0.5e-9, 10 * PERIOD - 1e-9, 11 * PERIOD - 1e-9),
+    (10 * PERIOD - 2e-9, 9 * PERIOD - 1e-9, 10 * PERIOD - 1e-9),
+])
+def test_restart_lies_before_the_edge_ahead_of_the_stall(stalled_at, restart, end):
+    assert core_bench.restart_point(stalled_at, 0.0) == pytest.approx(restart, abs=1e-15)
+    assert core_bench.window_end(stalled_at) == pytest.approx(end, abs=1e-15)
+
+
+def test_stall_in_the_first_period_restarts_from_the_start():
+    assert core_bench.restart_point(3e-9, 0.0) == 0.0
+    start = 20 * PERIOD - 1e-9
+    assert core_bench.restart_point(start + 5e-9, start) == start
+    assert core_bench.restart_point(start + PERIOD + 5e-9, start) == pytest.approx(start + PERIOD)
+
+
+def test_continued_deck_delays_its_clock_and_starts_from_the_state():
+    lines = core_bench.core_deck("t", "h", "n", 40, "x.txt").split("\n")
+    start, stop = 10 * PERIOD - 1e-9, 12 * PERIOD - 1e-9
+    deck = core_bench.segment_deck(lines, "part.txt", start, stop, "t.ic1", (".option trtol=7", "0.1n"),
+                                   state="t.state2.raw")
+    assert [line for line in deck if line.startswith("vclk")] == \
+        ["vclk  clk_s    0 pulse(0 {vdd} 1e-09 300p 300p 15.325n 31.25n)"]
+    assert deck[deck.index(".control") - 1] == ".include t.ic1"
+    assert deck[2] == ".option trtol=7"
+    assert f"tran 0.1n {2 * PERIOD:.12g} 0 0.1n" in deck
+    assert "save all" in deck
+    assert deck[deck.index("wrdata part.txt v(d) v(db)") + 1:][:2] == ["set filetype=ascii", "write t.state2.raw"]
+
+
+def test_state_rerun_keeps_only_its_last_nanosecond():
+    lines = core_bench.core_deck("t", "h", "n", 40, "x.txt").split("\n")
+    deck = core_bench.segment_deck(lines, "r.txt", 0.0, 20 * PERIOD - 1e-9, state="s.raw", tail=True)
+    assert f"tran 0.1n {20 * PERIOD - 1e-9:.12g} {20 * PERIOD - 2e-9:.12g} 1n" in deck
+    assert [line for line in deck if line.startswith("vclk")] == [line for line in lines if line.startswith("vclk")]
+    assert not any(line.startswith(".include t.ic") for line in deck)
+
+
+def test_continued_deck_needs_a_core_deck_and_a_state():
+    lines = core_bench.core_deck("t", "h", "n", 40, "x.txt").split("\n")
+    with pytest.raises(BenchError, match="node voltages"):
+        core_bench.segment_deck(lines, "p.txt", PERIOD - 1e-9, 2 * PERIOD)
+    with pytest.raises(BenchError, match="not a core deck"):
+        core_bench.segment_deck([line for line in lines if not line.startswith("vclk")], "p.txt", 0.0, PERIOD)
+
+
+RAW = """Title: * t
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xcore.o1p)\tvoltage
+\t2\tv(n.xcore.xm1.nsg13_lv_nmos#gp)\tvoltage
+\t3\tvdd#branch\tcurrent
+\t4\td\tvoltage
+Values:
+ 0\t1.0e-09
+\t0.5
+\t0.1
+\t-1e-3
+\t1.2
+ 1\t2.0e-09
+\t0.61
+\t0.2
+\t-2e-3
+\t0.0
+"""
+
+
+def test_state_is_the_last_point_without_inner_nodes_or_currents(tmp_path):
+    path = tmp_path / "s.raw"
+    path.write_text(RAW)
+    nodes, time = core_bench.read_state(path)
+    assert time == 2e-9
+    assert nodes == {"xcore.o1p": 0.61, "d": 0.0}
+    core_bench.write_initial(nodes, tmp_path / "s.ic")
+    assert (tmp_path / "s.ic").read_text().split("\n") == [".ic v(d)=0", ".ic v(xcore.o1p)=0.61", ""]
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("\t0.0\n", ""),
+    lambda text: text.replace("No. Variables: 5", "No. Variables: 6"),
+    lambda text: text.replace("\t0.61", "\tnan"),
+    lambda text: text.replace("Values:\n", ""),
+    lambda text: "",
+])
+def test_garbled_state_fails(tmp_path, change):
+    path = tmp_path / "s.raw"
+    path.write_text(change(RAW))
+    with pytest.raises(BenchError):
+        core_bench.read_state(path)
+    with pytest.raises(BenchError):
+        core_bench.read_state(tmp_path / "missing.raw")
+
+
+def test_records_are_joined_in_time(tmp_path):
+    (tmp_path / "a.txt").write_text("time v(d)\n0 1\n1e-8 1\n2e-8 0\n3e-8 0\n")
+    (tmp_path / "b.txt").write_text("time v(d)\n0 5\n1e-8 6\n2e-8 7\n")
+    core_bench.merge_records([(0.0, 2.5e-8, tmp_path / "a.txt"), (2.5e-8, 4.5e-8, tmp_path / "b.txt")],
+                             tmp_path / "m.txt")
+    lines = (tmp_path / "m.txt").read_text().split("\n")
+    assert lines[0] == "time v(d)"
+    assert [(float(line.split()[0]), line.split()[1]) for line in lines[1:] if line] == \
+        [(0.0, "1"), (1e-8, "1"), (2e-8, "0"), (2.5e-8, "5"), (3.5e-8, "6"), (4.5e-8, "7")]
+
+
+def test_record_that_ends_early_fails(tmp_path):
+    (tmp_path / "a.txt").write_text("time v(d)\n0 1\n1e-8 1\n")
+    with pytest.raises(BenchError, match="before"):
+        core_bench.merge_records([(0.0, 8e-8, tmp_path / "a.txt")], tmp_path / "m.txt")
+
+
+# A stand-in for ngspice that runs the real one, then cuts the record of the
+# first deck and of every deck with a given step limit at a stall time, as a
+# stalled transient leaves it.
+CUTTING_NGSPICE = """#!/usr/bin/env python3
+import re
+import subprocess
+import sys
+from pathlib import Path
+deck = Path(sys.argv[-1])
+text = deck.read_text()
+settings = Path(__file__).with_name("settings").read_text().split()
+stall, step = float(settings[0]), settings[1]
+done = subprocess.run([settings[2], *sys.argv[1:]])
+tran = re.search(r"^tran (\\S+) (\\S+) (\\S+) (\\S+)$", text, re.MULTILINE)
+if deck.name != "core.sp" and tran.group(4) != step:
+    sys.exit(done.returncode)
+data = Path(re.search(r"^wrdata (\\S+)", text, re.MULTILINE).group(1))
+lines = data.read_text().splitlines()
+data.write_text("\\n".join([lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= stall]) + "\\n")
+print(f"doAnalyses: TRAN:  Timestep too small; time = {stall}, timestep = 1e-21: trouble with node ibias")
+sys.exit(1)
+"""
+
+
+def cutting_ngspice(tmp_path, monkeypatch, stall, step):
+    real = shutil.which("ngspice")
+    if real is None:
+        pytest.fail("ngspice is not installed")
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(CUTTING_NGSPICE)
+    program.chmod(0o755)
+    (folder / "settings").write_text(f"{stall} {step} {real}")
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(core_bench, "RETRIES", [])
+    core_bench.write_spiceinit(tmp_path, CASES / "header_stub.spice")
+    return stub_deck(tmp_path, "core", differential=0.25)
+
+
+def transient_step(deck):
+    return next(line for line in deck.read_text().split("\n") if line.startswith("tran ")).split()[-1]
+
+
+def test_stalled_core_deck_continues_from_its_restart(tmp_path, monkeypatch):
+    deck = cutting_ngspice(tmp_path, monkeypatch, 20 * PERIOD + 3e-9, "never")
+    core_bench.run_core(deck)
+    assert core_bench.RETRIES == ["core.sp"]
+    assert (tmp_path / "core.restart1.sp").read_text().count("save all") == 1
+    assert transient_step(tmp_path / "core.part2.sp") == "0.1n"
+    assert transient_step(tmp_path / "core.part3.sp") == "1n"
+    assert ".include " + str(tmp_path / "core.ic2") in (tmp_path / "core.part3.sp").read_text()
+    time, vectors = core_bench.read_run(tmp_path / "core.txt")
+    assert time[0] == 0 and time[-1] == pytest.approx(40 * PERIOD)
+    assert np.all(np.diff(time) > 0)
+    bits = core_bench.read_bits(time, vectors, VDD, 2, 36)
+    assert list(bits) == [1] * 36
+
+
+def test_window_stall_tries_the_next_step_limit(tmp_path, monkeypatch):
+    deck = cutting_ngspice(tmp_path, monkeypatch, 20 * PERIOD + 3e-9, "0.1n")
+    core_bench.run_core(deck)
+    assert core_bench.RETRIES == ["core.sp"] * 2
+    assert transient_step(tmp_path / "core.part2.sp") == "0.05n"
+    assert (tmp_path / "core.stall2.log").is_file()
+
+
+def test_window_that_stalls_at_every_limit_fails(tmp_path, monkeypatch):
+    deck = cutting_ngspice(tmp_path, monkeypatch, 3e-9, "0.05n")
+    monkeypatch.setattr(core_bench, "WINDOW_WITH", ((".option trtol=7", "0.05n"),))
+    with pytest.raises(BenchError, match="every step limit"):
+        core_bench.run_core(deck)
+
+
+def test_record_end_reads_the_last_row(tmp_path):
+    (tmp_path / "a.txt").write_text("time v(d)\n0 1\n2.5e-8 1\n\n")
+    (tmp_path / "b.txt").write_text("time v(d)\n")
+    assert core_bench.record_end(tmp_path / "a.txt") == 2.5e-8
+    assert core_bench.record_end(tmp_path / "b.txt") == -1.0
+    assert core_bench.record_end(tmp_path / "missing.txt") == -1.0
