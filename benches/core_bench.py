@@ -25,21 +25,12 @@ READING = 256
 CORE_FILES = ("spice/int1.spice", "spice/int2.spice", "spice/sdm_core.spice")
 
 # Whole-circuit runs judge bit densities and spectra, not waveforms, so their
-# charge tolerance is raised from 1e-14 to 3e-13 C and the step held to 1 ns.
-# Block benches keep the defaults.
-WHOLE_CIRCUIT_OPTIONS = ".option chgtol=3e-13"
-
-# The comparator's latch nodes hold far less charge than the charge tolerance,
-# so the truncation test never saw a regeneration: the solver stepped through
-# it near 1.5 C/gm, where the Newton matrix is nearly singular, and stalled, or
-# with longer steps damped it (D and DB both low). This source copies ten times
-# their difference onto a 10 pF capacitor that loads nothing, so the test
-# follows the difference from 1 mV on and keeps the steps within the
-# regeneration time. tone_typ.sp and startup.sp carry the same lines.
-REGENERATION_PROBE = (
-    "eregen regen    0 xcore.xcomp.outp xcore.xcomp.outn 10",
-    "cregen regen    0 10p",
-)
+# charge tolerance is raised from 1e-14 to 1e-13 C and the step held to 1 ns.
+# At 3e-13 C the truncation test no longer saw the comparator's small output
+# nodes: the solver took 0.5 to 1 ns steps through a regeneration, damped it,
+# and left the latch balanced for a whole phase (D and DB both low). Block
+# benches keep the defaults.
+WHOLE_CIRCUIT_OPTIONS = ".option chgtol=1e-13"
 MAX_STEP = "1n"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -158,9 +149,6 @@ def core_deck(title, header, netlist, cycles, data_file, differential=0.0, short
         "* ---------------------------------------------------------------- calibration logic input load",
         "cd    d        0      10f",
         "cdb   db       0      10f",
-        "",
-        "* ---------------------------------------------------------------- regeneration probe, no load",
-        *REGENERATION_PROBE,
         "",
         ".control",
         "set num_threads=1",

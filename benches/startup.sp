@@ -56,12 +56,6 @@ rt0   low_s t0 1k
 cd    d  0 10f
 cdb   db 0 10f
 
-* ---------------------------------------------------------------- regeneration probe, no load
-* Copies the comparator's latch difference onto a capacitor that the
-* truncation test can see (see core_bench.REGENERATION_PROBE).
-eregen regen 0 xcore.xcomp.outp xcore.xcomp.outn 10
-cregen regen 0 10p
-
 .control
 set num_threads=1
 save xcore.o1p xcore.o1n xcore.o2p xcore.o2n vcm

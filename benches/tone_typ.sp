@@ -12,7 +12,7 @@
 .include $ROOT/spice/sdm_core.spice
 
 * densities and spectra only, so a looser charge tolerance than the block benches
-.option chgtol=3e-13
+.option chgtol=1e-13
 
 .param tclk=31.25n fin=93.75k ain=0.125
 
@@ -60,12 +60,6 @@ rt0   low_s   t0 1k
 * ---------------------------------------------------------------- calibration logic input load
 cd    d   0 10f
 cdb   db  0 10f
-
-* ---------------------------------------------------------------- regeneration probe, no load
-* Copies the comparator's latch difference onto a capacitor that the
-* truncation test can see (see core_bench.REGENERATION_PROBE).
-eregen regen 0 xcore.xcomp.outp xcore.xcomp.outn 10
-cregen regen 0 10p
 
 .control
 set num_threads=1

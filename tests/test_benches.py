@@ -522,11 +522,3 @@ def test_record_end_reads_the_last_row(tmp_path):
     assert core_bench.record_end(tmp_path / "a.txt") == 2.5e-8
     assert core_bench.record_end(tmp_path / "b.txt") == -1.0
     assert core_bench.record_end(tmp_path / "missing.txt") == -1.0
-
-
-def test_every_whole_circuit_deck_probes_the_comparator_latch():
-    text = core_bench.core_deck("t", "h", "n", 10, "x.txt").split("\n")
-    assert all(line in text for line in core_bench.REGENERATION_PROBE)
-    for name in ("tone_typ.sp", "startup.sp"):
-        lines = {" ".join(line.split()) for line in (ROOT / "benches" / name).read_text().split("\n")}
-        assert all(" ".join(line.split()) in lines for line in core_bench.REGENERATION_PROBE), name

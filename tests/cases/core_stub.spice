@@ -11,13 +11,4 @@ bdec  DEC VSS v = v(SHORT) < v(VDD)/2 ? (v(VINP) > v(VINN) ? v(VDD) : 0) : (v(T5
 bcom  DECB VSS v = v(VDD) - v(DEC)
 rd    DEC  D  100
 rdb   DECB DB 100
-xcomp DEC  DECB VSS latch_stub
 .ends sdm_core
-
-* latch nodes for the benches' regeneration probe
-.subckt latch_stub A B VSS
-rp    A    OUTP 1k
-rn    B    OUTN 1k
-cp    OUTP VSS  1f
-cn    OUTN VSS  1f
-.ends latch_stub
