@@ -460,7 +460,8 @@ if deck.name != "core.sp" and tran.group(4) != step:
     sys.exit(done.returncode)
 data = Path(re.search(r"^wrdata (\\S+)", text, re.MULTILINE).group(1))
 lines = data.read_text().splitlines()
-data.write_text("\\n".join([lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= stall]) + "\\n")
+kept = [] if step == "unwritten" else [line for line in lines[1:] if float(line.split()[0]) <= stall]
+data.write_text("\\n".join([lines[0]] + kept) + "\\n")
 print(f"doAnalyses: TRAN:  Timestep too small; time = {stall}, timestep = 1e-21: trouble with node ibias")
 sys.exit(1)
 """
@@ -522,3 +523,15 @@ def test_record_end_reads_the_last_row(tmp_path):
     assert core_bench.record_end(tmp_path / "a.txt") == 2.5e-8
     assert core_bench.record_end(tmp_path / "b.txt") == -1.0
     assert core_bench.record_end(tmp_path / "missing.txt") == -1.0
+
+
+def test_stall_without_a_record_starts_the_window_from_zero(tmp_path, monkeypatch):
+    deck = cutting_ngspice(tmp_path, monkeypatch, 20 * PERIOD + 3e-9, "unwritten")
+    core_bench.run_core(deck)
+    assert core_bench.RETRIES == ["core.sp"]
+    assert not (tmp_path / "core.restart1.sp").exists()
+    window = (tmp_path / "core.part1.sp").read_text()
+    assert f"tran 0.1n {21 * PERIOD - 1e-9:.12g} 0 0.1n" in window and ".ic" not in window
+    time, vectors = core_bench.read_run(tmp_path / "core.txt")
+    assert time[-1] == pytest.approx(40 * PERIOD)
+    assert list(core_bench.read_bits(time, vectors, VDD, 2, 36)) == [1] * 36
