@@ -239,11 +239,11 @@ RETRIES = []
 # A core deck that stalls is not run again from zero. Its record is kept up to
 # a restart point 1 ns before the rising CLK edge that precedes the stall, where
 # CLK is low and settled. The same deck runs again to that point and writes
-# every node there, one or two periods from that state run at a shorter step,
-# and the rest continues from the end of that window with the deck's own
-# settings. A stall therefore costs the run up to it once more, not the whole
-# deck at a shorter step. Restart points lie on n x PERIOD - 1 ns, so a
-# continued deck only delays its clock by 1 ns.
+# every node there. The period from that state through the stall runs at the
+# step limits of WINDOW_WITH in turn, and the rest continues from the end of
+# that window with the deck's own settings. A stall therefore costs the run up
+# to it once more, not the whole deck at a shorter step. Restart points lie on
+# n x PERIOD - 1 ns, so a continued deck only delays its clock by 1 ns.
 RESTART_LEAD = 1e-9
 WINDOW_WITH = RETRIES_WITH[1:]
 MOST_STALLS = 8
