@@ -422,10 +422,10 @@ def run_core(deck_path, timeout=3600):
                     raise BenchError(f"{deck_path.name}: stalled at every step limit, see {kept.name}")
                 setting = WINDOW_WITH[tries]
             else:
-                # A record that ends before the restart point starts the window with the part
+                # A record that ends before the restart point moves it a period back
                 restart = restart_point(stalled_at, start)
-                if record_end(folder / run_data) < restart:
-                    restart = start
+                while restart > start and record_end(folder / run_data) < restart:
+                    restart = restart_point(restart, start)
                 if restart > start:
                     parts.append((start, restart, folder / run_data))
                     states += 1

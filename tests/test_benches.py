@@ -535,3 +535,15 @@ def test_stall_without_a_record_starts_the_window_from_zero(tmp_path, monkeypatc
     time, vectors = core_bench.read_run(tmp_path / "core.txt")
     assert time[-1] == pytest.approx(40 * PERIOD)
     assert list(core_bench.read_bits(time, vectors, VDD, 2, 36)) == [1] * 36
+
+
+def test_stall_in_the_last_period_runs_its_window_to_the_end(tmp_path, monkeypatch):
+    deck = cutting_ngspice(tmp_path, monkeypatch, 40 * PERIOD - 0.5e-9, "never")
+    core_bench.run_core(deck)
+    assert core_bench.RETRIES == ["core.sp"]
+    window = (tmp_path / "core.part2.sp").read_text()
+    assert f"tran 0.1n {PERIOD + 1e-9:.12g} 0 0.1n" in window and "write " not in window
+    assert not (tmp_path / "core.part3.sp").exists()
+    time, vectors = core_bench.read_run(tmp_path / "core.txt")
+    assert time[-1] == pytest.approx(40 * PERIOD)
+    assert list(core_bench.read_bits(time, vectors, VDD, 2, 37)) == [1] * 37
