@@ -95,7 +95,7 @@ Each entry is a design failure met while building the modulator, with its cause 
 | A probe of the comparator latch, tried against the stalls | A source copying ten times the difference of `outp` and `outn` onto a 10 pF capacitor that loads nothing makes the truncation test follow the regeneration from 1 mV on, so steps stay shorter than the regeneration time | Not taken. The stalled +0.25 V deck ran through 122 cycles with the probe, but cost 9,420 time points to 3.6865 us against 8,113 without it (+16 %), and 9,822 with the probe gated by P1. On a 10-cycle cut of `tone_typ` at typ_1p20V_27C it took 4,827 Newton iterations against 4,270 (+13 %). With the charge tolerance back at 3e-13 C the probe cost only 8,318 points on the slow deck, but the `tone_typ` cut then stalled at 219.4 ns on the falling edge of P2 (P2 fell from 0.93 to 0.07 V and the clock generator's `go1` rose by 0.97 V in one 148 ps step), `make speed` repeated its cut (ratio 0.61 with the repeat), and the first `trim` sample at slow_1p08V_m40C stalled 0.8 ns after CLK fell. At 1e-13 C the probe costs more than the repeats it could save now that a repeat costs about half a deck. The comparator cell itself was not changed |
 | Save, breakpoint and set-up costs, checked for savings | A 5-cycle continuation at slow_1p08V_m40C spent 1.6 s in loading and expanding the netlist and 4.05 s in the transient, 92 % of it in loading the device matrix. The core decks save D and DB only (and eight inner nodes in the in-situ and 0 V decks), and their only breakpoints are the four edges of the bench clock each period | Nothing changed. Output and breakpoints are not where the time goes |
 | Stalls remain at slow_1p08V_m40C with the continuation in place | `signoff sim signoff/sdm.toml trim --corner slow_1p08V_m40C -j 1` on the tree of commit 52bad68: four samples ran through, and the reading deck of sample 5 stalled at 3.50355 us, 3.55 ns after CLK rose, and continued. The retries read 0, 0, 0, 0 and 1, at 1.01 to 1.20 s of CPU a cycle with other runs on the machine, and offset_after_trim (-0.122 to +0.183 mV) and residual_agreement (at most 0.122 mV) were met. `signoff sim signoff/sdm.toml dc_transfer --corner slow_1p08V_m40C -j 1` on the same tree: the +0.25 V deck stalled at 3.68948 us as before and continued (retries 1), reading -249.82, -0.061 and +249.76 mV, and function_corners (0.049 % FS) and model_agreement (0.061 % FS) were met | Open in `signoff/pending`. The stalls remain, and only their cost has fallen |
-| `make speed` read 0.43 on the tree of commit 52bad68 (38.0 s against 88.3 s, no repeat), with `trim` and other ngspice runs on the machine | The deck of `tone_typ` is unchanged since the run alone that read 0.36 | Open in `signoff/pending` |
+| `make speed` read 0.43 on the tree of commit 52bad68 (38.0 s against 88.3 s, no repeat) with `trim` and other ngspice runs on the machine, and 0.38 on the tree of commit 164da5b (32.1 s against 84.9 s, no repeat) beside the unit tests | The deck of `tone_typ` is unchanged since the run alone that read 0.36 | Open in `signoff/pending` |
 
 ## 7. Bootstrapped input sampling gate
 
