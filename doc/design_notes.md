@@ -93,7 +93,7 @@ Each entry is a design failure met while building the modulator, with its cause 
 | `signoff sim signoff/sdm.toml dc_transfer --corner slow_1p08V_m40C -j 1` on commit ef67886 stalled in its +0.25 V deck at 3.68948 us, 2.0 ns after CLK rose in cycle 118, with "trouble with node ibias". The -0.25 V and 0 V decks ran through (-249.817 and -0.061 mV). The repeat of the whole deck at 0.3 ns had taken 562 s of CPU when it was stopped, unfinished | The regeneration stall of the entries above. It needs the whole circuit: the comparator with the clock generator and its DAC drive alone, at the same corner and options with a 3 mV sine at its inputs, ran 1000 cycles without a stall (and 600 cycles with reltol = 2e-3, pivrel = 1e-3, pivtol = 1e-13 and a 2 ns step). Neither does a restart one cycle before the stall reproduce it (next entry), so there is no short deck of it, and each trial costs the 118 cycles up to it | See the next entry |
 | A repeat from zero at a shorter step cost 1.35 to 6 times a whole deck for every stall | The repeat reran the cycles before the stall, which had been accepted already | A stalled core deck (`trim`, `dc_transfer` and the in-situ runs) now continues instead (`core_bench.run_core`). Its record is kept up to a restart point 1 ns before the rising CLK edge ahead of the stall, where CLK is low (a period earlier if the record ends short of that point). The deck runs again to that point with every node saved and writes the last point, whose node voltages become an `.ic` file. The period from there through the stall runs at 0.1 ns with trtol = 7 (then at 0.05 ns), and the rest of the deck continues from the end of that window with its own settings, with the bench clock delayed by 1 ns. Device-internal PSP nodes are left to the operating point. The stalled +0.25 V deck above, run twice side by side on a loaded machine, took 385.6 s of CPU in all this way (stalled run, run to 3.6865 us, window and rest) against 629.7 s with the repeat from zero at 0.3 ns, a ratio of 0.61, and read +249.756 against +249.817 mV, one count of the sinc2 reading apart. On a 12-cycle cut at slow_1p08V_m40C with +10 mV at the input and a restart at 186.5 ns, the ten bits matched the uninterrupted run, the first reading of v1 after the restart was within 0.9 uV, and the next five within 0.48 mV, the window having run at 0.1 ns against the 1 ns limit of the uninterrupted run. `tone_typ` and `startup` keep the repeat from zero, because their sine and ramp sources would need shifting as well |
 | A probe of the comparator latch, tried against the stalls | A source copying ten times the difference of `outp` and `outn` onto a 10 pF capacitor that loads nothing makes the truncation test follow the regeneration from 1 mV on, so steps stay shorter than the regeneration time | Not taken. The stalled +0.25 V deck ran through 122 cycles with the probe, but cost 9,420 time points to 3.6865 us against 8,113 without it (+16 %), and 9,822 with the probe gated by P1. On a 10-cycle cut of `tone_typ` at typ_1p20V_27C it took 4,827 Newton iterations against 4,270 (+13 %). With the charge tolerance back at 3e-13 C the probe cost only 8,318 points on the slow deck, but the `tone_typ` cut then stalled at 219.4 ns on the falling edge of P2 (P2 fell from 0.93 to 0.07 V and the clock generator's `go1` rose by 0.97 V in one 148 ps step), `make speed` repeated its cut (ratio 0.61 with the repeat), and the first `trim` sample at slow_1p08V_m40C stalled 0.8 ns after CLK fell. At 1e-13 C the probe costs more than the repeats it could save now that a repeat costs about half a deck. The comparator cell itself was not changed |
-| Larger latch-node loads, tried once against the reproduced stall | With 20 fF instead of 10 fF of wiring on `outn` and `outp` (a netlist copy, `comp.sch` unchanged), the +0.25 V deck of `dc_transfer` at slow_1p08V_m40C ran 122 cycles without a stall, with 8,110 time points to 3.6865 us against 8,113. `benches/comp.sp` at that corner read a decision time of 6.4 ns against 4.85 ns, with no wrong decision and no overlap | Not taken. One deck that runs through says little, because any change to the circuit moves the stalls (the larger loads of the earlier entry passed one failing case too), and the change would spend a third of the margin to the 10 ns decision time. `trim` and `dc_transfer` were not run with it |
+| Larger latch-node loads, tried once against the reproduced stall | With 20 fF instead of 10 fF of wiring on `outn` and `outp` (a netlist copy, `comp.sch` unchanged), the +0.25 V deck of `dc_transfer` at slow_1p08V_m40C ran 122 cycles without a stall, with 8,110 time points to 3.6865 us against 8,113. `benches/comp.sp` at that corner read a decision time of 6.4 ns against 4.85 ns, with no wrong decision and no overlap | Not taken. One deck that runs through says little, because any change to the circuit moves the stalls (the larger loads of the earlier entry passed one failing case too), and the change would spend 1.55 ns, 30 % of the margin to the 10 ns decision time. `trim` and `dc_transfer` were not run with it |
 | Save, breakpoint and set-up costs, checked for savings | A 5-cycle continuation at slow_1p08V_m40C spent 1.6 s in loading and expanding the netlist and 4.05 s in the transient, 92 % of it in loading the device matrix. The core decks save D and DB only (and eight inner nodes in the in-situ and 0 V decks), and their only breakpoints are the four edges of the bench clock each period | Nothing changed. Output and breakpoints are not where the time goes |
 | Stalls remain at slow_1p08V_m40C with the continuation in place | `signoff sim signoff/sdm.toml trim --corner slow_1p08V_m40C -j 1` on the tree of commit 52bad68: four samples ran through, and the reading deck of sample 5 stalled at 3.50355 us, 3.55 ns after CLK rose, and continued. The retries read 0, 0, 0, 0 and 1, at 1.01 to 1.20 s of CPU a cycle with other runs on the machine, and offset_after_trim (-0.122 to +0.183 mV) and residual_agreement (at most 0.122 mV) were met. `signoff sim signoff/sdm.toml dc_transfer --corner slow_1p08V_m40C -j 1` on the same tree: the +0.25 V deck stalled at 3.68948 us as before and continued (retries 1), reading -249.82, -0.061 and +249.76 mV, and function_corners (0.049 % FS) and model_agreement (0.061 % FS) were met | Open in `signoff/pending`. The stalls remain, and only their cost has fallen |
 | `make speed` read 0.43 on the tree of commit 52bad68 (38.0 s against 88.3 s, no repeat) with `trim` and other ngspice runs on the machine, and 0.38 on the tree of commit 164da5b (32.1 s against 84.9 s, no repeat) beside the unit tests | The deck of `tone_typ` is unchanged since the run alone that read 0.36 | Open in `signoff/pending` |
