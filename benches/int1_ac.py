@@ -13,6 +13,7 @@ import numpy as np
 import core_bench
 from core_bench import BenchError, ROOT
 from sdm import noise
+from sdm.merge_fingers import NetlistError, logical_lines as spice_lines
 from sdm.noise import NoiseError
 
 TEMPLATE = ROOT / "benches" / "int1_ac.sp"
@@ -58,18 +59,10 @@ ECHO = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 def logical_lines(text):
     """Lines of SPICE text with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.split("\n"):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError("continuation line with no line before it")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    try:
+        return spice_lines(text)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
 
 
 def subcircuits(text):
