@@ -168,6 +168,23 @@ def core_deck(title, header, netlist, cycles, data_file, differential=0.0, short
 
 FAILURE = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix).*$",
                      re.IGNORECASE | re.MULTILINE)
+OPERATING_POINT_FOUND = re.compile(r"^Note: (\w+ gmin|source) stepping completed|^Note: Transient op finished",
+                                   re.IGNORECASE | re.MULTILINE)
+
+
+def failure_in(text):
+    """First failure line of an ngspice log, or None.
+
+    A singular matrix met inside the operating-point search is passed over
+    when that search completes, because gmin stepping recovers from it with
+    a smaller step. Anywhere else it fails the run.
+    """
+    found = [match.end() for match in OPERATING_POINT_FOUND.finditer(text)]
+    for match in FAILURE.finditer(text):
+        if found and match.start() < found[-1] and "singular matrix" in match.group(0).lower():
+            continue
+        return match
+    return None
 
 
 # ngspice sometimes stops a whole-circuit transient with "timestep too small"
@@ -224,7 +241,7 @@ def run_ngspice(deck_path, timeout=3600):
         deck_path.write_text("\n".join(with_retry_settings(original, option, max_step)))
         more, text, code = _run_once(deck_path, timeout)
         cpu += more
-    failure = FAILURE.search(text)
+    failure = failure_in(text)
     if code != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit code {code}"
         raise BenchError(f"{deck_path.name}: ngspice failed ({reason}), see {deck_path.with_suffix('.log')}")
@@ -458,7 +475,7 @@ def run_core(deck_path, timeout=3600):
 
 
 def _check(deck_path, text, code):
-    failure = FAILURE.search(text)
+    failure = failure_in(text)
     if code != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit code {code}"
         raise BenchError(f"{deck_path.name}: ngspice failed ({reason}), see {deck_path.with_suffix('.log')}")

@@ -315,17 +315,17 @@ def deck_text(header, netlist, found):
 def gain_table(sweep, out_diff, gate_diff, levels):
     """Small-signal gain d(vod)/d(vid) at each output level per side, in dB.
 
-    The sweep moves the output apart, so vod must be monotonic in it; a level
-    beyond the swept output is an error.
+    The sweep moves the output apart, and the table reads the monotonic run
+    of points around the common mode. Points past a turn of the output are not
+    read, since an OTA driven beyond its range may jump to another solution
+    there. A level beyond that run is an error.
     """
     sweep, out_diff, gate_diff = (np.asarray(vector, dtype=float) for vector in (sweep, out_diff, gate_diff))
     if not (sweep.shape == out_diff.shape == gate_diff.shape) or sweep.size < 3:
         raise BenchError("gain table: vectors of unequal length or too short")
     if not all(np.all(np.isfinite(vector)) for vector in (sweep, out_diff, gate_diff)):
         raise BenchError("gain table: values not finite")
-    slope = np.diff(out_diff)
-    if not (np.all(slope > 0) or np.all(slope < 0)):
-        raise BenchError("gain table: output not monotonic in the sweep")
+    sweep, out_diff, gate_diff = monotonic_run(sweep, out_diff, gate_diff)
     gain = np.abs(np.gradient(out_diff, sweep) / np.gradient(gate_diff, sweep))
     order = np.argsort(out_diff)
     table = {}
@@ -335,6 +335,27 @@ def gain_table(sweep, out_diff, gate_diff, levels):
             raise BenchError(f"gain table: output level {level:+.2f} V per side not reached")
         table[level_name(level)] = float(20 * np.log10(np.interp(target, out_diff[order], gain[order])))
     return table
+
+
+def monotonic_run(sweep, out_diff, gate_diff):
+    """The longest stretch around the common mode where the output moves one way."""
+    centre = int(np.argmin(np.abs(out_diff)))
+    slope = np.sign(np.diff(out_diff))
+    if centre == len(slope):
+        centre -= 1
+    way = slope[centre] if slope[centre] else slope[centre - 1] if centre else 0.0
+    if not way:
+        raise BenchError("gain table: output flat at the common mode")
+    first = centre
+    while first > 0 and slope[first - 1] == way:
+        first -= 1
+    last = centre
+    while last < len(slope) and slope[last] == way:
+        last += 1
+    if last - first < 2:
+        raise BenchError("gain table: output not monotonic around the common mode")
+    kept = slice(first, last + 1)
+    return sweep[kept], out_diff[kept], gate_diff[kept]
 
 
 def level_name(level):

@@ -569,3 +569,40 @@ def test_stall_in_the_last_period_runs_its_window_to_the_end(tmp_path, monkeypat
     time, vectors = core_bench.read_run(tmp_path / "core.txt")
     assert time[-1] == pytest.approx(40 * PERIOD)
     assert list(core_bench.read_bits(time, vectors, VDD, 2, 37)) == [1] * 37
+
+
+# ----------------------------------------------------------------- failures in a log
+
+RECOVERED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes vdd and n.xcore.xbias.xm3.nsg13_lv_nmos#GP
+
+Note: Dynamic gmin stepping completed
+
+Circuit: * in situ
+No. of Data Rows : 2810
+"""
+
+
+def test_singular_matrix_inside_a_completed_gmin_stepping_passes():
+    assert core_bench.failure_in(RECOVERED) is None
+
+
+def test_singular_matrix_in_the_transient_fails():
+    text = RECOVERED + "Warning: singular matrix:  check node xcore.d\n"
+    assert "check node xcore.d" in core_bench.failure_in(text).group(0)
+
+
+def test_singular_matrix_without_an_operating_point_fails():
+    text = RECOVERED.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed")
+    assert "singular matrix" in core_bench.failure_in(text).group(0)
+
+
+def test_error_before_the_operating_point_still_fails():
+    text = "Error: unknown subckt: x1 a b nokit_cell\n" + RECOVERED
+    assert core_bench.failure_in(text).group(0).startswith("Error: unknown subckt")
+
+
+def test_deck_that_stops_on_a_singular_matrix_fails():
+    log = "Note: Starting true gmin stepping\nWarning: singular matrix:  check nodes a and b\n"
+    assert core_bench.failure_in(log) is not None
+    assert core_bench.failure_in("No. of Data Rows : 10\n") is None

@@ -134,11 +134,34 @@ def test_level_beyond_the_sweep_fails():
         int1_ac.gain_table(sweep, out, gate, [0.34])
 
 
-def test_output_not_monotonic_fails():
+def test_output_turning_inside_the_levels_fails():
     sweep, out, gate = tanh_stage(500.0, 0.45)
     out[100] = out[99]
-    with pytest.raises(BenchError):
-        int1_ac.gain_table(sweep, out, gate, [0.0])
+    with pytest.raises(BenchError, match="not reached"):
+        int1_ac.gain_table(sweep, out, gate, [0.36])
+    assert int1_ac.gain_table(sweep, out, gate, [-0.36])["gain_m036_db"] > 40
+
+
+def test_rising_output_reads_the_same_table():
+    sweep, out, gate = tanh_stage(500.0, 0.45)
+    falling = int1_ac.gain_table(sweep, out, gate, [0.34, -0.34])
+    rising = int1_ac.gain_table(sweep, -out, -gate, [0.34, -0.34])
+    assert rising["gain_p034_db"] == pytest.approx(falling["gain_m034_db"], abs=1e-9)
+    assert rising["gain_m034_db"] == pytest.approx(falling["gain_p034_db"], abs=1e-9)
+
+
+def test_jump_beyond_the_levels_is_not_read():
+    # the first point of a DC sweep can land on another solution of a broken OTA
+    sweep, out, gate = tanh_stage(500.0, 0.45)
+    expected = int1_ac.gain_table(sweep, out, gate, [0.0, 0.34, -0.34])
+    out[0], out[-1] = 0.05, -0.05
+    assert int1_ac.gain_table(sweep, out, gate, [0.0, 0.34, -0.34]) == pytest.approx(expected, abs=1e-9)
+
+
+def test_output_flat_at_the_common_mode_fails():
+    sweep, out, gate = tanh_stage(500.0, 0.45)
+    with pytest.raises(BenchError, match="flat"):
+        int1_ac.gain_table(sweep, np.zeros_like(out), gate, [0.0])
 
 
 @pytest.mark.parametrize("level, name", [(0.0, "gain_p000_db"), (0.02, "gain_p002_db"),

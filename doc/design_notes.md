@@ -101,6 +101,8 @@ Each entry is a design failure met while building the modulator, with its cause 
 | The first merge read `int1_step` 9.794 ns against 8.972 ns on Magic's netlist (typ_1p20V_27C) | The fingers were summed into one device of ng fingers, and PSP then treats the diffusions as shared. At one operating point, OTA1's input-pair fingers and the input switch fingers read 2 to 10 % less gate capacitance as one device of 48 or 32 fingers than one by one | m copies of one finger, which agree with the fingers one by one in current and in gate, drain and bulk capacitance to every printed digit |
 | The merged extraction took 1.37 times the schematic's CPU in the 80-cycle cut of `tone_typ` (typ_1p20V_27C) | Its 1,572 capacitors join as many distinct pairs of int1's 108 nets. The matrix fill-in rose from 1,574 to 3,562 non-zeros, and with the same time points and iterations (5,473 and 28,479 against 5,543 and 28,741) the factor time went from 2.4 to 14.2 s and the load time from 35.6 to 40.9 s (ngspice `rusage all`) | Open (see the next row). Five pairs of cuts, each merged run right after its schematic run while other simulations shared the machine, gave ratios of 1.44, 1.13, 1.56, 1.44 and 1.32 (`make speed` twice, the rest by hand on its decks). With the 1,020 capacitors under 0.5 fF that do not touch VSS left out (116 fF of 3,576 fF), one cut took 46.5 s against 45.5 s on the schematic. On the merged extraction `startup` at typ_1p20V_27C read 1 cycle, with the common modes 7.7 and 4.4 mV from VCM at the end and no retries (cell lists changed for that run only). `tone_typ`, `dc_transfer` and `trim` were not run on it |
 | With int1's merged extraction listed in the whole-circuit benches, `trim` at slow_1p08V_m40C lost sample 5: the operating point of its in-situ deck failed in dynamic gmin, true gmin and source stepping and in the transient operating point, with every node NaN, and the three repeats at shorter steps failed the same way (`signoff sim signoff/sdm.toml trim --corner slow_1p08V_m40C`, samples 1 to 4 completed). In the same run `startup` at slow_1p08V_85C read 4 cycles and `dc_transfer` at typ_1p20V_27C 0.110 % FS with 4 repeats | A marginal operating point rather than a fault of the netlist: the same merged deck found its operating point by dynamic gmin stepping both with the extracted junction areas and perimeters left out (the model computes them) and with int1's mismatch switched off (mm_ok=0), two small changes of the same circuit. The same deck with int1's schematic in place of the extraction found its operating point by dynamic gmin stepping, and with Magic's unmerged extraction it failed the three stepping methods and reached an operating point only through the transient one. `.option itl1=1000`, `gminsteps=100 srcsteps=100` and a longer transient operating point did not help the merged deck. Mismatch is drawn per instance, so the extraction is a different sample of the same seed | Open: the whole-circuit benches keep int1's schematic, and the pending row `whole_circuit_extracted` holds the failing case |
+| The fresh-clone CI run of commit a67b864 lost `trim` at slow_1p08V_85C sample 4: the in-situ deck ran to its end, but the bench stopped on "Warning: singular matrix: check nodes vdd and n.xcore.xbias.xm3.nsg13_lv_nmos#GP" | The warning came from the first step of dynamic gmin stepping, which then completed with smaller steps, and the log check took every singular-matrix line as a failure | A singular matrix inside an operating-point search that completes is passed over (`core_bench.failure_in`); anywhere else it still fails the run, as does any error line |
+| In the same run the planted OTA1 fault (NMOS cascodes at minimum length) was not counted as caught: `int1_ac` at fast_1p32V_m40C stopped with "gain table: output not monotonic in the sweep", so ota1_dc_gain had no value there, although the other three corners read 45.4, 43.6 and 36.1 dB against 50 dB | The first point of the DC sweep (-0.6 V) landed on another solution of the broken OTA, 0.06 V differential against 1.14 V at the next point, far beyond the ±0.72 V that the gain table reads | The gain table reads the monotonic run of points around the common mode and fails only when a level lies beyond it. On that run's data the faulted OTA reads 45.96 dB at the common mode, and the sound OTA of the same run gives the same table as before |
 
 ## 7. Bootstrapped input sampling gate
 
