@@ -135,12 +135,16 @@ the fix and the run that covers it.
        cycles with one 282-cycle reading at the chosen code, a 1024-cycle
        tone record, and a breakpoint grid in ``int1_step`` that holds its
        short step to the two timed windows: 11,534 whole-circuit cycles a run
-       before repeats.
+       before repeats. A stalled core deck continues from a restart point
+       1 ns before the clock edge ahead of the stall instead of running again
+       from zero (0.61 of the CPU of the old repeat on one stalled deck), and
+       the block testbenches simulate int1's extraction with its parallel
+       fingers merged (about a third of their CPU on Magic's netlist).
      - ``make speed`` (ratio in the README), ``retries`` of every
        whole-circuit bench, the simulation CPU that ``.ci/run`` prints.
        Open: the ratio is 0.36 against 0.3, and stalls through a
-       half-resolved comparator latch repeat transients in about a third of
-       the whole-circuit bench runs (attempts in the design notes).
+       half-resolved comparator latch still occur, now continued rather than
+       repeated (attempts in the design notes).
    * - R11
      - ``int1_ac`` divided the output noise by Cs/Ci and so referred OTA1's
        noise about 3.2 times over, and did not fold the white part.
@@ -180,7 +184,10 @@ the fix and the run that covers it.
        extracted step from 0.68 to 0.76 mV down to 0.61 to 0.64 mV.
        ``switch_ron`` prints the input sampling gate's resistance against the
        0.15 ns budget. The sampling gates are bootstrapped NMOS switches
-       (sw_boot), 0.030 to 0.068 ns, and the VCM ties are as wide as the input
+       (sw_boot), 0.033 to 0.073 ns, and the VCM ties are as wide as the input
        switches, which removed a 10 % DAC memory on Cs in the shorted-input
-       transient.
-     - ``trim_step`` and ``switch_ron`` at every corner; ``trim``.
+       transient. The charging PMOS MT and the turn-off cascode MC were widened
+       so that no thin-oxide terminal pair sees more than 1.40 V on the clock
+       edges (1.383 V at fast_1p32V_m40C).
+     - ``trim_step``, ``switch_ron`` and ``boot_stress`` at every corner;
+       ``trim``.

@@ -49,23 +49,23 @@ The ports of `sdm_core` are listed below, in their netlist order.
 
 ## 2. Results
 
-The figures below come from the `.ci/run` of commit acccf29 on a clean clone with an empty HOME, started at 04:18 UTC on 2026-12-24. Both configurations gave SIGNOFF PASS, and every row of the specification is met at every corner except the stretch row, which gates nothing. The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from; rows with five mismatch samples give the range over them. The datasheet, `doc/datasheet.md`, describes the design and its results in full.
+The figures below come from the `.ci/run` of commit 6b36232 on a clean clone with an empty HOME, started at 10:01 UTC on 2026-12-24. Both configurations gave SIGNOFF PASS, and every row of the specification is met at every corner except the stretch row, which gates nothing. The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from; rows with five mismatch samples give the range over them. The datasheet, `doc/datasheet.md`, describes the design and its results in full.
 
 | Row | Figure | Limit | From | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|---|---|---|
-| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.87 | 69.61 | 69.92 | 69.68 |
-| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.87 | 69.61 | 69.92 | 69.68 |
+| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.90 | 69.25 | 70.18 | 69.63 |
+| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.90 | 69.25 | 70.18 | 69.63 |
 | ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | extraction | 57.2 | 55.2 | 58.1 | 59.4 |
-| int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.71 | 9.83 | 8.19 |
+| int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.82 | 9.84 | 8.19 |
 | int1_settling_extracted | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.71 | 9.83 | 8.19 |
 | ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 65.9 | 66.7 | 63.1 | 65.3 |
 | ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic | 66.4 | 61.6 | 59.0 | 70.3 |
-| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | schematic, model-chosen code | -0.06 to 0.18 | -0.12 to 0.12 | -0.12 to 0.18 | -0.06 to 0.31 |
+| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | schematic, model-chosen code | -0.12 to 0.18 | -0.18 to 0.12 | -0.31 to 0.06 | -0.06 to 0.31 |
 | power | tone_typ.power_mw | ≤ 3 mW | schematic | 1.43 |  |  |  |
-| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and schematic | 0.024 | 0.012 | 0.037 | 0.037 |
-| function_typ | tone_typ.sndr_db | ≥ 60 dB | schematic | 72.0 |  |  |  |
-| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | schematic | 0.09 | 0.16 | 0.04 | 0.05 |
-| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.8 | 120.4 | 108.9 |
+| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and schematic | 0.012 | 0.012 | 0.024 | 0.073 |
+| function_typ | tone_typ.sndr_db | ≥ 60 dB | schematic | 70.2 |  |  |  |
+| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | schematic | 0.09 | 0.16 | 0.06 | 0.01 |
+| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.8 | 120.5 | 108.9 |
 | ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic | 79.2 | 86.1 | 108.0 | 79.7 |
 | startup | startup.settle_cycles | ≤ 64 cycles | schematic | 2 | 6 | 11 | 0 |
 | cal_bench | cal_bench.failures | 0 cases | RTL and model | 0 |  |  |  |
@@ -73,17 +73,18 @@ The figures below come from the `.ci/run` of commit acccf29 on a clean clone wit
 | cal_setup_slack | cal_flow.setup_slack_ns | ≥ 0 ns | routed, slow Liberty, 5 % derate | 0.420 |  |  |  |
 | cal_hold_slack | cal_flow.hold_slack_ns | ≥ 0 ns | routed, fast Liberty, 5 % derate | 0.127 |  |  |  |
 | cal_route_violations | cal_flow.route_violations | 0 | routed | 0 |  |  |  |
-| residual_agreement (own) | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and schematic | 0.000 | 0.061 to 0.122 | 0.061 to 0.122 | 0.000 to 0.122 |
+| residual_agreement (own) | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and schematic | 0.061 to 0.183 | 0.000 to 0.061 | 0.000 to 0.061 | 0.000 to 0.061 |
 | added_noise (own) | int1_ac.noise_total_uv | ≤ 30 uV | extraction, .noise estimate | 18.8 | 19.6 | 15.7 | 17.2 |
 | added_noise_slow_hot (own) | int1_ac.noise_total_uv | ≤ 25 uV | extraction, .noise estimate |  | 19.6 |  |  |
 | ota1_noise_slow_hot (own) | int1_ac.noise_ota1_uv | ≤ 18 uV | extraction, .noise estimate |  | 10.7 |  |  |
 | trim_step (own) | trim_step.trim_step_mv | 0.55 to 0.70 mV | extraction | 0.634 | 0.630 | 0.605 | 0.639 |
-| trim_range (own) | trim_step.trim_range_mv | ≥ 18 mV | extraction | 19.7 | 19.5 | 18.8 | 19.8 |
-| trim_code0_repeat (own) | trim_step.code0_spread_mv | ≤ 0.1 mV | extraction | 0.011 | 0.007 | 0.022 | 0.028 |
+| trim_range (own) | trim_step.trim_range_mv | ≥ 18 mV | extraction | 19.7 | 19.5 | 18.7 | 19.8 |
+| trim_code0_repeat (own) | trim_step.code0_spread_mv | ≤ 0.1 mV | extraction | 0.029 | 0.006 | 0.017 | 0.009 |
 | comp_decision (own) | comp.decision_ns | ≤ 10 ns | schematic | 0.88 | 1.91 | 4.85 | 0.50 |
 | comp_wrong (own) | comp.wrong_decisions | 0 | schematic | 0 | 0 | 0 | 0 |
 | comp_both_high (own) | comp.both_high | 0 | schematic | 0 | 0 | 0 | 0 |
-| input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic | 0.043 | 0.068 | 0.065 | 0.030 |
+| input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic | 0.046 | 0.073 | 0.070 | 0.033 |
+| boot_oxide_stress (own) | boot_stress.max_oxide_v | ≤ 1.40 V | schematic | 1.287 | 1.246 | 1.311 | 1.383 |
 
 "Model" means the real-number model `rtl/sdm_model.sv` with the block figures of that corner, "extraction" the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. The block benches take that extraction with its parallel fingers merged (`make merged`, 112 transistors against Magic's 686, every capacitor kept), which reads the same `int1_ac` figures as Magic's netlist, `int1_step` within 1 ps and `trim_step` within 0.03 mV, at about a third of the CPU. The whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) and the in-situ transient of `model_sndr` simulate the first integrator's schematic, without wire loads, because even the merged extraction took about 1.4 times the schematic's CPU in the whole-circuit cut. That stands in `signoff/pending`.
 
@@ -125,9 +126,9 @@ The project needs these tools on the path: `signoff` (the sign-off command, `sig
 
 ## 4. Simulation time
 
-`make speed` (run alone from 01:07 to 01:12 UTC on 2026-12-24, after the CI run of commit 4837896) ran the 80-cycle cut of `tone_typ` at typ_1p20V_27C on commit 0c6385f (84.9 s of CPU) and on the tree of commit 7515f6c (30.5 s), one after the other: a ratio of 0.36, or 0.38 s of CPU a cycle. The whole-circuit decks have not changed since. The gain comes from the static trim switches and the shorter clock generator, from a charge tolerance of 1e-13 C with a 1 ns step limit in the whole-circuit decks that judge bit densities and spectra, and from 300 ps bench clock edges. At 3e-13 C the ratio was 0.23, but the truncation test then missed the comparator's regeneration (`doc/design_notes.md`, section 6), and the bootstrapped sampling gates added devices since. The ratio misses the 0.3 aimed at and stands in `signoff/pending`. On a machine 3.4 times slower with 2 cores, a CI run would need several hours, so the whole-circuit runs do not yet fit every machine that CI may get.
+`make speed` (run alone from 01:07 to 01:12 UTC on 2026-12-24, after the CI run of commit 4837896) ran the 80-cycle cut of `tone_typ` at typ_1p20V_27C on commit 0c6385f (84.9 s of CPU) and on the tree of commit 7515f6c (30.5 s), one after the other: a ratio of 0.36, or 0.38 s of CPU a cycle. Since then the sampling gate's MT and MC were widened, and the cut was not timed alone again; two runs of it beside other simulations read 0.43 and 0.38 (section 6 of the design notes). The gain comes from the static trim switches and the shorter clock generator, from a charge tolerance of 1e-13 C with a 1 ns step limit in the whole-circuit decks that judge bit densities and spectra, and from 300 ps bench clock edges. At 3e-13 C the ratio was 0.23, but the truncation test then missed the comparator's regeneration (`doc/design_notes.md`, section 6), and the bootstrapped sampling gates added devices since. The ratio misses the 0.3 aimed at and stands in `signoff/pending`. On a machine 3.4 times slower with 2 cores, a CI run would need several hours, so the whole-circuit runs do not yet fit every machine that CI may get.
 
-With int1's merged extraction in place of its schematic, the same cut took 1.13 to 1.56 times the CPU in five pairs of runs at typ_1p20V_27C on a machine shared with other simulations (`make speed` twice and three repeats of its decks), 1.37 over all. The time points and iterations stay the same, but the extraction's capacitors more than double the matrix fill-in (`doc/design_notes.md`, section 6), so the whole-circuit benches keep the schematic.
+With int1's merged extraction in place of its schematic, the same cut took 1.13 to 1.56 times the CPU in five pairs of runs at typ_1p20V_27C on a machine shared with other simulations (`make speed` twice and three repeats of its decks), 1.37 over all. The time points and iterations stay the same, but the extraction's capacitors more than double the matrix fill-in (`doc/design_notes.md`, section 6), and with the extraction listed in the whole-circuit benches the operating point of one `trim` sample at slow_1p08V_m40C was not found (section 6 of the design notes), so the whole-circuit benches keep the schematic.
 
 The record lengths are the shortest that the measurements allow.
 
@@ -139,9 +140,9 @@ The record lengths are the shortest that the measurements allow.
 | `startup` | 32-cycle supply ramp, then 128 cycles, twice the startup row's 64 | 160 | 4 |
 | `model_sndr` | 24 warm-up cycles and 16 in situ at code 0 for the model's offsets | 41 | 4, and 4 more under the model fault |
 
-That is 11,862 whole-circuit cycles a CI run before repeats, planted faults included. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through its two timed windows (a breakpoint grid) and runs at the 1 ns limit before them. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 18,578 s (310 minutes) in the run of commit acccf29, which took 59 minutes on a machine with 8 cores, without the model fault, which was added after it.
+That is 11,862 whole-circuit cycles a CI run before repeats, planted faults included. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through its two timed windows (a breakpoint grid) and runs at the 1 ns limit before them. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 14,465 s (241 minutes) in the run of commit 6b36232, which took 58 minutes on a machine with 8 cores, all four planted faults included.
 
-A transient that stops with "timestep too small" is run again with a 0.3 ns step limit, then with 0.1 ns and last with 0.05 ns, and each whole-circuit bench prints its repeats as `retries`. In the run of commit acccf29, 12 of the 33 whole-circuit bench runs repeated a transient at least once (4 once, 6 twice and 2 three times). These stalls start in a Newton step through a half-resolved comparator latch, whose loop gain meets the integration formula's 1.5 C/h, and ngspice then hands the diverged iterate to every shorter step (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
+A core deck (`trim`, `dc_transfer` and the in-situ runs of `model_sndr`) that stops with "timestep too small" keeps its record up to a restart point 1 ns before the rising clock edge ahead of the stall, runs the period through the stall at a 0.1 ns step limit (0.05 ns if that stalls too) from the node voltages at that point, and continues with its own settings. On one stalled deck at slow_1p08V_m40C this took 0.61 of the CPU of the former repeat from zero, with a reading one sinc2 count apart. `tone_typ` and `startup` still repeat a stalled transient from zero at 0.3, 0.1 and 0.05 ns, because their sine and ramp sources would also need shifting. Every whole-circuit bench prints its stalls as `retries`. In the run of commit 6b36232, 10 of the 33 whole-circuit bench runs met a stall (5 once and 5 twice), and every one of them ended with its figures. These stalls start in a Newton step through a half-resolved comparator latch, whose loop gain meets the integration formula's 1.5 C/h (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
 
 ## 5. Layout of the repository
 
