@@ -194,7 +194,9 @@ def failure_in(text):
 # slow_1p08V_m40C, then at 0.1 ns and at 0.05 ns with a smaller truncation
 # tolerance. Each setting is an option line (or None) and a step limit.
 RETRIES_WITH = ((None, "0.3n"), (".option trtol=7", "0.1n"), (".option trtol=7", "0.05n"))
-STALL = re.compile(r"timestep too small", re.IGNORECASE)
+# A failed transient operating point also says "timestep too small", but a
+# shorter step limit cannot help it, so it fails at once
+STALL = re.compile(r"^(?!.*transient op failed).*timestep too small", re.IGNORECASE | re.MULTILINE)
 STALL_TIME = re.compile(r"timestep too small; time = (\S+?),", re.IGNORECASE)
 TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s*)$", re.IGNORECASE)
 

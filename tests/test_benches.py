@@ -606,3 +606,9 @@ def test_deck_that_stops_on_a_singular_matrix_fails():
     log = "Note: Starting true gmin stepping\nWarning: singular matrix:  check nodes a and b\n"
     assert core_bench.failure_in(log) is not None
     assert core_bench.failure_in("No. of Data Rows : 10\n") is None
+
+
+def test_failed_operating_point_is_not_a_stall():
+    assert core_bench.STALL.search("Error: Transient op failed, timestep too small\n") is None
+    assert core_bench.failure_in("Error: Transient op failed, timestep too small\n") is not None
+    assert core_bench.STALL.search("doAnalyses: TRAN:  Timestep too small; time = 3.5e-06, timestep = 1e-20\n")

@@ -103,6 +103,7 @@ Each entry is a design failure met while building the modulator, with its cause 
 | With int1's merged extraction listed in the whole-circuit benches, `trim` at slow_1p08V_m40C lost sample 5: the operating point of its in-situ deck failed in dynamic gmin, true gmin and source stepping and in the transient operating point, with every node NaN, and the three repeats at shorter steps failed the same way (`signoff sim signoff/sdm.toml trim --corner slow_1p08V_m40C`, samples 1 to 4 completed). In the same run `startup` at slow_1p08V_85C read 4 cycles and `dc_transfer` at typ_1p20V_27C 0.110 % FS with 4 repeats | A marginal operating point rather than a fault of the netlist: the same merged deck found its operating point by dynamic gmin stepping both with the extracted junction areas and perimeters left out (the model computes them) and with int1's mismatch switched off (mm_ok=0), two small changes of the same circuit. The same deck with int1's schematic in place of the extraction found its operating point by dynamic gmin stepping, and with Magic's unmerged extraction it failed the three stepping methods and reached an operating point only through the transient one. `.option itl1=1000`, `gminsteps=100 srcsteps=100` and a longer transient operating point did not help the merged deck. Mismatch is drawn per instance, so the extraction is a different sample of the same seed | Open: the whole-circuit benches keep int1's schematic, and the pending row `whole_circuit_extracted` holds the failing case |
 | The fresh-clone CI run of commit a67b864 lost `trim` at slow_1p08V_85C sample 4: the in-situ deck ran to its end, but the bench stopped on "Warning: singular matrix: check nodes vdd and n.xcore.xbias.xm3.nsg13_lv_nmos#GP" | The warning came from the first step of dynamic gmin stepping, which then completed with smaller steps, and the log check took every singular-matrix line as a failure | A singular matrix inside an operating-point search that completes is passed over (`core_bench.failure_in`); anywhere else it still fails the run, as does any error line |
 | In the same run the planted OTA1 fault (NMOS cascodes at minimum length) was not counted as caught: `int1_ac` at fast_1p32V_m40C stopped with "gain table: output not monotonic in the sweep", so ota1_dc_gain had no value there, although the other three corners read 45.4, 43.6 and 36.1 dB against 50 dB | The first point of the DC sweep (-0.6 V) landed on another solution of the broken OTA, 0.06 V differential against 1.14 V at the next point, far beyond the ±0.72 V that the gain table reads | The gain table reads the monotonic run of points around the common mode and fails only when a level lies beyond it. On that run's data the faulted OTA reads 45.96 dB at the common mode, and the sound OTA of the same run gives the same table as before |
+| A failed operating point of trim's in-situ deck (the merged-extraction trial, slow_1p08V_m40C sample 5) was run three more times at 0.3, 0.1 and 0.05 ns | "Transient op failed, timestep too small" matched the stall pattern, although a step limit cannot help an operating point | The stall pattern leaves out a failed transient operating point, which now fails the run at once |
 
 ## 7. Bootstrapped input sampling gate
 
