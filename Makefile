@@ -52,9 +52,11 @@ plots:
 test:
 	python3 -m pytest -q tests
 
-# 1050 whole-circuit cycles at 0.38 s of CPU each here, 3.4 times that on a slow machine
-typ: netlists
-	@echo "tone_typ: 1050 whole-circuit cycles, about 7 minutes of CPU, up to 23 on a slow machine"
+# 1050 whole-circuit cycles on int1's merged extraction, at 0.52 of the CPU a
+# cycle of commit 0c6385f (make speed): 0.55 to 0.77 s here, 1.8 s on the
+# machine where 0c6385f's cut took 3.5 s a cycle
+typ: netlists merged
+	@echo "tone_typ: 1050 whole-circuit cycles, about 10 to 14 minutes of CPU here, 32 on a slow machine"
 	signoff sim signoff/sdm.toml tone_typ --corner typ_1p20V_27C
 
 # CPU per whole-circuit cycle against the first transistor landing, and of
@@ -64,7 +66,7 @@ speed: netlists merged
 	cd benches && python3 speed.py $(SPEED_BASE) 80
 
 # 256-cycle offset at code 0 besides the in-situ offsets, 5 samples at each corner
-offset-before: netlists
+offset-before: netlists merged
 	@echo "trim with TRIM_BEFORE=1: 20 samples of about 600 whole-circuit cycles each"
 	for corner in typ_1p20V_27C slow_1p08V_85C slow_1p08V_m40C fast_1p32V_m40C; do \
 	  TRIM_BEFORE=1 signoff sim signoff/sdm.toml trim --corner $$corner || exit 1; \

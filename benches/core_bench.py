@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -46,6 +48,25 @@ class BenchError(RuntimeError):
 
 
 # ----------------------------------------------------------------- environment
+
+def defined_subcircuits(netlist):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(),
+                                                  re.IGNORECASE | re.MULTILINE)}
+
+
+def without_own_copies(text, netlist):
+    """Drop a deck's .include of spice/NAME.spice where the netlist defines NAME,
+    as signoff does for a deck bench, so the drawn int1 is not defined twice."""
+    defined = defined_subcircuits(netlist)
+    kept = []
+    for line in text.split("\n"):
+        match = re.match(r"^\s*\.include\s+\S*/(spice|build)/(\w+)\.spice\s*$", line, re.IGNORECASE)
+        if match and match.group(2).lower() in defined:
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
 
 def environment():
     """Run settings from signoff's variables, checked."""
@@ -96,6 +117,8 @@ def core_deck(title, header, netlist, cycles, data_file, differential=0.0, short
     sits behind a series resistor and the clock has 300 ps edges.
     """
     core_files = core_files or [ROOT / name for name in CORE_FILES]
+    defined = defined_subcircuits(netlist)
+    core_files = [name for name in core_files if Path(name).stem.lower() not in defined]
     levels = trim_levels(code)
     stop = cycles * PERIOD
     saves = ["v(d)", "v(db)"] + ([f"v({node})" for node in INNER_NODES] if inner else [])
@@ -194,9 +217,11 @@ def failure_in(text):
 # slow_1p08V_m40C, then at 0.1 ns and at 0.05 ns with a smaller truncation
 # tolerance. Each setting is an option line (or None) and a step limit.
 RETRIES_WITH = ((None, "0.3n"), (".option trtol=7", "0.1n"), (".option trtol=7", "0.05n"))
-# A failed transient operating point also says "timestep too small", but a
-# shorter step limit cannot help it, so it fails at once
-STALL = re.compile(r"^(?!.*transient op failed).*timestep too small", re.IGNORECASE | re.MULTILINE)
+# A failed transient operating point also says "timestep too small", twice
+# (the second time at the initial timepoint), but a shorter step limit cannot
+# help it, so it fails at once
+STALL = re.compile(r"^(?!.*(transient op failed|initial timepoint)).*timestep too small",
+                   re.IGNORECASE | re.MULTILINE)
 STALL_TIME = re.compile(r"timestep too small; time = (\S+?),", re.IGNORECASE)
 TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s*)$", re.IGNORECASE)
 
@@ -270,6 +295,115 @@ CLOCK = re.compile(r"^(vclk\s+clk_s\s+0\s+pulse\(0\s+\{vdd\}\s+)0(\s+300p)", re.
 WRDATA = re.compile(r"^wrdata\s+(\S+)\s+(.*)$", re.IGNORECASE)
 
 
+SINE = re.compile(r"^(\w+\s+\S+\s+0\s+)sin\(\s*([^)]*?)\s*\)\s*$", re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?$", re.IGNORECASE)
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 32.8125u or 1e-9; anything else is an error."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def shifted_sines(lines, start):
+    """Deck lines whose sine sources, in a deck that starts at absolute time
+    `start`, continue in phase: sin(VO VA FREQ) gains the phase 360 FREQ start."""
+    lines = list(lines)
+    for index, line in enumerate(lines):
+        match = SINE.match(line.strip())
+        if not match:
+            continue
+        values = match.group(2).split()
+        if len(values) != 3:
+            raise BenchError(f"a sine with a delay, damping or phase is not continued: {line.strip()}")
+        frequency = values[2][1:-1] if values[2].startswith("{") and values[2].endswith("}") else values[2]
+        lines[index] = f"{match.group(1)}sin({' '.join(values)} 0 0 {{360*({frequency})*({start:.12g})}})"
+    return lines
+
+
+def continuable(lines):
+    """Whether a deck has the one bench clock, .control, tran and wrdata line that run_core needs."""
+    counts = [sum(1 for line in lines if pattern(line)) for pattern in (
+        lambda line: CLOCK.match(line), lambda line: line.strip().lower() == ".control",
+        lambda line: TRAN.match(line.strip()), lambda line: WRDATA.match(line.strip()))]
+    return counts == [1, 1, 1, 1]
+
+
+def clock_lead(start):
+    """Time from `start` to the next rising edge of the bench clock (n x PERIOD)."""
+    return math.ceil(start / PERIOD - 1e-6) * PERIOD - start
+
+
+STALL_STATE = "{stem}.stalled.raw"
+
+
+def with_stall_state(lines, state, stop):
+    """Deck lines that save every node and, if the transient ends before
+    `stop` (its own time), write them to `state` as a binary raw file."""
+    lines = list(lines)
+    saves = [index for index, line in enumerate(lines) if line.lower().startswith("save ")]
+    writes = [index for index, line in enumerate(lines) if WRDATA.match(line.strip())]
+    if len(saves) != 1 or len(writes) != 1:
+        raise BenchError("not a core deck: needs one save and one wrdata line")
+    lines[saves[0]] = "save all"
+    # vectors of other lengths would garble the raw file, so the test vector goes first
+    lines[writes[0] + 1:writes[0] + 1] = [
+        "let stall_end = time[length(time) - 1]",
+        f"if stall_end lt {stop - 1e-12:.12g}",
+        "unlet stall_end",
+        "set filetype=binary",
+        f"write {state}",
+        "end",
+    ]
+    return lines
+
+
+def read_state_before(path, before):
+    """Node voltages at the last point at or before `before` (the deck's own
+    time) of a binary raw file, by name, and that point's time."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    raw = path.read_bytes()
+    marker = raw.find(b"\nBinary:\n")
+    if marker < 0:
+        raise BenchError(f"{path}: not a binary raw file")
+    head = raw[:marker].decode(errors="replace")
+    count = re.search(r"^No\. Variables:\s*(\d+)", head, re.MULTILINE)
+    points = re.search(r"^No\. Points:\s*(\d+)", head, re.MULTILINE)
+    variables = re.search(r"^Variables:\s*\n(.*)\Z", head, re.MULTILINE | re.DOTALL)
+    if not count or not points or not variables or "Flags: real" not in head:
+        raise BenchError(f"{path}: garbled raw header")
+    names = []
+    for line in variables.group(1).strip().splitlines():
+        fields = line.split()
+        if len(fields) < 3 or len(fields) > 3 and not fields[3].startswith("dims"):
+            raise BenchError(f"{path}: garbled variable line {line.strip()!r}")
+        names.append((fields[1], fields[2]))
+    width, rows = int(count.group(1)), int(points.group(1))
+    if len(names) != width or names[0][0] != "time":
+        raise BenchError(f"{path}: {len(names)} variables listed against {width}, or time not first")
+    body = raw[marker + len(b"\nBinary:\n"):]
+    if len(body) != 8 * width * rows:
+        raise BenchError(f"{path}: {len(body)} bytes of values against {rows} points of {width}")
+    values = np.frombuffer(body, dtype="<f8").reshape(rows, width)
+    earlier = np.nonzero(values[:, 0] <= before)[0]
+    if not len(earlier):
+        raise BenchError(f"{path}: no point at or before {before:.6g} s")
+    point = values[earlier[-1]]
+    if np.any(np.isnan(point)):
+        raise BenchError(f"{path}: NaN at {point[0]:.6g} s")
+    nodes = {}
+    for (name, kind), value in zip(names[1:], point[1:]):
+        inner = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and "#" not in name:
+            nodes[inner.group(1) if inner else name] = float(value)
+    return nodes, float(point[0])
+
+
 def restart_point(stalled_at, start):
     """Latest n x PERIOD - RESTART_LEAD before a stall at `stalled_at`, or `start` if none is later."""
     edge = math.floor((stalled_at + RESTART_LEAD) / PERIOD)
@@ -288,10 +422,11 @@ def segment_deck(lines, data_file, start, stop, initial=None, setting=(None, MAX
                  tail=False):
     """Lines of a core deck run from `start` to `stop` (absolute seconds).
 
-    A deck that starts after zero takes its node voltages from the `.ic` file
-    `initial` and delays its clock by RESTART_LEAD. With `state`, every node is
-    saved and the plot is written there as an ASCII raw file, and with `tail`
-    only its last RESTART_LEAD is kept.
+    A deck that starts after zero needs its node voltages, the `.ic` file
+    `initial`. A deck with node voltages delays its clock to its first rising
+    edge after `start` (clock_lead), so they belong to `start`, where CLK is
+    low. With `state`, every node is saved and the plot is written there as an
+    ASCII raw file, and with `tail` only its last RESTART_LEAD is kept.
     """
     option, max_step = setting
     lines = list(lines)
@@ -301,11 +436,12 @@ def segment_deck(lines, data_file, start, stop, initial=None, setting=(None, MAX
     writes = [index for index, line in enumerate(lines) if WRDATA.match(line.strip())]
     if len(clock) != 1 or len(control) != 1 or len(trans) != 1 or len(writes) != 1:
         raise BenchError("not a core deck: needs one bench clock, .control, tran and wrdata line")
-    if start > 0:
-        if initial is None:
-            raise BenchError("a deck that starts after zero needs its node voltages")
-        lines[clock[0]] = CLOCK.sub(lambda match: f"{match.group(1)}{RESTART_LEAD:.6g}{match.group(2)}",
-                                    lines[clock[0]])
+    if start > 0 and initial is None:
+        raise BenchError("a deck that starts after zero needs its node voltages")
+    if initial is not None:
+        lead = clock_lead(start)
+        lines[clock[0]] = CLOCK.sub(lambda match: f"{match.group(1)}{lead:.12g}{match.group(2)}", lines[clock[0]])
+        lines = shifted_sines(lines, start)
     length = stop - start
     first = max(length - RESTART_LEAD, 0) if tail else 0
     lines[trans[0]] = f"tran 0.1n {length:.12g} {first:.12g} {max_step}"
@@ -315,10 +451,45 @@ def segment_deck(lines, data_file, start, stop, initial=None, setting=(None, MAX
         save = next(index for index, line in enumerate(lines) if line.lower().startswith("save "))
         lines[save] = "save all"
         lines[writes[0] + 1:writes[0] + 1] = ["set filetype=ascii", f"write {state}"]
-    if start > 0:
+    if initial is not None:
         lines[control[0]:control[0]] = [f".include {initial}"]
     if option:
         return with_retry_settings(lines, option, max_step)
+    return lines
+
+
+# The operating point of the whole circuit can fail: with int1's extraction,
+# trim's in-situ deck at slow_1p08V_m40C sample 5 lost it in every gmin and
+# source stepping, with every node NaN, while the same deck converged with
+# small changes to the netlist. Such a deck starts instead from a power-up,
+# whose operating point has every source at zero: the supply, the references,
+# the inputs and the control levels rise together in RAMP with the clock
+# running, as in the startup bench (settled within 11 cycles of its 1 us ramp
+# at every corner), and like it at the default charge tolerance: at 1e-13 C
+# the power-up of that sample stalled 10 cycles in, and at the default it ran
+# through in 74 s of CPU. Its node voltages 1 ns before the rising edge of
+# cycle RAMP_CYCLES start the deck, which keeps its own warm-up after them.
+# The power-up is short, so a stall in it runs it again from zero (run_ngspice).
+OPERATING_POINT_FAILED = re.compile(r"transient op failed|operating point could not be simulated"
+                                    r"|timestep too small; initial timepoint", re.IGNORECASE)
+RAMP = 0.5e-6
+RAMP_CYCLES = WARM_UP
+RAMPED_SOURCES = ("vdd", "vcm", "vcmi", "vrp", "vrn", "vtp", "vtn", "vip", "vin", "vhigh")
+SOURCE = re.compile(r"^(\w+)(\s+\S+\s+0\s+)(\{[^}]*\}|[-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", re.IGNORECASE)
+
+
+def ramped_deck(lines):
+    """Lines of a core deck whose bench levels (RAMPED_SOURCES) rise from zero in RAMP,
+    at the default charge tolerance, as in the startup bench."""
+    lines, found = [line for line in lines if line.strip() != WHOLE_CIRCUIT_OPTIONS], []
+    for index, line in enumerate(lines):
+        match = SOURCE.match(line.strip())
+        if match and match.group(1).lower() in RAMPED_SOURCES:
+            found.append(match.group(1).lower())
+            lines[index] = f"{match.group(1)}{match.group(2)}pwl(0 0 {RAMP:.6g} {match.group(3)})"
+    if sorted(found) != sorted(RAMPED_SOURCES):
+        missing = ", ".join(sorted(set(RAMPED_SOURCES) - set(found))) or "none"
+        raise BenchError(f"not a core deck: bench levels {', '.join(sorted(found))} (missing {missing})")
     return lines
 
 
@@ -392,7 +563,8 @@ def merge_records(parts, path):
             if not fields:
                 continue
             time = float(fields[0]) + start
-            if time > stop + 1e-15 or rows and time <= rows[-1][0]:
+            # a part's first point repeats the last of the part before, within rounding
+            if time > stop + 1e-15 or rows and time <= rows[-1][0] + 1e-15:
                 continue
             rows.append((time, fields[1:]))
             last = time
@@ -410,11 +582,41 @@ def run_core(deck_path, timeout=3600):
     trans = [TRAN.match(line.strip()) for line in original if TRAN.match(line.strip())]
     if len(writes) != 1 or len(trans) != 1:
         raise BenchError(f"{deck_path.name}: not a core deck")
-    data_file, end = writes[0].group(1), float(trans[0].group(1).split()[2])
+    data_file, end = writes[0].group(1), spice_number(trans[0].group(1).split()[2])
+    # Every part that runs with the deck's own settings keeps its nodes if it stalls
+    state_of = {}
 
+    def with_state(path, lines, length):
+        state_of[path] = folder / STALL_STATE.format(stem=path.stem)
+        return with_stall_state(lines, state_of[path].name, length)
+
+    deck_path.write_text("\n".join(with_state(deck_path, original, end)))
     cpu, text, code = _run_once(deck_path, timeout)
     parts, start, initial, setting, stop = [], 0.0, None, None, end
     run_path, run_data, tries, states = deck_path, data_file, 0, 0
+    if OPERATING_POINT_FAILED.search(text):
+        RETRIES.append(deck_path.name)
+        kept = folder / f"{stem}.op{len(RETRIES)}.log"
+        deck_path.with_suffix(".log").rename(kept)
+        print(f"{deck_path.name}: no operating point, starts from a power-up ({kept.name} kept)", file=sys.stderr)
+        try:
+            powered = ramped_deck(original)
+        except BenchError as error:
+            raise BenchError(f"{deck_path.name}: no operating point, and no power-up for it ({error})") from None
+        ramp = folder / f"{stem}.ramp.sp"
+        ramp.write_text("\n".join(segment_deck(
+            powered, f"{stem}.ramp.txt", 0, RAMP_CYCLES * PERIOD - RESTART_LEAD,
+            state=f"{stem}.ramp.raw", tail=True)))
+        # 24 cycles: a stall in the power-up repeats it from zero at a shorter step
+        cpu += run_ngspice(ramp, timeout)
+        initial = folder / f"{stem}.ic0"
+        write_initial(read_state(folder / f"{stem}.ramp.raw")[0], initial)
+        start = -RESTART_LEAD
+        run_path, run_data = folder / f"{stem}.powered.sp", f"{stem}.powered.txt"
+        run_path.write_text("\n".join(with_state(run_path, segment_deck(original, run_data, start, end, initial),
+                                                 end - start)))
+        more, text, code = _run_once(run_path, timeout)
+        cpu += more
     while STALL.search(text) or setting:
         if not STALL.search(text):
             # Window done: the rest runs with the deck's own settings
@@ -443,9 +645,21 @@ def run_core(deck_path, timeout=3600):
             else:
                 # A record that ends before the restart point moves it a period back
                 restart = restart_point(stalled_at, start)
-                while restart > start and record_end(folder / run_data) < restart:
+                # the record of a continued part starts at its own zero
+                while restart > start and start + record_end(folder / run_data) < restart:
                     restart = restart_point(restart, start)
-                if restart > start:
+                kept_state = state_of.get(run_path)
+                if restart > start and kept_state is not None and kept_state.is_file():
+                    # The stalled run kept its nodes: it restarts from its last
+                    # point at or before the restart point, without a rerun
+                    nodes, at = read_state_before(kept_state, restart - start)
+                    parts.append((start, start + at, folder / run_data))
+                    states += 1
+                    initial = folder / f"{stem}.ic{states}"
+                    write_initial(nodes, initial)
+                    kept_state.unlink()
+                    start += at
+                elif restart > start:
                     parts.append((start, restart, folder / run_data))
                     states += 1
                     rerun = folder / f"{stem}.restart{states}.sp"
@@ -463,13 +677,17 @@ def run_core(deck_path, timeout=3600):
         number = len(parts) + 1
         run_path, run_data = folder / f"{stem}.part{number}.sp", f"{stem}.part{number}.txt"
         state = f"{stem}.window{number}.raw" if setting and stop < end else None
-        run_path.write_text("\n".join(segment_deck(original, run_data, start, stop, initial,
-                                                    setting or (None, MAX_STEP), state=state)))
+        lines = segment_deck(original, run_data, start, stop, initial, setting or (None, MAX_STEP), state=state)
+        if setting is None:
+            lines = with_state(run_path, lines, stop - start)
+        else:
+            state_of.pop(run_path, None)
+        run_path.write_text("\n".join(lines))
         more, text, code = _run_once(run_path, timeout)
         cpu += more
     else:
         _check(run_path, text, code)
-        if not parts:
+        if not parts and run_path == deck_path:
             return cpu
         parts.append((start, end, folder / run_data))
     merge_records(parts, folder / data_file)

@@ -2,9 +2,12 @@
 # =============================================================================
 # deck_bench.py                     whole-circuit deck run with one retry
 # =============================================================================
-# Runs a plain testbench deck of the whole modulator as a command bench, so
-# that a transient stalled by the PSP models can be repeated once (see
-# core_bench.run_ngspice), then runs the deck's post script.
+# Runs a plain testbench deck of the whole modulator as a command bench, then
+# its post script. A deck with one bench clock, tran and wrdata line (tone_typ)
+# continues a stalled transient from a restart point before the stall
+# (core_bench.run_core) and leaves its figures to the post script; any other
+# (startup, whose clock comes through a driver on the ramping supply) repeats
+# it from zero at a shorter step (core_bench.run_ngspice).
 # Usage: deck_bench.py DECK POST
 
 import os
@@ -35,12 +38,16 @@ def main():
     core_bench.write_spiceinit(folder, settings["header"])
 
     run = folder / deck.name
-    run.write_text(expanded(deck, settings["header"], settings["netlist"]))
-    core_bench.run_ngspice(run)
-
-    # Figures that the deck itself echoes, then those of its post script
-    for name, value in FIGURE.findall(run.with_suffix(".log").read_text(errors="replace")):
-        core_bench.print_figure(name, float(value))
+    text = core_bench.without_own_copies(expanded(deck, settings["header"], settings["netlist"]),
+                                         settings["netlist"])
+    run.write_text(text)
+    if core_bench.continuable(text.split("\n")):
+        core_bench.run_core(run)
+    else:
+        core_bench.run_ngspice(run)
+        # Figures that the deck itself echoes
+        for name, value in FIGURE.findall(run.with_suffix(".log").read_text(errors="replace")):
+            core_bench.print_figure(name, float(value))
     done = subprocess.run([sys.executable, str(post)], cwd=ROOT, env=os.environ, capture_output=True, text=True)
     sys.stderr.write(done.stderr)
     if done.returncode != 0:

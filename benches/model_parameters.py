@@ -26,24 +26,6 @@ DECKS = {
 }
 
 
-def defined_subcircuits(netlist):
-    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(),
-                                                  re.IGNORECASE | re.MULTILINE)}
-
-
-def without_own_copies(text, netlist):
-    """Drop a deck's .include of spice/NAME.spice where the netlist defines NAME,
-    as signoff does for a deck bench, so the drawn int1 is not defined twice."""
-    defined = defined_subcircuits(netlist)
-    kept = []
-    for line in text.split("\n"):
-        match = re.match(r"^\s*\.include\s+\S*/(spice|build)/(\w+)\.spice\s*$", line, re.IGNORECASE)
-        if match and match.group(2).lower() in defined:
-            continue
-        kept.append(line)
-    return "\n".join(kept)
-
-
 def figures_of(text):
     return {name: float(value) for name, value in ECHO.findall(text)}
 
@@ -55,7 +37,7 @@ def run_deck(settings, folder, name):
     where.mkdir(parents=True, exist_ok=True)
     core_bench.write_spiceinit(where, settings["header"])
     run = where / Path(deck).name
-    run.write_text(without_own_copies(
+    run.write_text(core_bench.without_own_copies(
         deck_bench.expanded(ROOT / deck, settings["header"], settings["netlist"]), settings["netlist"]))
     core_bench.run_ngspice(run)
 
@@ -127,26 +109,8 @@ def in_situ_offsets(settings, folder):
     where = folder / "in_situ"
     where.mkdir(parents=True, exist_ok=True)
     core_bench.write_spiceinit(where, settings["header"])
-    local = dict(settings, folder=where, netlist=schematic_netlist(settings["netlist"], where))
+    local = dict(settings, folder=where)
     return in_situ.offsets_at_code_0(local, "in_situ")[1]
-
-
-def schematic_netlist(netlist, folder):
-    """The corner's netlist without a drawn int1, whose schematic the whole-circuit
-    decks include (its extraction would more than triple their CPU)."""
-    text = Path(netlist).read_text()
-    kept, skipping = [], False
-    for line in text.split("\n"):
-        start = re.match(r"^\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
-        if start and start.group(1).lower() == "int1":
-            skipping = True
-        if not skipping:
-            kept.append(line)
-        if skipping and re.match(r"^\s*\.ends\b", line, re.IGNORECASE):
-            skipping = False
-    path = Path(folder) / "netlist_schematic_int1.spice"
-    path.write_text("\n".join(kept))
-    return path
 
 
 # ----------------------------------------------------------------- the set

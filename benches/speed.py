@@ -109,7 +109,9 @@ def main():
         core_bench.print_figure(f"cpu_{name}_s", cpu[name])
         core_bench.print_figure(f"cpu_{name}_s_per_cycle", cpu[name] / cycles)
     core_bench.print_figure("retries", len(core_bench.RETRIES))
-    core_bench.print_figure("ratio", cpu["now"] / cpu["base"])
+    # the whole-circuit benches simulate the merged extraction
+    core_bench.print_figure("ratio", cpu["extracted"] / cpu["base"])
+    core_bench.print_figure("ratio_schematic", cpu["now"] / cpu["base"])
     core_bench.print_figure("ratio_extracted", cpu["extracted"] / cpu["now"])
 
 

@@ -5,7 +5,10 @@
 * tone amplitude mv = 125
 * CLK rises at n x 31.25 ns and falls 15.625 ns later; D is read 2 ns after each fall.
 * The tone is coherent with the 1024-cycle record: 3 x 32 MHz / 1024 = 93.75 kHz.
-* Every bench source is metered for power, the input pair included.
+* Every bench source is metered for power, the input pair included; tone_post
+* averages it over the record after the warm-up.
+* A transient that stalls continues from a restart point before the stall
+* (core_bench.run_core), with the clock and the tone shifted to that point.
 
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
@@ -69,9 +72,8 @@ tran 0.1n 32.8125u 0 1n
 let psrc = -(v(vdd_s)*i(vdd) + v(vcm_s)*i(vcm) + v(vcmi_s)*i(vcmi) + v(vrefp_s)*i(vrp) + v(vrefn_s)*i(vrn))
 let psig = -(v(vtrimp_s)*i(vtp) + v(vtrimn_s)*i(vtn) + v(vinp_s)*i(vip) + v(vinn_s)*i(vin))
 let ptotal = psrc + psig
-meas tran pavg avg ptotal from=0.75u to=32.8125u
-let power_mw = pavg*1e3
-echo "power_mw = $&power_mw"
-wrdata bits.txt v(d) v(db)
+set wr_singlescale
+set wr_vecnames
+wrdata bits.txt v(d) v(db) ptotal
 .endc
 .end

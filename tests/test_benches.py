@@ -2,8 +2,10 @@
 # tests/test_benches.py             command bench decks, runs and parsing
 # =============================================================================
 
+import json
 import os
 import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -39,16 +41,39 @@ def instance_lines(text):
 # ----------------------------------------------------------------- deck text
 
 def test_core_is_instantiated_first_after_the_includes(tmp_path):
-    text = core_bench.core_deck("t", "/h.spice", "/n.spice", 10, "x.txt")
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt ota1 a b\n.ends\n")
+    text = core_bench.core_deck("t", "/h.spice", netlist, 10, "x.txt")
     includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
-    assert includes[:2] == ["/h.spice", "/n.spice"]
+    assert includes[:2] == ["/h.spice", str(netlist)]
     assert [name.split("/")[-1] for name in includes[2:]] == ["int1.spice", "int2.spice", "sdm_core.spice"]
     assert all(name.startswith(str(ROOT)) for name in includes[2:])
     assert instance_lines(text)[0].startswith("xcore ")
 
 
+def test_drawn_int1_of_the_netlist_replaces_its_schematic(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("* extracted\n.SUBCKT int1 vdd vss\n.ends\n")
+    text = core_bench.core_deck("t", "/h.spice", netlist, 10, "x.txt")
+    includes = [line.split()[1].split("/")[-1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes == ["h.spice", "n.spice", "int2.spice", "sdm_core.spice"]
+
+
+def test_deck_include_of_a_defined_cell_is_dropped(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt int1 vdd vss\n.ends\n")
+    deck = ".include /x/spice/int1.spice\n.include /x/spice/int2.spice\n.include /x/build/comp.spice"
+    assert core_bench.without_own_copies(deck, netlist).split("\n") == \
+        [".include /x/spice/int2.spice", ".include /x/build/comp.spice"]
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(OSError):
+        core_bench.core_deck("t", "/h.spice", "/no/such/netlist.spice", 10, "x.txt")
+
+
 def test_trim_code_and_short_levels():
-    text = core_bench.core_deck("t", "h", "n", 10, "x.txt", short=True, code=-5)
+    text = core_bench.core_deck("t", "h", CASES / "cells_stub.spice", 10, "x.txt", short=True, code=-5)
     drives = {line.split()[2]: line.split()[1] for line in instance_lines(text) if line.startswith("r")}
     assert drives["short"] == "high_s"
     assert [drives[name] for name in ("t5", "t4", "t3", "t2", "t1", "t0")] == \
@@ -57,14 +82,14 @@ def test_trim_code_and_short_levels():
 
 @pytest.mark.parametrize("level, plus, minus", [(0.25, "+0.125", "-0.125"), (-0.25, "-0.125", "+0.125")])
 def test_input_sign(level, plus, minus):
-    text = core_bench.core_deck("t", "h", "n", 10, "x.txt", differential=level)
+    text = core_bench.core_deck("t", "h", CASES / "cells_stub.spice", 10, "x.txt", differential=level)
     assert f"vinp_s   0 {{vdd/2{plus}}}" in text
     assert f"vinn_s   0 {{vdd/2{minus}}}" in text
 
 
 def test_inner_nodes_saved_only_when_asked():
-    plain = core_bench.core_deck("t", "h", "n", 10, "x.txt")
-    inner = core_bench.core_deck("t", "h", "n", 10, "x.txt", inner=True)
+    plain = core_bench.core_deck("t", "h", CASES / "cells_stub.spice", 10, "x.txt")
+    inner = core_bench.core_deck("t", "h", CASES / "cells_stub.spice", 10, "x.txt", inner=True)
     assert "xcore.xint1.sump" not in plain
     assert "v(xcore.xint2.sumn)" in inner and "v(xcore.o1p)" in inner
 
@@ -193,15 +218,16 @@ def test_missing_environment_fails(monkeypatch):
 
 # ----------------------------------------------------------------- tone post script
 
-def write_bitstream(path, bits, clash_cycle=None):
-    rows = []
+def write_bitstream(path, bits, clash_cycle=None, power=lambda time: 1e-3):
+    """A tone_typ record: D, DB and the power on one time column, as wr_singlescale writes it."""
+    rows = ["time v(d) v(db) ptotal"]
     level = 0
     for cycle, bit in enumerate(bits):
         start = cycle * PERIOD
         for offset, value in ((5e-9, level), (5.1e-9, bit)):
             d = value * VDD
             db = d if cycle == clash_cycle else VDD - d
-            rows.append(f"{start + offset:.9e} {d:.3f} {start + offset:.9e} {db:.3f}")
+            rows.append(f"{start + offset:.9e} {d:.3f} {db:.3f} {power(start + offset):.9e}")
         level = bit
     path.write_text("\n".join(rows) + "\n")
 
@@ -223,7 +249,7 @@ def test_tone_post_reads_deck_settings(tmp_path):
     deck = tmp_path / "tone.sp"
     deck.write_text("* tone\n" + DECK_TEXT + ".end\n")
     expected = spectrum.sndr_db(2.0 * bits[24:24 + RECORD] - 1, 3)
-    sndr, ideal_sndr = tone_post.measure(deck, tmp_path / "bits.txt", VDD)
+    sndr, ideal_sndr, _ = tone_post.measure(deck, tmp_path / "bits.txt", VDD)
     assert sndr == pytest.approx(expected, abs=1e-9)
     # the bitstream is the ideal loop's own, so both figures agree
     assert ideal_sndr == pytest.approx(expected, abs=1e-9)
@@ -234,7 +260,7 @@ def test_ideal_loop_sees_the_stated_amplitude(tmp_path):
     write_bitstream(tmp_path / "bits.txt", bits)
     deck = tmp_path / "tone.sp"
     deck.write_text(DECK_TEXT)
-    sndr, ideal_sndr = tone_post.measure(deck, tmp_path / "bits.txt", VDD)
+    sndr, ideal_sndr, _ = tone_post.measure(deck, tmp_path / "bits.txt", VDD)
     assert ideal_sndr - sndr > 3
 
 
@@ -245,6 +271,37 @@ def test_tone_post_warm_up_is_not_off_by_a_cycle(tmp_path):
     deck.write_text(DECK_TEXT.replace("warm-up cycles = 24", "warm-up cycles = 23"))
     shifted = spectrum.sndr_db(2.0 * bits[23:23 + RECORD] - 1, 3)
     assert tone_post.measure(deck, tmp_path / "bits.txt", VDD)[0] == pytest.approx(shifted, abs=1e-9)
+
+
+def test_tone_power_is_the_mean_after_the_warm_up(tmp_path):
+    # 3 mW during the warm-up and 1 mW after it reads 1 mW, not their mean
+    write_bitstream(tmp_path / "bits.txt", tone_bits(24 + RECORD + 2),
+                    power=lambda time: 3e-3 if time < 24 * PERIOD else 1e-3)
+    deck = tmp_path / "tone.sp"
+    deck.write_text(DECK_TEXT)
+    assert tone_post.measure(deck, tmp_path / "bits.txt", VDD)[2] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_average_power_weights_by_time():
+    # 2 W for the first second and 1 W for the next three read 1.25 W, by the
+    # trapezoid rule, whatever the number of points in each part
+    time = [0.0, 0.5, 1.0, 1.0 + 1e-9, 2.0, 4.0]
+    power = [2.0, 2.0, 2.0, 1.0, 1.0, 1.0]
+    assert tone_post.average_power(time, power, 0.0) == pytest.approx(1.25, rel=1e-6)
+    assert tone_post.average_power(time, power, 1.5) == pytest.approx(1.0)
+    assert tone_post.average_power(time, [-value for value in power], 0.0) == pytest.approx(-1.25, rel=1e-6)
+    with pytest.raises(WaveformError):
+        tone_post.average_power(time, power, 5.0)
+
+
+def test_tone_record_without_its_power_fails(tmp_path):
+    write_bitstream(tmp_path / "bits.txt", tone_bits(24 + RECORD + 2))
+    text = "\n".join(" ".join(line.split()[:3]) for line in (tmp_path / "bits.txt").read_text().splitlines())
+    (tmp_path / "bits.txt").write_text(text + "\n")
+    deck = tmp_path / "tone.sp"
+    deck.write_text(DECK_TEXT)
+    with pytest.raises(WaveformError):
+        tone_post.measure(deck, tmp_path / "bits.txt", VDD)
 
 
 @pytest.mark.parametrize("drop", ["tone bin", "record cycles", "warm-up cycles", "tone amplitude mv"])
@@ -367,7 +424,7 @@ def test_stall_in_the_first_period_restarts_from_the_start():
 
 
 def test_continued_deck_delays_its_clock_and_starts_from_the_state():
-    lines = core_bench.core_deck("t", "h", "n", 40, "x.txt").split("\n")
+    lines = core_bench.core_deck("t", "h", CASES / "cells_stub.spice", 40, "x.txt").split("\n")
     start, stop = 10 * PERIOD - 1e-9, 12 * PERIOD - 1e-9
     deck = core_bench.segment_deck(lines, "part.txt", start, stop, "t.ic1", (".option trtol=7", "0.1n"),
                                    state="t.state2.raw")
@@ -381,7 +438,7 @@ def test_continued_deck_delays_its_clock_and_starts_from_the_state():
 
 
 def test_state_rerun_keeps_only_its_last_nanosecond():
-    lines = core_bench.core_deck("t", "h", "n", 40, "x.txt").split("\n")
+    lines = core_bench.core_deck("t", "h", CASES / "cells_stub.spice", 40, "x.txt").split("\n")
     deck = core_bench.segment_deck(lines, "r.txt", 0.0, 20 * PERIOD - 1e-9, state="s.raw", tail=True)
     assert f"tran 0.1n {20 * PERIOD - 1e-9:.12g} {20 * PERIOD - 2e-9:.12g} 1n" in deck
     assert [line for line in deck if line.startswith("vclk")] == [line for line in lines if line.startswith("vclk")]
@@ -389,7 +446,7 @@ def test_state_rerun_keeps_only_its_last_nanosecond():
 
 
 def test_continued_deck_needs_a_core_deck_and_a_state():
-    lines = core_bench.core_deck("t", "h", "n", 40, "x.txt").split("\n")
+    lines = core_bench.core_deck("t", "h", CASES / "cells_stub.spice", 40, "x.txt").split("\n")
     with pytest.raises(BenchError, match="node voltages"):
         core_bench.segment_deck(lines, "p.txt", PERIOD - 1e-9, 2 * PERIOD)
     with pytest.raises(BenchError, match="not a core deck"):
@@ -608,7 +665,301 @@ def test_deck_that_stops_on_a_singular_matrix_fails():
     assert core_bench.failure_in("No. of Data Rows : 10\n") is None
 
 
+LOST_OPERATING_POINT = """Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "ibias"
+
+tran simulation(s) aborted
+"""
+
+
 def test_failed_operating_point_is_not_a_stall():
+    assert core_bench.STALL.search(LOST_OPERATING_POINT) is None
+    assert core_bench.OPERATING_POINT_FAILED.search(LOST_OPERATING_POINT)
     assert core_bench.STALL.search("Error: Transient op failed, timestep too small\n") is None
     assert core_bench.failure_in("Error: Transient op failed, timestep too small\n") is not None
     assert core_bench.STALL.search("doAnalyses: TRAN:  Timestep too small; time = 3.5e-06, timestep = 1e-20\n")
+
+
+# ----------------------------------------------------------------- power-up start and later stalls
+
+# A stand-in for ngspice that runs the real one, except that the decks named in
+# its settings fail: "op" as a lost operating point, a number as a stall at that
+# time of the deck's own clock, with the record cut there after a whole run, a
+# time with a step limit as such a stall at that limit only, and ["stop", time]
+# as a transient that ends there.
+FAILING_NGSPICE = """#!/usr/bin/env python3
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+deck = Path(sys.argv[-1])
+settings = json.loads(Path(__file__).with_name("settings.json").read_text())
+failure = settings["fail"].get(deck.name)
+if isinstance(failure, list) and failure[0] == "stop":
+    # ["stop", time]: the transient itself ends there, as a stall ends it
+    text = re.sub(r"^tran (\\S+) (\\S+)", lambda match: f"tran {match.group(1)} {failure[1]}",
+                  deck.read_text(), flags=re.MULTILINE)
+    cut = deck.with_name(deck.stem + ".cut.sp")
+    cut.write_text(text)
+    done = subprocess.run([settings["ngspice"], *sys.argv[1:-1], cut.name])
+    print(f"doAnalyses: TRAN:  Timestep too small; time = {failure[1]}, timestep = 1e-21: trouble with node ibias")
+    sys.exit(1)
+if isinstance(failure, list):
+    # [time, step limit]: the deck fails only at that step limit
+    step = re.search(r"^tran \\S+ \\S+ \\S+ (\\S+)$", deck.read_text(), re.MULTILINE).group(1)
+    failure = failure[0] if step == failure[1] else None
+if failure == "op":
+    print("Warning: source stepping failed")
+    print("Error: Transient op failed, timestep too small")
+    print('doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "ibias"')
+    sys.exit(1)
+done = subprocess.run([settings["ngspice"], *sys.argv[1:]])
+if failure is None:
+    sys.exit(done.returncode)
+data = Path(re.search(r"^wrdata (\\S+)", deck.read_text(), re.MULTILINE).group(1))
+lines = data.read_text().splitlines()
+kept = [line for line in lines[1:] if float(line.split()[0]) <= failure]
+data.write_text("\\n".join([lines[0]] + kept) + "\\n")
+print(f"doAnalyses: TRAN:  Timestep too small; time = {failure}, timestep = 1e-21: trouble with node ibias")
+sys.exit(1)
+"""
+
+
+def failing_ngspice(tmp_path, monkeypatch, fail):
+    real = shutil.which("ngspice")
+    if real is None:
+        pytest.fail("ngspice is not installed")
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(FAILING_NGSPICE)
+    program.chmod(0o755)
+    (folder / "settings.json").write_text(json.dumps({"ngspice": real, "fail": fail}))
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(core_bench, "RETRIES", [])
+    core_bench.write_spiceinit(tmp_path, CASES / "header_stub.spice")
+    return stub_deck(tmp_path, "core", differential=0.25)
+
+
+def test_ramped_deck_raises_every_bench_level_from_zero(tmp_path):
+    lines = stub_deck(tmp_path, "core").read_text().split("\n")
+    ramped = core_bench.ramped_deck(lines)
+    changed = {line.split()[0]: line for line in ramped if line not in lines}
+    assert len(ramped) == len(lines) - 1
+    assert sorted(changed) == sorted(core_bench.RAMPED_SOURCES)
+    assert changed["vdd"].endswith("pwl(0 0 5e-07 {vdd})")
+    assert changed["vcmi"].endswith("pwl(0 0 5e-07 0.30)")
+    assert changed["vip"].endswith("pwl(0 0 5e-07 {vdd/2+0})")
+    assert "vlow  low_s    0 0" in ramped
+    assert core_bench.WHOLE_CIRCUIT_OPTIONS in lines and core_bench.WHOLE_CIRCUIT_OPTIONS not in ramped
+    assert [line for line in ramped if line.startswith("vclk")] == [line for line in lines if line.startswith("vclk")]
+
+
+def test_ramped_deck_needs_every_bench_level(tmp_path):
+    lines = [line for line in stub_deck(tmp_path, "core").read_text().split("\n") if not line.startswith("vhigh")]
+    with pytest.raises(BenchError, match="missing vhigh"):
+        core_bench.ramped_deck(lines)
+
+
+def test_lost_operating_point_starts_from_a_power_up(tmp_path, monkeypatch):
+    deck = failing_ngspice(tmp_path, monkeypatch, {"core.sp": "op"})
+    core_bench.run_core(deck)
+    assert core_bench.RETRIES == ["core.sp"]
+    assert (tmp_path / "core.op1.log").is_file()
+    ramp = (tmp_path / "core.ramp.sp").read_text()
+    assert "pwl(0 0 5e-07 {vdd})" in ramp and "save all" in ramp
+    assert f"tran 0.1n {24 * PERIOD - 1e-9:.12g} {24 * PERIOD - 2e-9:.12g} 1n" in ramp
+    powered = (tmp_path / "core.powered.sp").read_text()
+    assert ".include " + str(tmp_path / "core.ic0") in powered and "pulse(0 {vdd} 1e-09 300p" in powered
+    assert f"tran 0.1n {40 * PERIOD + 1e-9:.12g} 0 1n" in powered
+    time, vectors = core_bench.read_run(tmp_path / "core.txt")
+    assert time[0] == pytest.approx(-1e-9) and time[-1] == pytest.approx(40 * PERIOD)
+    assert list(core_bench.read_bits(time, vectors, VDD, 2, 36)) == [1] * 36
+
+
+def test_operating_point_lost_in_the_power_up_fails(tmp_path, monkeypatch):
+    deck = failing_ngspice(tmp_path, monkeypatch, {"core.sp": "op", "core.ramp.sp": "op"})
+    with pytest.raises(BenchError, match="core.ramp.sp"):
+        core_bench.run_core(deck)
+    assert core_bench.RETRIES == ["core.sp"]
+
+
+def test_stall_in_the_power_up_runs_it_again(tmp_path, monkeypatch):
+    deck = failing_ngspice(tmp_path, monkeypatch, {"core.sp": "op", "core.ramp.sp": [10 * PERIOD, "1n"]})
+    core_bench.run_core(deck)
+    assert core_bench.RETRIES == ["core.sp", "core.ramp.sp"]
+    assert transient_step(tmp_path / "core.ramp.sp") == "0.3n"
+    time, vectors = core_bench.read_run(tmp_path / "core.txt")
+    assert list(core_bench.read_bits(time, vectors, VDD, 2, 36)) == [1] * 36
+
+
+def test_second_stall_restarts_before_it(tmp_path, monkeypatch):
+    # the rest after the first window starts at 21 periods less 1 ns, so 9 periods
+    # and 4 ns into it is 30 periods and 3 ns
+    deck = failing_ngspice(tmp_path, monkeypatch, {"core.sp": 20 * PERIOD + 3e-9, "core.part3.sp": 9 * PERIOD + 4e-9})
+    core_bench.run_core(deck)
+    assert core_bench.RETRIES == ["core.sp"] * 2
+    rerun = (tmp_path / "core.restart3.sp").read_text()
+    assert f"tran 0.1n {9 * PERIOD:.12g} {9 * PERIOD - 1e-9:.12g} 1n" in rerun
+    time, vectors = core_bench.read_run(tmp_path / "core.txt")
+    assert time[-1] == pytest.approx(40 * PERIOD) and np.all(np.diff(time) > 0)
+    assert list(core_bench.read_bits(time, vectors, VDD, 2, 36)) == [1] * 36
+
+
+# ----------------------------------------------------------------- continued decks with a tone
+
+def test_spice_numbers():
+    assert core_bench.spice_number("32.8125u") == pytest.approx(32.8125e-6)
+    assert core_bench.spice_number("1e-9") == 1e-9
+    assert core_bench.spice_number("300p") == pytest.approx(3e-10)
+    assert core_bench.spice_number("2meg") == 2e6
+    for garbled in ("", "u", "1.2.3", "{tclk}"):
+        with pytest.raises(BenchError):
+            core_bench.spice_number(garbled)
+
+
+def test_sine_continues_in_phase():
+    lines = ["vip   vinp_s  0 sin({vdd/2} {ain} {fin})", "vdd vdd_s 0 {vdd}"]
+    shifted = core_bench.shifted_sines(lines, 2.5e-6)
+    assert shifted[0] == "vip   vinp_s  0 sin({vdd/2} {ain} {fin} 0 0 {360*(fin)*(2.5e-06)})"
+    assert shifted[1] == lines[1]
+    assert core_bench.shifted_sines(["vin x 0 sin(0.6 -0.1 93.75k)"], -1e-9)[0] == \
+        "vin x 0 sin(0.6 -0.1 93.75k 0 0 {360*(93.75k)*(-1e-09)})"
+    with pytest.raises(BenchError):
+        core_bench.shifted_sines(["vin x 0 sin(0.6 0.1 1k 1n)"], 1e-6)
+
+
+def test_continued_sine_matches_the_uninterrupted_one(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    start = 3.3e-6
+    deck = ("* sine\n.param fin=93.75k\n{source}\nr1 a 0 1k\n.control\ntran 1n {stop} {first}\n"
+            "wrdata {name}.txt v(a)\n.endc\n.end\n")
+    source = "v1 a 0 sin(0.6 0.125 {fin})"
+    (tmp_path / "whole.sp").write_text(deck.format(source=source, stop="3.4u", first="3.3u", name="whole"))
+    (tmp_path / "part.sp").write_text(deck.format(source=core_bench.shifted_sines([source], start)[0],
+                                                 stop="0.1u", first="0", name="part"))
+    for name in ("whole", "part"):
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout
+    whole = np.loadtxt(tmp_path / "whole.txt")
+    part = np.loadtxt(tmp_path / "part.txt")
+    level = np.interp(whole[:, 0] - start, part[:, 0], part[:, 1])
+    assert np.max(np.abs(level - whole[:, 1])) < 1e-4
+    assert np.ptp(whole[:, 1]) > 1e-3
+
+
+def test_tone_deck_continues_and_startup_repeats():
+    tone = (ROOT / "benches" / "tone_typ.sp").read_text().split("\n")
+    startup = (ROOT / "benches" / "startup.sp").read_text().split("\n")
+    assert core_bench.continuable(tone)
+    assert not core_bench.continuable(startup)
+    assert not core_bench.continuable([line for line in tone if not line.startswith("wrdata")])
+
+
+def test_stalled_deck_with_a_tone_shifts_it_to_each_part(tmp_path, monkeypatch):
+    deck = failing_ngspice(tmp_path, monkeypatch, {"core.sp": 20 * PERIOD + 3e-9})
+    text = deck.read_text().replace("vip   vinp_s   0 {vdd/2+0.125}", "vip   vinp_s   0 sin({vdd/2+0.125} 0.01 {1/tone})")
+    deck.write_text(text.replace(".control", ".param tone=2u\n.control"))
+    core_bench.run_core(deck)
+    restart = 20 * PERIOD - 1e-9
+    rerun, window, rest = (tmp_path / f"core.{name}.sp" for name in ("restart1", "part2", "part3"))
+    assert "sin({vdd/2+0.125} 0.01 {1/tone})" in rerun.read_text()
+    assert f"sin({{vdd/2+0.125}} 0.01 {{1/tone}} 0 0 {{360*(1/tone)*({restart:.12g})}})" in window.read_text()
+    assert f"sin({{vdd/2+0.125}} 0.01 {{1/tone}} 0 0 {{360*(1/tone)*({restart + PERIOD:.12g})}})" in rest.read_text()
+    time, vectors = core_bench.read_run(tmp_path / "core.txt")
+    assert list(core_bench.read_bits(time, vectors, VDD, 2, 36)) == [1] * 36
+
+
+
+# ----------------------------------------------------------------- stalled runs that keep their nodes
+
+def test_clock_lead_is_the_time_to_the_next_rising_edge():
+    assert core_bench.clock_lead(20 * PERIOD - 1e-9) == pytest.approx(1e-9)
+    assert core_bench.clock_lead(-1e-9) == pytest.approx(1e-9)
+    assert core_bench.clock_lead(20 * PERIOD - 1.7e-9) == pytest.approx(1.7e-9)
+    assert core_bench.clock_lead(0.0) == 0.0
+
+
+def test_stall_state_lines(tmp_path):
+    lines = stub_deck(tmp_path, "core").read_text().split("\n")
+    kept = core_bench.with_stall_state(lines, "core.stalled.raw", 40 * PERIOD)
+    assert "save all" in kept and not any(line.startswith("save v(") for line in kept)
+    block = kept[kept.index("write core.stalled.raw") - 4:kept.index("write core.stalled.raw") + 2]
+    assert block[1] == f"if stall_end lt {40 * PERIOD - 1e-12:.12g}" and block[-1] == "end"
+    with pytest.raises(BenchError):
+        core_bench.with_stall_state([line for line in lines if not line.startswith("save ")], "x.raw", 1e-6)
+
+
+RAMP_DECK = """* ramp
+v1 a 0 pwl(0 0 1u 1)
+r1 a b 1k
+c1 b 0 1f
+.control
+save v(a)
+tran 1n 0.5u 0 10n
+wrdata ramp.txt v(a)
+.endc
+.end
+"""
+
+
+def kept_ramp_state(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    lines = core_bench.with_stall_state(RAMP_DECK.split("\n"), "ramp.raw", 1e-6)
+    (tmp_path / "ramp.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout
+    return tmp_path / "ramp.raw"
+
+
+def test_kept_state_reads_the_last_point_before(tmp_path):
+    nodes, at = core_bench.read_state_before(kept_ramp_state(tmp_path), 0.3e-6)
+    assert 0.29e-6 < at <= 0.3e-6
+    assert nodes["a"] == pytest.approx(at / 1e-6, rel=1e-6)
+    # b follows a by RC = 1 ps on a 1 V/us ramp
+    assert nodes["b"] == pytest.approx((at - 1e-12) / 1e-6, abs=1e-7)
+    assert set(nodes) == {"a", "b"}
+
+
+def test_run_that_ends_at_its_stop_keeps_no_state(tmp_path):
+    lines = core_bench.with_stall_state(RAMP_DECK.replace("0.5u", "1u").split("\n"), "ramp.raw", 1e-6)
+    (tmp_path / "ramp.sp").write_text("\n".join(lines))
+    subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert (tmp_path / "ramp.txt").is_file() and not (tmp_path / "ramp.raw").exists()
+
+
+def test_garbled_kept_state_fails(tmp_path):
+    path = kept_ramp_state(tmp_path)
+    with pytest.raises(BenchError, match="no point"):
+        core_bench.read_state_before(path, -1e-9)
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(BenchError, match="bytes of values"):
+        core_bench.read_state_before(path, 0.3e-6)
+    path.write_bytes(b"Title: x\nValues:\n0 0\n")
+    with pytest.raises(BenchError, match="binary"):
+        core_bench.read_state_before(path, 0.3e-6)
+    with pytest.raises(BenchError, match="no such file"):
+        core_bench.read_state_before(tmp_path / "missing.raw", 0.3e-6)
+
+
+def test_stall_with_kept_nodes_restarts_without_a_rerun(tmp_path, monkeypatch):
+    deck = failing_ngspice(tmp_path, monkeypatch, {"core.sp": ["stop", 20 * PERIOD + 3e-9]})
+    core_bench.run_core(deck)
+    assert core_bench.RETRIES == ["core.sp"]
+    assert not (tmp_path / "core.restart1.sp").exists() and not (tmp_path / "core.stalled.raw").exists()
+    window = (tmp_path / "core.part2.sp").read_text()
+    assert ".include " + str(tmp_path / "core.ic1") in window
+    lead = float(window.split("pulse(0 {vdd} ")[1].split()[0])
+    assert 1e-9 <= lead < 2e-9
+    # the window runs from the kept point to 1 ns before the edge after the stall
+    tran = next(line for line in window.split("\n") if line.startswith("tran ")).split()
+    assert float(tran[2]) == pytest.approx(PERIOD + lead - 1e-9, abs=1e-15) and tran[4] == "0.1n"
+    time, vectors = core_bench.read_run(tmp_path / "core.txt")
+    assert time[-1] == pytest.approx(40 * PERIOD) and np.all(np.diff(time) > 0)
+    assert list(core_bench.read_bits(time, vectors, VDD, 2, 36)) == [1] * 36

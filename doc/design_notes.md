@@ -100,10 +100,24 @@ Each entry is a design failure met while building the modulator, with its cause 
 | Whole-circuit benches could not take int1's extraction, whose netlist from Magic holds 686 transistors against the schematic's 107 | Magic writes every finger as its own device | `sdm/merge_fingers.py` (`make merged`) merges parallel fingers (same model, gate, bulk, width and length, drain and source up to a swap) into m copies of one device with the mean junction areas and perimeters, and keeps every capacitor, which leaves 112 transistors. `signoff/sdm.toml` takes the result as int1's `extracted` netlist, and netgen matches it uniquely to the schematic. At typ_1p20V_27C `int1_step` read 8.9713 ns with steps of 503.34 and -505.00 mV at 42 s of CPU, against 8.9722 ns, 503.34 and -504.98 mV at 133 s on Magic's netlist (`signoff sim` of `signoff/int1.toml`). `int1_ac` gave the same figures to the last printed digit on both netlists, at 16 s of CPU against 53 s, and `trim_step` a step of 0.6340 against 0.6345 mV and a range of 19.64 against 19.67 mV, at 79 s against 250 s (those two on Magic's netlist through a copy of `signoff/sdm.toml` without the `extracted` key) |
 | The first merge read `int1_step` 9.794 ns against 8.972 ns on Magic's netlist (typ_1p20V_27C) | The fingers were summed into one device of ng fingers, and PSP then treats the diffusions as shared. At one operating point, OTA1's input-pair fingers and the input switch fingers read 2 to 10 % less gate capacitance as one device of 48 or 32 fingers than one by one | m copies of one finger, which agree with the fingers one by one in current and in gate, drain and bulk capacitance to every printed digit |
 | The merged extraction took 1.37 times the schematic's CPU in the 80-cycle cut of `tone_typ` (typ_1p20V_27C) | Its 1,572 capacitors join as many distinct pairs of int1's 108 nets. The matrix fill-in rose from 1,574 to 3,562 non-zeros, and with the same time points and iterations (5,473 and 28,479 against 5,543 and 28,741) the factor time went from 2.4 to 14.2 s and the load time from 35.6 to 40.9 s (ngspice `rusage all`) | Open (see the next row). Five pairs of cuts, each merged run right after its schematic run while other simulations shared the machine, gave ratios of 1.44, 1.13, 1.56, 1.44 and 1.32 (`make speed` twice, the rest by hand on its decks). With the 1,020 capacitors under 0.5 fF that do not touch VSS left out (116 fF of 3,576 fF), one cut took 46.5 s against 45.5 s on the schematic. On the merged extraction `startup` at typ_1p20V_27C read 1 cycle, with the common modes 7.7 and 4.4 mV from VCM at the end and no retries (cell lists changed for that run only). `tone_typ`, `dc_transfer` and `trim` were not run on it |
-| With int1's merged extraction listed in the whole-circuit benches, `trim` at slow_1p08V_m40C lost sample 5: the operating point of its in-situ deck failed in dynamic gmin, true gmin and source stepping and in the transient operating point, with every node NaN, and the three repeats at shorter steps failed the same way (`signoff sim signoff/sdm.toml trim --corner slow_1p08V_m40C`, samples 1 to 4 completed). In the same run `startup` at slow_1p08V_85C read 4 cycles and `dc_transfer` at typ_1p20V_27C 0.110 % FS with 4 repeats | A marginal operating point rather than a fault of the netlist: the same merged deck found its operating point by dynamic gmin stepping both with the extracted junction areas and perimeters left out (the model computes them) and with int1's mismatch switched off (mm_ok=0), two small changes of the same circuit. The same deck with int1's schematic in place of the extraction found its operating point by dynamic gmin stepping, and with Magic's unmerged extraction it failed the three stepping methods and reached an operating point only through the transient one. `.option itl1=1000`, `gminsteps=100 srcsteps=100` and a longer transient operating point did not help the merged deck. Mismatch is drawn per instance, so the extraction is a different sample of the same seed | Open: the whole-circuit benches keep int1's schematic, and the pending row `whole_circuit_extracted` holds the failing case |
+| With int1's merged extraction listed in the whole-circuit benches, `trim` at slow_1p08V_m40C lost sample 5: the operating point of its in-situ deck failed in dynamic gmin, true gmin and source stepping and in the transient operating point, with every node NaN, and the three repeats at shorter steps failed the same way (`signoff sim signoff/sdm.toml trim --corner slow_1p08V_m40C`, samples 1 to 4 completed). In the same run `startup` at slow_1p08V_85C read 4 cycles and `dc_transfer` at typ_1p20V_27C 0.110 % FS with 4 repeats | A marginal operating point rather than a fault of the netlist: the same merged deck found its operating point by dynamic gmin stepping both with the extracted junction areas and perimeters left out (the model computes them) and with int1's mismatch switched off (mm_ok=0), two small changes of the same circuit. The same deck with int1's schematic in place of the extraction found its operating point by dynamic gmin stepping, and with Magic's unmerged extraction it failed the three stepping methods and reached an operating point only through the transient one. `.option itl1=1000`, `gminsteps=100 srcsteps=100` and a longer transient operating point did not help the merged deck. Mismatch is drawn per instance, so the extraction is a different sample of the same seed | A core deck whose operating point fails starts from a power-up (next rows) |
 | The fresh-clone CI run of commit a67b864 lost `trim` at slow_1p08V_85C sample 4: the in-situ deck ran to its end, but the bench stopped on "Warning: singular matrix: check nodes vdd and n.xcore.xbias.xm3.nsg13_lv_nmos#GP" | The warning came from the first step of dynamic gmin stepping, which then completed with smaller steps, and the log check took every singular-matrix line as a failure | A singular matrix inside an operating-point search that completes is passed over (`core_bench.failure_in`); anywhere else it still fails the run, as does any error line |
 | In the same run the planted OTA1 fault (NMOS cascodes at minimum length) was not counted as caught: `int1_ac` at fast_1p32V_m40C stopped with "gain table: output not monotonic in the sweep", so ota1_dc_gain had no value there, although the other three corners read 45.4, 43.6 and 36.1 dB against 50 dB | The first point of the DC sweep (-0.6 V) landed on another solution of the broken OTA, 0.06 V differential against 1.14 V at the next point, far beyond the ±0.72 V that the gain table reads | The gain table reads the monotonic run of points around the common mode and fails only when a level lies beyond it. On that run's data the faulted OTA reads 45.96 dB at the common mode, and the sound OTA of the same run gives the same table as before |
 | A failed operating point of trim's in-situ deck (the merged-extraction trial, slow_1p08V_m40C sample 5) was run three more times at 0.3, 0.1 and 0.05 ns | "Transient op failed, timestep too small" matched the stall pattern, although a step limit cannot help an operating point | The stall pattern leaves out a failed transient operating point, which now fails the run at once |
+| `make speed` on the tree of commit d5a851e, run alone, read 0.392 (33.08 s against 84.34 s for the 80-cycle cut of `tone_typ`) and 1.440 for the merged extraction against the schematic (47.63 s), with no repeat | Unchanged causes (the rows above); the larger sampling gates of section 7 came after the earlier reading of 0.36 | Open in `signoff/pending` |
+| Where the points of a whole-circuit cycle go | The 80-cycle cut of `tone_typ` at typ_1p20V_27C (ngspice `rusage all`, 8 runs on the machine at once) took 5,565 accepted and 660 rejected points, 28,959 Newton iterations and 33.2 s, 28.6 s of it in loading the devices (about 1 ms an iteration). Folding the accepted points into one period: about 20 in the 3 ns after CLK rises, 22 in the 3.5 ns after it falls, and one a nanosecond elsewhere, where the 1 ns step limit holds | Measured for the trials of the next rows |
+| Step limit of 2 or 3 ns instead of 1 ns, tried for CPU | Between edges the step limit sets the points | Not taken: 4,735 and 4,500 accepted points, but 27,023 and 27,845 iterations and 33.6 and 34.0 s against 35.0 s in the same batch (at most 4 %); the points between edges converge in few iterations |
+| A bench clock without breakpoints, tried again for CPU (a tanh of a sine with 300 ps edges, then the same with one guard breakpoint from a sawtooth 0.3 ns before each edge) | Each corner of the bench clock's pulse is a breakpoint, after which ngspice starts again from a tenth of the last step, so the four corners of a period cost points | Not taken: 44.6 and 56.5 accepted points a cycle against 69.6, but the cuts stalled at 203.1 ns and at 453.5 ns, both just after a falling edge, as the smooth clock of the earlier trial did |
+| KLU instead of the sparse solver, tried for the factor time of the extraction | With the merged extraction the factor time rose from 3.1 to 14.3 s of the 80-cycle cut | Not taken: with pivrel = 0.1 and pivtol = 1e-10 the operating point failed on the schematic and on the extraction alike |
+| The merged extraction's factor time, analysed | int1's 1,573 capacitors join its nets into a block about a quarter full, so each factorisation works on a nearly dense block of about 100 nets: 1,075 equations and 11,708 non-zeros after fill-in against 990 and 7,511, and 4.3 times the factor time. Coupling capacitors under 0.1 fF (547 of them, 27 fF in all) moved to ground at both ends gave 3,404 fill-ins, 8.7 s of factor time and 47.0 s against 51.9 s for the unchanged extraction in the same batch; under 0.5 fF (1,019) the cut stalled at 970 ns | Not taken: the gain is small against the 1.44 ratio, and the block benches of the extracted rows would lose the couplings too |
+| A second stall in the same core deck restarted from the end of the first window, not from the period before it | The length of the record, counted from the part's own zero, was compared with the absolute restart point, so every part after the first seemed to end too early and its window ran from the part's start through the stall at 0.1 ns | The record's length is counted from the part's start (`core_bench.run_core`), with a test of a second stall |
+| The whole-circuit benches on int1's merged extraction again: `signoff sim signoff/sdm.toml trim --corner slow_1p08V_m40C -j 5` lost the operating point of sample 5 in its in-situ deck and again in its reading deck, as in the first trial | The marginal operating point of the rows above | A core deck whose operating point fails starts from a power-up (`core_bench.run_core`): the supply, references, inputs and control levels rise from zero in 0.5 us with the clock running, the node voltages 1 ns before the rising edge of cycle 24 start the deck, and the deck keeps its own 24-cycle warm-up after them. Sample 5 then read a whole offset of -0.205 mV, code 0 and an offset after trim of -0.244 mV, the same as the model's prediction (a run of trim.py on that sample with the run folder's header and netlist) |
+| The power-up of that sample stalled 10 cycles in (at 323.3 ns, in both of its decks) | It ran at the whole-circuit charge tolerance of 1e-13 C | The power-up runs at the default charge tolerance, as the startup bench does: 74 s of CPU for its 24 cycles, no stall. A stall in it repeats it from zero at a shorter step |
+| After the power-up, the in-situ run of sample 5 settled into the alternating pattern 1010..., with v2 at +128 and -58 mV, so the comparator offset read +35.3 mV with a resolution of 92.7 mV, against 10 to 24 mV for the other samples | An idle pattern that the loop may hold at zero input; the comparator offset is bracketed only by the levels it decides between | Accepted: the whole offset by charge balance (-0.205 mV) does not depend on the pattern, and a comparator offset in front of two integrators is shaped by the loop |
+| A failed operating point was still repeated at shorter steps by the repeats from zero (`run_ngspice`) | ngspice reports it twice, as "Transient op failed, timestep too small" and as "Timestep too small; initial timepoint", and the stall pattern left out only the first line | The stall pattern leaves out both (test with the whole log text) |
+| A stall still cost the run up to it once more: the continuation ran the deck again from zero to the restart point to write every node there. With the extraction, the reading deck of `trim` sample 2 at slow_1p08V_m40C stalled at 6.1588 us, 197 of its 282 cycles in | The stalled run saved only D and DB | Every part of a core deck that runs at the deck's own settings saves every node, and if its transient ends before its stop it writes them as a binary raw file (`core_bench.with_stall_state`). The continuation starts from the last point of that file at or before the restart point, 1 to 2 ns before the rising edge (CLK low), with the bench clock delayed to that edge, and the rerun is left for a run that kept no file. That deck, run twice side by side: 565.9 s of CPU this way against 1039.6 s with the rerun (0.544), both reading +0.244 mV like the signoff run. Sample 3's reading deck, which stalled at 126.9 ns, read +0.305 mV with the same first 40 bits as before |
+| `tone_typ` repeated a stalled transient from zero at 0.3, 0.1 and 0.05 ns | Its tone source and its power measurement over the whole run stood in the way of a continuation | `tone_typ` continues like a core deck: a continued part's sine sources take the phase 360 f t0 of their start t0 (`core_bench.shifted_sines`, with a test against an uninterrupted source in ngspice), and `tone_post` averages the power column of the record after the warm-up by the trapezoid rule, as `meas avg` did. `startup` keeps the repeat from zero: its clock comes through a driver on the ramping supply |
+| With the extraction in the whole-circuit benches, `make speed` (run alone from 16:09 to 16:14 UTC on 2026-12-24, on the tree of the commit that brought it in) read 0.52 of commit 0c6385f's CPU a cycle on the extraction (61.98 s against 119.03 s), 0.39 on the schematic (46.39 s) and 1.34 for the extraction against the schematic | The extraction's factor and load time (rows above). The base cut took 119.0 s here against 84.3 s an hour and a half before on the same machine, so only the ratios of one run compare | Open in `signoff/pending` |
 
 ## 7. Bootstrapped input sampling gate
 
