@@ -135,16 +135,18 @@ the fix and the run that covers it.
        cycles with one 282-cycle reading at the chosen code, a 1024-cycle
        tone record, and a breakpoint grid in ``int1_step`` that holds its
        short step to the two timed windows: 11,534 whole-circuit cycles a run
-       before repeats. A stalled core deck continues from a restart point
-       1 ns before the clock edge ahead of the stall instead of running again
-       from zero (0.61 of the CPU of the old repeat on one stalled deck), and
-       the block testbenches simulate int1's extraction with its parallel
-       fingers merged (about a third of their CPU on Magic's netlist).
+       before repeats. A stalled core deck or ``tone_typ`` keeps every node
+       and continues from its last point before the clock edge ahead of the
+       stall, without running again up to it (0.544 of the CPU of the former
+       continuation on one stalled deck), and a deck whose operating point
+       fails starts from a power-up. Every testbench that lists int1,
+       the whole-circuit ones included, simulates its extraction with the
+       parallel fingers merged.
      - ``make speed`` (ratio in the README), ``retries`` of every
        whole-circuit bench, the simulation CPU that ``.ci/run`` prints.
-       Open: the ratio is 0.36 against 0.3, and stalls through a
-       half-resolved comparator latch still occur, now continued rather than
-       repeated (attempts in the design notes).
+       Open: the ratio is 0.52 on the extraction (0.39 on the schematic)
+       against 0.3, and stalls still occur, 45 in the CI run of commit
+       70292ba, all continued (attempts in the design notes).
    * - R11
      - ``int1_ac`` divided the output noise by Cs/Ci and so referred OTA1's
        noise about 3.2 times over, and did not fold the white part.

@@ -546,18 +546,28 @@ sys.exit(1)
 """
 
 
-def cutting_ngspice(tmp_path, monkeypatch, stall, step):
-    real = shutil.which("ngspice")
-    if real is None:
-        pytest.fail("ngspice is not installed")
+def stand_in_ngspice(tmp_path, monkeypatch, program_text, settings_name, settings):
+    """Put a stand-in for ngspice first on the path, with its settings beside it."""
     folder = tmp_path / "bin"
     folder.mkdir()
     program = folder / "ngspice"
-    program.write_text(CUTTING_NGSPICE)
+    program.write_text(program_text)
     program.chmod(0o755)
-    (folder / "settings").write_text(f"{stall} {step} {real}")
+    (folder / settings_name).write_text(settings)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     monkeypatch.setattr(core_bench, "RETRIES", [])
+
+
+def real_ngspice():
+    real = shutil.which("ngspice")
+    if real is None:
+        pytest.fail("ngspice is not installed")
+    return real
+
+
+def cutting_ngspice(tmp_path, monkeypatch, stall, step):
+    real = real_ngspice()
+    stand_in_ngspice(tmp_path, monkeypatch, CUTTING_NGSPICE, "settings", f"{stall} {step} {real}")
     core_bench.write_spiceinit(tmp_path, CASES / "header_stub.spice")
     return stub_deck(tmp_path, "core", differential=0.25)
 
@@ -730,17 +740,8 @@ sys.exit(1)
 
 
 def failing_ngspice(tmp_path, monkeypatch, fail):
-    real = shutil.which("ngspice")
-    if real is None:
-        pytest.fail("ngspice is not installed")
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text(FAILING_NGSPICE)
-    program.chmod(0o755)
-    (folder / "settings.json").write_text(json.dumps({"ngspice": real, "fail": fail}))
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-    monkeypatch.setattr(core_bench, "RETRIES", [])
+    real = real_ngspice()
+    stand_in_ngspice(tmp_path, monkeypatch, FAILING_NGSPICE, "settings.json", json.dumps({"ngspice": real, "fail": fail}))
     core_bench.write_spiceinit(tmp_path, CASES / "header_stub.spice")
     return stub_deck(tmp_path, "core", differential=0.25)
 

@@ -2,7 +2,7 @@
 
 ocotillo-sigma is the baseband ADC channel of a zero-IF receiver: a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator on IHP SG13G2. It is clocked at 32 MHz with a 250 kHz band (oversampling ratio 64) and runs from a 1.08 to 1.32 V supply over -40 to 85 C. Full scale is ±0.5 V differential, set by the bench references. The loop is the Boser-Wooley form with half-gain branches, and a 6-bit trim array on the first summing node takes out the loop's offset under a start-up calibration.
 
-Only what `signoff` reports as SIGNOFF PASS is signed off. Both sign-off configurations reach SIGNOFF PASS in CI. Three items of the project's own stay open and are listed in `signoff/pending`, which CI prints: the whole-circuit testbenches on the first integrator's extraction, transients that stall and are repeated, and the CPU of a CI run on a slower machine.
+Only what `signoff` reports as SIGNOFF PASS is signed off. Both sign-off configurations reach SIGNOFF PASS in CI. Two items of the project's own stay open and are listed in `signoff/pending`, which CI prints: transients that stall and are continued, and the CPU of a CI run on a slower machine.
 
 ## 1. Block diagram
 
@@ -49,31 +49,31 @@ The ports of `sdm_core` are listed below, in their netlist order.
 
 ## 2. Results
 
-The figures below come from the `.ci/run` of commit 6b36232 on a clean clone with an empty HOME, started at 10:01 UTC on 2026-12-24. Both configurations gave SIGNOFF PASS, and every row of the specification is met at every corner except the stretch row, which gates nothing. The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from; rows with five mismatch samples give the range over them. The datasheet, `doc/datasheet.md`, describes the design and its results in full.
+The figures below come from the `.ci/run` of commit 70292ba on a clean clone with an empty HOME, started at 16:20 UTC on 2026-12-24. Both configurations gave SIGNOFF PASS, and every row of the specification is met at every corner except the stretch row, which gates nothing. The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from; rows with five mismatch samples give the range over them. The datasheet, `doc/datasheet.md`, describes the design and its results in full.
 
 | Row | Figure | Limit | From | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|---|---|---|
-| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.90 | 69.25 | 70.18 | 69.63 |
-| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.90 | 69.25 | 70.18 | 69.63 |
+| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.82 | 69.73 | 69.93 | 69.15 |
+| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.82 | 69.73 | 69.93 | 69.15 |
 | ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | extraction | 57.2 | 55.2 | 58.1 | 59.4 |
 | int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.82 | 9.84 | 8.19 |
 | int1_settling_extracted | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.71 | 9.83 | 8.19 |
 | ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 65.9 | 66.7 | 63.1 | 65.3 |
 | ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic | 66.4 | 61.6 | 59.0 | 70.3 |
-| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | schematic, model-chosen code | -0.12 to 0.18 | -0.18 to 0.12 | -0.31 to 0.06 | -0.06 to 0.31 |
-| power | tone_typ.power_mw | ≤ 3 mW | schematic | 1.43 |  |  |  |
-| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and schematic | 0.012 | 0.012 | 0.024 | 0.073 |
-| function_typ | tone_typ.sndr_db | ≥ 60 dB | schematic | 70.2 |  |  |  |
-| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | schematic | 0.09 | 0.16 | 0.06 | 0.01 |
+| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | extraction, model-chosen code | 0.18 to 0.98 | -0.61 to 0.67 | -0.85 to 0.55 | -1.28 to 0.24 |
+| power | tone_typ.power_mw | ≤ 3 mW | extraction | 1.47 |  |  |  |
+| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.024 | 0.024 | 0.146 | 0.012 |
+| function_typ | tone_typ.sndr_db | ≥ 60 dB | extraction | 71.5 |  |  |  |
+| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | extraction | 0.09 | 0.17 | 0.07 | 0.09 |
 | ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.8 | 120.5 | 108.9 |
 | ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic | 79.2 | 86.1 | 108.0 | 79.7 |
-| startup | startup.settle_cycles | ≤ 64 cycles | schematic | 2 | 6 | 11 | 0 |
+| startup | startup.settle_cycles | ≤ 64 cycles | extraction | 0 | 4 | 9 | 0 |
 | cal_bench | cal_bench.failures | 0 cases | RTL and model | 0 |  |  |  |
 | cal_reset | cal_reset.unknown_outputs | 0 outputs | RTL | 0 |  |  |  |
 | cal_setup_slack | cal_flow.setup_slack_ns | ≥ 0 ns | routed, slow Liberty, 5 % derate | 0.420 |  |  |  |
 | cal_hold_slack | cal_flow.hold_slack_ns | ≥ 0 ns | routed, fast Liberty, 5 % derate | 0.127 |  |  |  |
 | cal_route_violations | cal_flow.route_violations | 0 | routed | 0 |  |  |  |
-| residual_agreement (own) | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and schematic | 0.061 to 0.183 | 0.000 to 0.061 | 0.000 to 0.061 | 0.000 to 0.061 |
+| residual_agreement (own) | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and extraction | 0.000 to 0.854 | 0.000 to 0.671 | 0.061 to 0.732 | 0.061 to 0.854 |
 | added_noise (own) | int1_ac.noise_total_uv | ≤ 30 uV | extraction, .noise estimate | 18.8 | 19.6 | 15.7 | 17.2 |
 | added_noise_slow_hot (own) | int1_ac.noise_total_uv | ≤ 25 uV | extraction, .noise estimate |  | 19.6 |  |  |
 | ota1_noise_slow_hot (own) | int1_ac.noise_ota1_uv | ≤ 18 uV | extraction, .noise estimate |  | 10.7 |  |  |
@@ -86,7 +86,7 @@ The figures below come from the `.ci/run` of commit 6b36232 on a clean clone wit
 | input_switch_rc (own) | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic | 0.046 | 0.073 | 0.070 | 0.033 |
 | boot_oxide_stress (own) | boot_stress.max_oxide_v | ≤ 1.40 V | schematic | 1.287 | 1.246 | 1.311 | 1.383 |
 
-"Model" means the real-number model `rtl/sdm_model.sv` with the block figures of that corner, "extraction" the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. The block benches take that extraction with its parallel fingers merged (`make merged`, 112 transistors against Magic's 686, every capacitor kept), which reads the same `int1_ac` figures as Magic's netlist, `int1_step` within 1 ps and `trim_step` within 0.03 mV, at about a third of the CPU. The whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) and the in-situ transient of `model_sndr` simulate the first integrator's schematic, without wire loads, because even the merged extraction took about 1.4 times the schematic's CPU in the whole-circuit cut. That stands in `signoff/pending`.
+"Model" means the real-number model `rtl/sdm_model.sv` with the block figures of that corner, "extraction" the first integrator from `layout/int1.py` with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. The block benches take that extraction with its parallel fingers merged (`make merged`, 112 transistors against Magic's 686, every capacitor kept), which reads the same `int1_ac` figures as Magic's netlist, `int1_step` within 1 ps and `trim_step` within 0.03 mV, at about a third of the CPU. The whole-circuit benches (`tone_typ`, `dc_transfer`, `trim`, `startup`) and the in-situ transient of `model_sndr` take the same merged extraction, at about 1.34 times the schematic's CPU (section 4). Where the whole circuit's operating point is not found, a core deck starts from a power-up instead (section 4).
 
 `model_sndr` runs `int1_ac`, `int1_step`, `int2_ac` and `int2_step` at the corner, measures the trim unit and the second integrator's Cs, takes the offsets from a 41-cycle in-situ transient, and runs the model over the -6 dBFS tone for four records of 65536 cycles, whose Hann spectra are averaged. `dc_transfer` runs the model beside the transistors at -0.25, 0 and +0.25 V with the same block figures and the offsets of the first 16 cycles of its own 0 V run. `trim` takes the offsets of each mismatch sample in situ, lets the model with `sdm_cal` choose the code in Icarus, and reads the transistors at that code; the model's prediction of that residual is held to the transistors' by the own row residual_agreement. The noise in the model and in the noise rows is a `.noise` estimate: ngspice has no periodic noise analysis, so the first integrator is frozen in phase 2, its 1/f part is referred like an offset and its white part is folded from the closed-loop bandwidth.
 
@@ -106,7 +106,7 @@ The modulator's whole-circuit tone testbench at the typical corner is run with:
 
     make typ
 
-It simulates 1050 whole-circuit cycles, about 6.7 minutes of CPU at the 0.38 s a cycle that `make speed` measured here and about 23 minutes on a machine 3.4 times slower, and says so before it starts. The tests are run as CI runs them (build from source, unit tests, then `signoff run` on every configuration in `signoff/`) with:
+It simulates 1050 whole-circuit cycles on int1's merged extraction, at 0.52 of the CPU a cycle of commit 0c6385f (`make speed`): about 10 to 14 minutes of CPU here and about 32 minutes on the machine where 0c6385f's cut took 3.5 s a cycle, and it says so before it starts. The tests are run as CI runs them (build from source, unit tests, then `signoff run` on every configuration in `signoff/`) with:
 
     bash .ci/run
 
@@ -126,9 +126,7 @@ The project needs these tools on the path: `signoff` (the sign-off command, `sig
 
 ## 4. Simulation time
 
-`make speed` (run alone from 01:07 to 01:12 UTC on 2026-12-24, after the CI run of commit 4837896) ran the 80-cycle cut of `tone_typ` at typ_1p20V_27C on commit 0c6385f (84.9 s of CPU) and on the tree of commit 7515f6c (30.5 s), one after the other: a ratio of 0.36, or 0.38 s of CPU a cycle. Since then the sampling gate's MT and MC were widened, and the cut was not timed alone again; two runs of it beside other simulations read 0.43 and 0.38 (section 6 of the design notes). The gain comes from the static trim switches and the shorter clock generator, from a charge tolerance of 1e-13 C with a 1 ns step limit in the whole-circuit decks that judge bit densities and spectra, and from 300 ps bench clock edges. At 3e-13 C the ratio was 0.23, but the truncation test then missed the comparator's regeneration (`doc/design_notes.md`, section 6), and the bootstrapped sampling gates added devices since. The ratio misses the 0.3 aimed at and stands in `signoff/pending`. On a machine 3.4 times slower with 2 cores, a CI run would need several hours, so the whole-circuit runs do not yet fit every machine that CI may get.
-
-With int1's merged extraction in place of its schematic, the same cut took 1.13 to 1.56 times the CPU in five pairs of runs at typ_1p20V_27C on a machine shared with other simulations (`make speed` twice and three repeats of its decks), 1.37 over all. The time points and iterations stay the same, but the extraction's capacitors more than double the matrix fill-in (`doc/design_notes.md`, section 6), and with the extraction listed in the whole-circuit benches the operating point of one `trim` sample at slow_1p08V_m40C was not found (section 6 of the design notes), so the whole-circuit benches keep the schematic.
+`make speed` (run alone from 16:09 to 16:14 UTC on 2026-12-24, on the tree of commit 70292ba) ran the 80-cycle cut of `tone_typ` at typ_1p20V_27C on commit 0c6385f (119.0 s of CPU), on the tree with int1's schematic (46.4 s) and on the tree with int1's merged extraction (62.0 s), one after the other: a ratio of 0.52 for the extraction, which the whole-circuit benches simulate, 0.39 for the schematic, and 1.34 between the two. The same target on the tree of commit d5a851e, an hour and a half earlier, read 0.392 and 1.44 with the base cut at 84.3 s: the machine's speed moved between the runs, so only the ratios of one run compare. The gain over the first cut comes from the static trim switches and the shorter clock generator, from a charge tolerance of 1e-13 C with a 1 ns step limit in the whole-circuit decks that judge bit densities and spectra, and from 300 ps bench clock edges. At 3e-13 C the ratio was 0.23, but the truncation test then missed the comparator's regeneration (`doc/design_notes.md`, section 6), and the bootstrapped sampling gates added devices since. The extraction's 1,573 capacitors join int1's nets into a nearly dense block of the matrix, which raises the factor time about four times; a longer step limit, a bench clock without breakpoints, KLU and moving the smallest couplings to ground were measured and not taken (section 6 of the design notes). The ratio misses the 0.3 aimed at and stands in `signoff/pending`. On a machine 3.4 times slower with 2 cores, a CI run would need several hours, so the whole-circuit runs do not yet fit every machine that CI may get.
 
 The record lengths are the shortest that the measurements allow.
 
@@ -140,9 +138,9 @@ The record lengths are the shortest that the measurements allow.
 | `startup` | 32-cycle supply ramp, then 128 cycles, twice the startup row's 64 | 160 | 4 |
 | `model_sndr` | 24 warm-up cycles and 16 in situ at code 0 for the model's offsets | 41 | 4, and 4 more under the model fault |
 
-That is 11,862 whole-circuit cycles a CI run before repeats, planted faults included. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through its two timed windows (a breakpoint grid) and runs at the 1 ns limit before them. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 14,465 s (241 minutes) in the run of commit 6b36232, which took 58 minutes on a machine with 8 cores, all four planted faults included.
+That is 11,862 whole-circuit cycles a CI run before repeats, planted faults included. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through its two timed windows (a breakpoint grid) and runs at the 1 ns limit before them. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 17,683 s (295 minutes) in the run of commit 70292ba, which took 73 minutes on a machine with 8 cores, all four planted faults included.
 
-A core deck (`trim`, `dc_transfer` and the in-situ runs of `model_sndr`) that stops with "timestep too small" keeps its record up to a restart point 1 ns before the rising clock edge ahead of the stall, runs the period through the stall at a 0.1 ns step limit (0.05 ns if that stalls too) from the node voltages at that point, and continues with its own settings. On one stalled deck at slow_1p08V_m40C this took 0.61 of the CPU of the former repeat from zero, with a reading one sinc2 count apart. `tone_typ` and `startup` still repeat a stalled transient from zero at 0.3, 0.1 and 0.05 ns, because their sine and ramp sources would also need shifting. Every whole-circuit bench prints its stalls as `retries`. In the run of commit 6b36232, 10 of the 33 whole-circuit bench runs met a stall (5 once and 5 twice), and every one of them ended with its figures. These stalls start in a Newton step through a half-resolved comparator latch, whose loop gain meets the integration formula's 1.5 C/h (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
+A core deck (`trim`, `dc_transfer` and the in-situ runs of `model_sndr`) or `tone_typ` that stops with "timestep too small" has saved every node, and a run that ends before its stop writes them to a file. It continues from its last point 1 to 2 ns before the rising clock edge ahead of the stall, runs the period through the stall at a 0.1 ns step limit (0.05 ns if that stalls too), and then goes on with its own settings, with the bench clock and `tone_typ`'s tone shifted to the restart. On a stalled `trim` deck at slow_1p08V_m40C this took 0.544 of the CPU of the former continuation, which ran the deck again up to the restart point, with the same reading. `startup` still repeats a stalled transient from zero at 0.3, 0.1 and 0.05 ns, because its clock comes through a driver on the ramping supply. A core deck whose operating point is not found starts from a 0.5 us power-up of every bench level with the clock running, and keeps its own warm-up after it. Every whole-circuit bench prints its stalls and power-ups as `retries`. In the run of commit 70292ba, 18 of the 33 whole-circuit bench runs met 45 stalls between them, all continued, and two `trim` decks at slow_1p08V_m40C started from a power-up; every run ended with its figures. 44 of the 45 stalls fell 0.67 to 3.42 ns after a rising clock edge, where P1 rises and the comparator decides. These stalls start in a Newton step that reaches kilovolts, through a half-resolved comparator latch (whose loop gain meets the integration formula's 1.5 C/h) or at a clock edge (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
 
 ## 5. Layout of the repository
 

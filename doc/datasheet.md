@@ -77,31 +77,31 @@ Mismatch is judged on five fixed-seed samples at every corner in the trim testbe
 
 ## 4. Electrical characteristics
 
-The figures come from the `.ci/run` of commit 6b36232 on a clean clone with an empty HOME, started at 10:01 UTC on 2026-12-24, in which both configurations gave SIGNOFF PASS. The table below lists every row of the specification and the project's own rows, with the figure at each corner and the netlist it comes from. "Model" means the real-number model with the block figures of that corner, "extraction" the first integrator from its layout with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. Where a row runs five mismatch samples, the range over the samples is given.
+The figures come from the `.ci/run` of commit 70292ba on a clean clone with an empty HOME, started at 16:20 UTC on 2026-12-24, in which both configurations gave SIGNOFF PASS. The table below lists every row of the specification and the project's own rows, with the figure at each corner and the netlist it comes from. "Model" means the real-number model with the block figures of that corner, "extraction" the first integrator from its layout with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. Where a row runs five mismatch samples, the range over the samples is given.
 
 | Row | Figure | Limit | From | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|---|---|---|
-| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.90 | 69.25 | 70.18 | 69.63 |
-| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.90 | 69.25 | 70.18 | 69.63 |
+| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.82 | 69.73 | 69.93 | 69.15 |
+| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.82 | 69.73 | 69.93 | 69.15 |
 | ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | extraction | 57.2 | 55.2 | 58.1 | 59.4 |
 | int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.82 | 9.84 | 8.19 |
 | int1_settling_extracted | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.71 | 9.83 | 8.19 |
 | ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 65.9 | 66.7 | 63.1 | 65.3 |
 | ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic | 66.4 | 61.6 | 59.0 | 70.3 |
-| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | schematic, model-chosen code | -0.12 to 0.18 | -0.18 to 0.12 | -0.31 to 0.06 | -0.06 to 0.31 |
-| power | tone_typ.power_mw | ≤ 3 mW | schematic | 1.43 |  |  |  |
-| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and schematic | 0.012 | 0.012 | 0.024 | 0.073 |
-| function_typ | tone_typ.sndr_db | ≥ 60 dB | schematic | 70.2 |  |  |  |
-| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | schematic | 0.09 | 0.16 | 0.06 | 0.01 |
+| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | extraction, model-chosen code | 0.18 to 0.98 | -0.61 to 0.67 | -0.85 to 0.55 | -1.28 to 0.24 |
+| power | tone_typ.power_mw | ≤ 3 mW | extraction | 1.47 |  |  |  |
+| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.024 | 0.024 | 0.146 | 0.012 |
+| function_typ | tone_typ.sndr_db | ≥ 60 dB | extraction | 71.5 |  |  |  |
+| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | extraction | 0.09 | 0.17 | 0.07 | 0.09 |
 | ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.8 | 120.5 | 108.9 |
 | ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic | 79.2 | 86.1 | 108.0 | 79.7 |
-| startup | startup.settle_cycles | ≤ 64 cycles | schematic | 2 | 6 | 11 | 0 |
+| startup | startup.settle_cycles | ≤ 64 cycles | extraction | 0 | 4 | 9 | 0 |
 | cal_bench | cal_bench.failures | 0 cases | RTL and model | 0 |  |  |  |
 | cal_reset | cal_reset.unknown_outputs | 0 outputs | RTL | 0 |  |  |  |
 | cal_setup_slack | cal_flow.setup_slack_ns | ≥ 0 ns | routed, slow Liberty, 5 % derate | 0.420 |  |  |  |
 | cal_hold_slack | cal_flow.hold_slack_ns | ≥ 0 ns | routed, fast Liberty, 5 % derate | 0.127 |  |  |  |
 | cal_route_violations | cal_flow.route_violations | 0 | routed | 0 |  |  |  |
-| residual_agreement | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and schematic | 0.061 to 0.183 | 0.000 to 0.061 | 0.000 to 0.061 | 0.000 to 0.061 |
+| residual_agreement | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and extraction | 0.000 to 0.854 | 0.000 to 0.671 | 0.061 to 0.732 | 0.061 to 0.854 |
 | added_noise | int1_ac.noise_total_uv | ≤ 30 uV | extraction, .noise estimate | 18.8 | 19.6 | 15.7 | 17.2 |
 | added_noise_slow_hot | int1_ac.noise_total_uv | ≤ 25 uV | extraction, .noise estimate |  | 19.6 |  |  |
 | ota1_noise_slow_hot | int1_ac.noise_ota1_uv | ≤ 18 uV | extraction, .noise estimate |  | 10.7 |  |  |
@@ -114,7 +114,7 @@ The figures come from the `.ci/run` of commit 6b36232 on a clean clone with an e
 | input_switch_rc | switch_ron.rc_sample_ns | ≤ 0.15 ns | schematic | 0.046 | 0.073 | 0.070 | 0.033 |
 | boot_oxide_stress | boot_stress.max_oxide_v | ≤ 1.40 V | schematic | 1.287 | 1.246 | 1.311 | 1.383 |
 
-The sign-off command labels every figure of this configuration "on the schematic", because its kind (models) has no drawn top. The rows marked "extraction" simulated the extracted int1 all the same, and the run folders of that run hold its 686-transistor subcircuit from Magic. They now simulate the same extraction with its parallel fingers merged (112 transistors, every capacitor kept), which read the same `int1_ac` figures and an `int1_step` settling within 1 ps of Magic's netlist at typ_1p20V_27C. The whole-circuit testbenches (`tone_typ`, `dc_transfer`, `trim`, `startup`) and the in-situ offset transient of `model_sndr` simulate int1's schematic, which carries no wire loads, because even the merged extraction costs them about 1.4 times the CPU.
+The sign-off command labels every figure of this configuration "on the schematic", because its kind (models) has no drawn top. The rows marked "extraction" simulated the extracted int1 all the same: the run folders of that run hold its subcircuit from `make merged`, Magic's extraction with its parallel fingers merged (112 transistors, every capacitor kept), which reads the same `int1_ac` figures and an `int1_step` settling within 1 ps of Magic's netlist at typ_1p20V_27C. The whole-circuit testbenches (`tone_typ`, `dc_transfer`, `trim`, `startup`) and the in-situ offset transient of `model_sndr` simulate the same merged extraction, at about 1.34 times the CPU of int1's schematic.
 
 Every row of the specification is met at every corner in that run, except the stretch row sndr_model_stretch (74 dB), which gates nothing. `function_typ` is a 1024-cycle transistor record at typical, whose SNDR shows that the modulator converts (an ideal loop fed the same input over the same record read 73.9 dB); the specification's SNDR belongs to the model.
 
@@ -268,15 +268,15 @@ The plots below are made by `make plots` (`plots/plots.py`) from the run folders
 
 ## 10. What was run and what was not
 
-The run named in section 4 built everything from source, ran the unit tests (408 passed) and then `signoff run` on `signoff/int1.toml` and `signoff/sdm.toml`, both SIGNOFF PASS. It took 58 minutes on 8 cores and 14,465 s of simulation CPU. Its planted faults were the OTA1 cascode short (caught by ota1_dc_gain), the calibration threshold of a whole LSB (caught by cal_bench), the VBN replica source drawn at a tenth of its width (caught by sndr_model) and the trim unit moved to another bit in the layout (caught by LVS).
+The run named in section 4 built everything from source, ran the unit tests (432 passed) and then `signoff run` on `signoff/int1.toml` and `signoff/sdm.toml`, both SIGNOFF PASS. It took 73 minutes on 8 cores and 17,683 s of simulation CPU. Its planted faults were the OTA1 cascode short (caught by ota1_dc_gain), the calibration threshold of a whole LSB (caught by cal_bench), the VBN replica source drawn at a tenth of its width (caught by sndr_model) and the trim unit moved to another bit in the layout (caught by LVS).
 
 The items below were not run or stay open, and each open one stands in `signoff/pending`:
 
 | Item | State |
 |---|---|
-| Whole circuit on the extraction | The whole-circuit testbenches simulate int1's schematic. Its merged extraction (112 transistors) took 1.13 to 1.56 times the schematic's CPU in the whole-circuit cut, and with it the operating point of one `trim` sample at slow_1p08V_m40C was not found |
-| Stalled transients | 10 of the 33 whole-circuit testbench runs met a stall (5 once, 5 twice); core decks continued from a restart point, `tone_typ` and `startup` repeated from zero |
-| CPU of a CI run | `make speed` reads 0.36 of the first cut's CPU a cycle against 0.3, and a CI run does not fit two cores of a slower machine in 120 minutes |
+| Stalled transients | 18 of the 33 whole-circuit testbench runs met 45 stalls between them, all continued from the nodes kept before the stall; two `trim` decks at slow_1p08V_m40C started from a power-up; `startup` repeats a stalled transient from zero |
+| CPU of a CI run | `make speed` reads 0.52 of the first cut's CPU a cycle on int1's extraction (0.39 on its schematic) against 0.3, and a CI run does not fit two cores of a slower machine in 120 minutes |
+| Trim residual on the extraction | Met, with less margin than on the schematic: at codes other than 0 the transistors' residual after trim differs from the model's prediction by up to 0.854 mV (limit 1 mV), and the largest residual is -1.28 mV (limit ±2 mV); not explained yet (design notes, section 6) |
 | Periodic noise | ngspice has no periodic noise analysis, so every noise figure is a `.noise` estimate |
-| Stretch row | The model reads 69.3 to 70.2 dB against the 74 dB stretch row, which gates nothing |
+| Stretch row | The model reads 69.15 to 69.93 dB against the 74 dB stretch row, which gates nothing |
 | Crossings | `doc/crossings.md` holds the block testbenches at the corner crossings, run on commit 4837896, before the model existed; the model was not run at the crossings |
