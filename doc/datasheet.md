@@ -276,7 +276,7 @@ The items below were not run or stay open, and each open one stands in `signoff/
 |---|---|
 | Stalled transients | 18 of the 33 whole-circuit testbench runs met 45 stalls between them, all continued from the nodes kept before the stall; two `trim` decks at slow_1p08V_m40C started from a power-up; `startup` repeats a stalled transient from zero |
 | CPU of a CI run | `make speed` reads 0.52 of the first cut's CPU a cycle on int1's extraction (0.39 on its schematic) against 0.3, and a CI run does not fit two cores of a slower machine in 120 minutes |
-| Trim residual on the extraction | Met, with less margin than on the schematic: at codes other than 0 the transistors' residual after trim differs from the model's prediction by up to 0.854 mV (limit 1 mV), and the largest residual is -1.28 mV (limit ±2 mV); not explained yet (design notes, section 6) |
+| Trim residual on the extraction | Met, with less margin than on the schematic: at codes other than 0 the transistors' residual after trim differs from the model's prediction by up to 0.854 mV (limit 1 mV), and the largest residual is -1.28 mV (limit ±2 mV). On the extraction the 16-cycle in-situ window after the 24-cycle warm-up is not yet settled (one sample rerun by hand: -1.08 mV there, -0.31 to -0.37 mV from cycle 40 on), so the model chooses too large a code; the later window is not built yet (design notes, section 6) |
 | Periodic noise | ngspice has no periodic noise analysis, so every noise figure is a `.noise` estimate |
 | Stretch row | The model reads 69.15 to 69.93 dB against the 74 dB stretch row, which gates nothing |
 | Crossings | `doc/crossings.md` holds the block testbenches at the corner crossings, run on commit 4837896, before the model existed; the model was not run at the crossings |
