@@ -361,9 +361,11 @@ def with_stall_state(lines, state, stop):
     return lines
 
 
-def read_state_before(path, before):
+def read_state(path, before=math.inf):
     """Node voltages at the last point at or before `before` (the deck's own
-    time) of a binary raw file, by name, and that point's time."""
+    time; the last point of all by default) of a binary raw file, by name, and
+    that point's time. Device-internal nodes (name#gp, name#si) are left to the
+    operating point."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such file")
@@ -426,7 +428,7 @@ def segment_deck(lines, data_file, start, stop, initial=None, setting=(None, MAX
     `initial`. A deck with node voltages delays its clock to its first rising
     edge after `start` (clock_lead), so they belong to `start`, where CLK is
     low. With `state`, every node is saved and the plot is written there as an
-    ASCII raw file, and with `tail` only its last RESTART_LEAD is kept.
+    binary raw file, and with `tail` only its last RESTART_LEAD is kept.
     """
     option, max_step = setting
     lines = list(lines)
@@ -450,7 +452,7 @@ def segment_deck(lines, data_file, start, stop, initial=None, setting=(None, MAX
     if state:
         save = next(index for index, line in enumerate(lines) if line.lower().startswith("save "))
         lines[save] = "save all"
-        lines[writes[0] + 1:writes[0] + 1] = ["set filetype=ascii", f"write {state}"]
+        lines[writes[0] + 1:writes[0] + 1] = ["set filetype=binary", f"write {state}"]
     if initial is not None:
         lines[control[0]:control[0]] = [f".include {initial}"]
     if option:
@@ -491,45 +493,6 @@ def ramped_deck(lines):
         missing = ", ".join(sorted(set(RAMPED_SOURCES) - set(found))) or "none"
         raise BenchError(f"not a core deck: bench levels {', '.join(sorted(found))} (missing {missing})")
     return lines
-
-
-def read_state(path):
-    """Node voltages at the last point of an ASCII raw file, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    text = path.read_text(errors="replace")
-    head, _, values = text.partition("\nValues:\n")
-    variables = re.search(r"^Variables:\s*\n(.*)\Z", head, re.MULTILINE | re.DOTALL)
-    count = re.search(r"^No\. Variables:\s*(\d+)", head, re.MULTILINE)
-    if not values or not variables or not count:
-        raise BenchError(f"{path}: not an ASCII raw file")
-    names = []
-    for line in variables.group(1).strip().splitlines():
-        fields = line.split()
-        if len(fields) < 3:
-            raise BenchError(f"{path}: garbled variable line {line.strip()!r}")
-        names.append((fields[1], fields[2]))
-    if len(names) != int(count.group(1)):
-        raise BenchError(f"{path}: {len(names)} variables listed against {count.group(1)}")
-    numbers = values.split()
-    width = len(names) + 1
-    if len(numbers) < width or len(numbers) % width:
-        raise BenchError(f"{path}: values do not fill whole points")
-    last = numbers[-width:]
-    try:
-        point = [float(field) for field in last[1:]]
-    except ValueError:
-        raise BenchError(f"{path}: not a number in the last point") from None
-    if any(math.isnan(value) for value in point):
-        raise BenchError(f"{path}: NaN in the last point")
-    # Device-internal nodes (name#gp, name#si) are left to the operating point
-    nodes = {}
-    for (name, kind), value in zip(names, point):
-        inner = re.fullmatch(r"v\((.+)\)", name)
-        if kind == "voltage" and "#" not in name:
-            nodes[inner.group(1) if inner else name] = value
-    return nodes, point[0]
 
 
 def write_initial(state, path):
@@ -652,7 +615,7 @@ def run_core(deck_path, timeout=3600):
                 if restart > start and kept_state is not None and kept_state.is_file():
                     # The stalled run kept its nodes: it restarts from its last
                     # point at or before the restart point, without a rerun
-                    nodes, at = read_state_before(kept_state, restart - start)
+                    nodes, at = read_state(kept_state, restart - start)
                     parts.append((start, start + at, folder / run_data))
                     states += 1
                     initial = folder / f"{stem}.ic{states}"

@@ -434,7 +434,7 @@ def test_continued_deck_delays_its_clock_and_starts_from_the_state():
     assert deck[2] == ".option trtol=7"
     assert f"tran 0.1n {2 * PERIOD:.12g} 0 0.1n" in deck
     assert "save all" in deck
-    assert deck[deck.index("wrdata part.txt v(d) v(db)") + 1:][:2] == ["set filetype=ascii", "write t.state2.raw"]
+    assert deck[deck.index("wrdata part.txt v(d) v(db)") + 1:][:2] == ["set filetype=binary", "write t.state2.raw"]
 
 
 def test_state_rerun_keeps_only_its_last_nanosecond():
@@ -453,55 +453,44 @@ def test_continued_deck_needs_a_core_deck_and_a_state():
         core_bench.segment_deck([line for line in lines if not line.startswith("vclk")], "p.txt", 0.0, PERIOD)
 
 
-RAW = """Title: * t
-Plotname: Transient Analysis
-Flags: real
-No. Variables: 5
-No. Points: 2
-Variables:
-\t0\ttime\ttime
-\t1\tv(xcore.o1p)\tvoltage
-\t2\tv(n.xcore.xm1.nsg13_lv_nmos#gp)\tvoltage
-\t3\tvdd#branch\tcurrent
-\t4\td\tvoltage
-Values:
- 0\t1.0e-09
-\t0.5
-\t0.1
-\t-1e-3
-\t1.2
- 1\t2.0e-09
-\t0.61
-\t0.2
-\t-2e-3
-\t0.0
-"""
+RAW_NAMES = [("time", "time"), ("v(xcore.o1p)", "voltage"), ("v(n.xcore.xm1.nsg13_lv_nmos#gp)", "voltage"),
+             ("vdd#branch", "current"), ("d", "voltage")]
+RAW_POINTS = [[1.0e-9, 0.5, 0.1, -1e-3, 1.2], [2.0e-9, 0.61, 0.2, -2e-3, 0.0]]
+
+
+def write_raw(path, names=RAW_NAMES, points=RAW_POINTS, count=None):
+    """A binary raw file as ngspice's write leaves it."""
+    head = ["Title: * t", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names) if count is None else count}", f"No. Points: {len(points)}", "Variables:"]
+    head += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(names)]
+    body = np.array(points, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + body)
 
 
 def test_state_is_the_last_point_without_inner_nodes_or_currents(tmp_path):
     path = tmp_path / "s.raw"
-    path.write_text(RAW)
+    write_raw(path)
     nodes, time = core_bench.read_state(path)
     assert time == 2e-9
     assert nodes == {"xcore.o1p": 0.61, "d": 0.0}
+    assert core_bench.read_state(path, 1.5e-9) == ({"xcore.o1p": 0.5, "d": 1.2}, 1e-9)
     core_bench.write_initial(nodes, tmp_path / "s.ic")
     assert (tmp_path / "s.ic").read_text().split("\n") == [".ic v(d)=0", ".ic v(xcore.o1p)=0.61", ""]
 
 
-@pytest.mark.parametrize("change", [
-    lambda text: text.replace("\t0.0\n", ""),
-    lambda text: text.replace("No. Variables: 5", "No. Variables: 6"),
-    lambda text: text.replace("\t0.61", "\tnan"),
-    lambda text: text.replace("Values:\n", ""),
-    lambda text: "",
+@pytest.mark.parametrize("garble", [
+    lambda path: write_raw(path, count=6),
+    lambda path: write_raw(path, points=[RAW_POINTS[0], [2.0e-9, float("nan"), 0.2, -2e-3, 0.0]]),
+    lambda path: write_raw(path, names=RAW_NAMES[1:] + RAW_NAMES[:1]),
+    lambda path: path.write_bytes(path.read_bytes().replace(b"Flags: real", b"Flags: complex")),
+    lambda path: path.write_bytes(b""),
 ])
-def test_garbled_state_fails(tmp_path, change):
+def test_garbled_state_fails(tmp_path, garble):
     path = tmp_path / "s.raw"
-    path.write_text(change(RAW))
+    write_raw(path)
+    garble(path)
     with pytest.raises(BenchError):
         core_bench.read_state(path)
-    with pytest.raises(BenchError):
-        core_bench.read_state(tmp_path / "missing.raw")
 
 
 def test_records_are_joined_in_time(tmp_path):
@@ -920,7 +909,7 @@ def kept_ramp_state(tmp_path):
 
 
 def test_kept_state_reads_the_last_point_before(tmp_path):
-    nodes, at = core_bench.read_state_before(kept_ramp_state(tmp_path), 0.3e-6)
+    nodes, at = core_bench.read_state(kept_ramp_state(tmp_path), 0.3e-6)
     assert 0.29e-6 < at <= 0.3e-6
     assert nodes["a"] == pytest.approx(at / 1e-6, rel=1e-6)
     # b follows a by RC = 1 ps on a 1 V/us ramp
@@ -938,15 +927,15 @@ def test_run_that_ends_at_its_stop_keeps_no_state(tmp_path):
 def test_garbled_kept_state_fails(tmp_path):
     path = kept_ramp_state(tmp_path)
     with pytest.raises(BenchError, match="no point"):
-        core_bench.read_state_before(path, -1e-9)
+        core_bench.read_state(path, -1e-9)
     path.write_bytes(path.read_bytes()[:-8])
     with pytest.raises(BenchError, match="bytes of values"):
-        core_bench.read_state_before(path, 0.3e-6)
+        core_bench.read_state(path, 0.3e-6)
     path.write_bytes(b"Title: x\nValues:\n0 0\n")
     with pytest.raises(BenchError, match="binary"):
-        core_bench.read_state_before(path, 0.3e-6)
+        core_bench.read_state(path, 0.3e-6)
     with pytest.raises(BenchError, match="no such file"):
-        core_bench.read_state_before(tmp_path / "missing.raw", 0.3e-6)
+        core_bench.read_state(tmp_path / "missing.raw", 0.3e-6)
 
 
 def test_stall_with_kept_nodes_restarts_without_a_rerun(tmp_path, monkeypatch):
