@@ -427,7 +427,7 @@ def segment_deck(lines, data_file, start, stop, initial=None, setting=(None, MAX
     A deck that starts after zero needs its node voltages, the `.ic` file
     `initial`. A deck with node voltages delays its clock to its first rising
     edge after `start` (clock_lead), so they belong to `start`, where CLK is
-    low. With `state`, every node is saved and the plot is written there as an
+    low. With `state`, every node is saved and the plot is written there as a
     binary raw file, and with `tail` only its last RESTART_LEAD is kept.
     """
     option, max_step = setting
