@@ -58,6 +58,7 @@ def main():
     for name in ("whole", "ota1", "ota2", "comp"):
         core_bench.print_figure(f"{name}_offset_mv", found[name] * 1e3)
     core_bench.print_figure("comp_resolution_mv", found["comp_resolution"] * 1e3)
+    core_bench.print_figure("whole_gain", found["whole_gain"])
 
     if os.environ.get("TRIM_BEFORE") == "1":
         spent, time, vectors = transient(settings, "trim_before", 0, READING_CYCLES, inner=False)

@@ -112,6 +112,33 @@ def charge_balance_offset(first, bits, gain=0.5, level=0.5):
     return float((first[-1] - first[0]) / (gain * bits.size) + feedback.mean())
 
 
+def fitted_charge_balance(first, bits, level=0.5):
+    """Input-referred offset of the first integrator and its gain by charge balance.
+
+    As charge_balance_offset, but the gain g of each cycle's step,
+    v1[n + 1] - v1[n] = g × (Vos - y[n]), is fitted by least squares over the
+    cycles instead of taken as Cs/Ci: the steps of the cycles that fed back
+    +level and of those that fed back -level give g and g × Vos. Both
+    decisions must occur. Returns (offset, gain).
+    """
+    first = np.asarray(first, dtype=float)
+    bits = np.asarray(bits)
+    if first.ndim != 1 or bits.ndim != 1 or bits.size < 2 or first.size != bits.size + 1:
+        raise OffsetError(f"{first.size} v1 samples against {bits.size} decisions (need one more)")
+    if not np.all(np.isfinite(first)):
+        raise OffsetError("v1 samples not finite")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise OffsetError("decisions other than 0 and 1")
+    if bits.min() == bits.max():
+        raise OffsetError("every decision is the same, so the gain cannot be fitted")
+    feedback = np.where(bits == 1, level, -level)
+    design = np.column_stack([np.ones(bits.size), -feedback])
+    (intercept, gain), *_ = np.linalg.lstsq(design, np.diff(first), rcond=None)
+    if not gain > 0:
+        raise OffsetError(f"fitted integrator gain {gain:.4g} is not positive")
+    return float(intercept / gain), float(gain)
+
+
 # ----------------------------------------------------------------- trim
 
 def trim_code(offset_mv):

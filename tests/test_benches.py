@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import core_bench  # noqa: E402
 import tone_post  # noqa: E402
 from core_bench import BenchError  # noqa: E402
-from sdm import spectrum  # noqa: E402
+from sdm import bitstream, offsets, spectrum  # noqa: E402
 from sdm.bitstream import WaveformError  # noqa: E402
 
 PERIOD = 31.25e-9
@@ -336,25 +336,30 @@ def test_tone_post_bad_bitstreams_fail(tmp_path):
 
 # ----------------------------------------------------------------- trim block offsets
 
-def synthetic_core(cycles, comparator, ota1, ota2, gain=-800.0):
+def synthetic_core(cycles, comparator, ota1, ota2, gain=-800.0, whole=0.9e-3, step=0.48, settling=0.02):
     """Piecewise-constant inner waveforms of an ideal loop with known offsets.
 
-    v1 and v2 change in phase 2 (20 ns into the cycle), D changes 5 ns into phase 1.
+    v1 and v2 change in phase 2 (20 ns into the cycle), D changes 5 ns into
+    phase 1. v1 moves by step × (whole - y) a cycle, and through the end of
+    phase 2 it still misses its new level by `settling` times the step, which
+    it reaches when the next cycle starts.
     """
     bits, second = second_order_loop(np.full(cycles, 0.9e-3), comparator_offset=comparator)
-    first = np.random.default_rng(3).uniform(-0.3, 0.3, cycles)
+    feedback = np.where(bits == 1, 0.5, -0.5)
+    first = 0.05 + np.concatenate(([0.0], np.cumsum(step * (whole - feedback))))
     times, rows = [], []
     for cycle in range(cycles):
         start = cycle * PERIOD
         previous = bits[cycle - 1] if cycle else 0
         following = second[cycle + 1] if cycle + 1 < cycles else second[cycle]
-        following_first = first[cycle + 1] if cycle + 1 < cycles else first[cycle]
+        unsettled = first[cycle + 1] - settling * (first[cycle + 1] - first[cycle])
         for offset, bit, level2, level1 in (
             (0.0, previous, second[cycle], first[cycle]),
             (5e-9, previous, second[cycle], first[cycle]),
             (5.1e-9, bits[cycle], second[cycle], first[cycle]),
             (20e-9, bits[cycle], second[cycle], first[cycle]),
-            (20.1e-9, bits[cycle], following, following_first),
+            (20.1e-9, bits[cycle], following, unsettled),
+            (31e-9, bits[cycle], following, unsettled),
         ):
             times.append(start + offset)
             rows.append((bit, level2, level1))
@@ -370,16 +375,31 @@ def synthetic_core(cycles, comparator, ota1, ota2, gain=-800.0):
     return np.array(times), vectors
 
 
-@pytest.mark.parametrize("comparator, ota1, ota2", [(3e-3, 2e-3, -1e-3), (-4e-3, -1.5e-3, 2.5e-3)])
-def test_trim_block_offsets(comparator, ota1, ota2):
+@pytest.mark.parametrize("comparator, ota1, ota2, whole", [
+    (3e-3, 2e-3, -1e-3, 0.9e-3), (-4e-3, -1.5e-3, 2.5e-3, -1.7e-3)])
+def test_trim_block_offsets(comparator, ota1, ota2, whole):
     import in_situ
-    time, vectors = synthetic_core(330, comparator, ota1, ota2)
+    time, vectors = synthetic_core(330, comparator, ota1, ota2, whole=whole)
     bits = core_bench.read_bits(time, vectors, VDD, 64, 256)
     found = in_situ.block_offsets(time, vectors, bits, 64)
     assert abs(found["comp"] - comparator) <= found["comp_resolution"]
     assert found["comp_resolution"] < 3e-3
     assert found["ota1"] == pytest.approx(ota1, abs=1e-6)
     assert found["ota2"] == pytest.approx(ota2, abs=1e-6)
+    assert found["whole"] == pytest.approx(whole, abs=1e-9)
+    assert found["whole_gain"] == pytest.approx(0.48, rel=1e-9)
+
+
+def test_whole_offset_is_read_where_v1_is_held():
+    import in_situ
+    time, vectors = synthetic_core(60, 3e-3, 2e-3, -1e-3, whole=0.4e-3, settling=0.02)
+    bits = core_bench.read_bits(time, vectors, VDD, 24, 16)
+    assert in_situ.block_offsets(time, vectors, bits, 24)["whole"] == pytest.approx(0.4e-3, abs=1e-9)
+    # The same 16 cycles read at the end of phase 2, where the waveform misses
+    # each level by 2 % of its step, are off by more than the trim step's tenth
+    at = bitstream.clock_rising_edges(24, 17, PERIOD, in_situ.END_OF_PHASE_2)
+    unsettled = in_situ.differential(time, vectors, "xcore.o1p", "xcore.o1n", at)
+    assert abs(offsets.fitted_charge_balance(unsettled, bits)[0] - 0.4e-3) > 0.06e-3
 
 
 # ----------------------------------------------------------------- speed cut

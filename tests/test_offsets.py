@@ -149,3 +149,45 @@ def test_charge_balance_needs_one_more_state_than_decisions():
     with pytest.raises(OffsetError):
         offsets.charge_balance_offset(np.full(17, np.nan), bits)
 
+
+
+# ----------------------------------------------------------------- fitted charge balance
+
+@pytest.mark.parametrize("offset, gain", [(3.1e-3, 0.5), (-12.4e-3, 0.48), (0.35e-3, 0.25)])
+def test_fitted_charge_balance_finds_offset_and_gain(offset, gain):
+    states, bits = first_stage_loop(offset, 16, gain=gain)
+    found, fitted = offsets.fitted_charge_balance(states, bits)
+    assert found == pytest.approx(offset, abs=1e-9)
+    assert fitted == pytest.approx(gain, rel=1e-9)
+
+
+def test_fitted_charge_balance_is_not_misled_by_a_wrong_nominal_gain():
+    # The fixed-gain reading takes Cs/Ci as 0.5; at 0.498 it is off where v1
+    # moves far over the window, and the fit is not
+    states, bits = first_stage_loop(-0.3e-3, 16, gain=0.498)
+    assert offsets.fitted_charge_balance(states, bits)[0] == pytest.approx(-0.3e-3, abs=1e-9)
+    assert offsets.charge_balance_offset(states, bits) != pytest.approx(-0.3e-3, abs=1e-6)
+
+
+def test_fitted_charge_balance_sign():
+    # A v1 drifting upwards against balanced feedback is a positive offset
+    bits = np.array([1, 0] * 8)
+    feedback = np.where(bits == 1, 0.5, -0.5)
+    states = np.concatenate(([0.0], np.cumsum(0.5 * (1e-3 - feedback))))
+    assert offsets.fitted_charge_balance(states, bits)[0] == pytest.approx(1e-3, abs=1e-9)
+    assert offsets.fitted_charge_balance(-states, 1 - bits)[0] == pytest.approx(-1e-3, abs=1e-9)
+
+
+def test_fitted_charge_balance_bad_inputs_fail():
+    states, bits = first_stage_loop(1e-3, 16)
+    with pytest.raises(OffsetError):
+        offsets.fitted_charge_balance(states[:-1], bits)
+    with pytest.raises(OffsetError):
+        offsets.fitted_charge_balance(states, np.where(bits == 1, 2, 0))
+    with pytest.raises(OffsetError):
+        offsets.fitted_charge_balance(np.full(17, np.nan), bits)
+    with pytest.raises(OffsetError):
+        offsets.fitted_charge_balance(np.zeros(17), np.ones(16, dtype=int))
+    # v1 stepping against the feedback is a negative gain, not an integrator
+    with pytest.raises(OffsetError):
+        offsets.fitted_charge_balance(-states, bits)

@@ -2,7 +2,7 @@
 
 ocotillo-sigma is the baseband ADC channel of a zero-IF receiver: a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator on IHP SG13G2. It is clocked at 32 MHz with a 250 kHz band (oversampling ratio 64) and runs from a 1.08 to 1.32 V supply over -40 to 85 C. Full scale is ±0.5 V differential, set by the bench references. The loop is the Boser-Wooley form with half-gain branches, and a 6-bit trim array on the first summing node takes out the loop's offset under a start-up calibration.
 
-Only what `signoff` reports as SIGNOFF PASS is signed off. Both sign-off configurations reach SIGNOFF PASS in CI. Three items of the project's own stay open and are listed in `signoff/pending`, which CI prints: transients that stall and are continued, the CPU of a CI run on a slower machine, and the in-situ offset window, which on int1's extraction starts before the circuit has settled (the trim rows are met with less margin than on the schematic).
+Only what `signoff` reports as SIGNOFF PASS is signed off. Both sign-off configurations reach SIGNOFF PASS in CI. Two items of the project's own stay open and are listed in `signoff/pending`, which CI prints: transients that stall and are continued, and the CPU of a CI run on a slower machine.
 
 ## 1. Block diagram
 
