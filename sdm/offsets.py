@@ -89,6 +89,20 @@ def ota_offset(summing, output, gain=None):
 
 # ----------------------------------------------------------------- whole loop
 
+def balance_record(first, bits, fewest):
+    """v1 samples and decisions as arrays, checked: N decisions of 0 or 1, at
+    least `fewest`, and N + 1 finite samples of v1."""
+    first = np.asarray(first, dtype=float)
+    bits = np.asarray(bits)
+    if first.ndim != 1 or bits.ndim != 1 or bits.size < fewest or first.size != bits.size + 1:
+        raise OffsetError(f"{first.size} v1 samples against {bits.size} decisions (need one more)")
+    if not np.all(np.isfinite(first)):
+        raise OffsetError("v1 samples not finite")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise OffsetError("decisions other than 0 and 1")
+    return first, bits
+
+
 def charge_balance_offset(first, bits, gain=0.5, level=0.5):
     """Input-referred offset of the first integrator by charge balance.
 
@@ -98,14 +112,7 @@ def charge_balance_offset(first, bits, gain=0.5, level=0.5):
     the last (N + 1 samples), so Vos = (v1[N] - v1[0]) / (gain × N) + mean(y).
     Switch charge injection, OTA offset and trim charge all land in Vos.
     """
-    first = np.asarray(first, dtype=float)
-    bits = np.asarray(bits)
-    if first.ndim != 1 or bits.ndim != 1 or bits.size < 1 or first.size != bits.size + 1:
-        raise OffsetError(f"{first.size} v1 samples against {bits.size} decisions (need one more)")
-    if not np.all(np.isfinite(first)):
-        raise OffsetError("v1 samples not finite")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise OffsetError("decisions other than 0 and 1")
+    first, bits = balance_record(first, bits, 1)
     if not (np.isfinite(gain) and gain > 0):
         raise OffsetError(f"integrator gain {gain} is not usable")
     feedback = np.where(bits == 1, level, -level)
@@ -121,14 +128,7 @@ def fitted_charge_balance(first, bits, level=0.5):
     +level and of those that fed back -level give g and g × Vos. Both
     decisions must occur. Returns (offset, gain).
     """
-    first = np.asarray(first, dtype=float)
-    bits = np.asarray(bits)
-    if first.ndim != 1 or bits.ndim != 1 or bits.size < 2 or first.size != bits.size + 1:
-        raise OffsetError(f"{first.size} v1 samples against {bits.size} decisions (need one more)")
-    if not np.all(np.isfinite(first)):
-        raise OffsetError("v1 samples not finite")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise OffsetError("decisions other than 0 and 1")
+    first, bits = balance_record(first, bits, 2)
     if bits.min() == bits.max():
         raise OffsetError("every decision is the same, so the gain cannot be fitted")
     feedback = np.where(bits == 1, level, -level)

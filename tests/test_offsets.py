@@ -140,14 +140,15 @@ def test_charge_balance_uses_the_integrator_gain():
     assert offsets.charge_balance_offset(states, bits, gain=0.5) != pytest.approx(2e-3, abs=0.5e-3)
 
 
-def test_charge_balance_needs_one_more_state_than_decisions():
+@pytest.mark.parametrize("reading", [offsets.charge_balance_offset, offsets.fitted_charge_balance])
+def test_charge_balance_needs_one_more_state_than_decisions(reading):
     states, bits = first_stage_loop(1e-3, 16)
     with pytest.raises(OffsetError):
-        offsets.charge_balance_offset(states[:-1], bits)
+        reading(states[:-1], bits)
     with pytest.raises(OffsetError):
-        offsets.charge_balance_offset(states, np.where(bits == 1, 2, 0))
+        reading(states, np.where(bits == 1, 2, 0))
     with pytest.raises(OffsetError):
-        offsets.charge_balance_offset(np.full(17, np.nan), bits)
+        reading(np.full(17, np.nan), bits)
 
 
 
@@ -178,14 +179,8 @@ def test_fitted_charge_balance_sign():
     assert offsets.fitted_charge_balance(-states, 1 - bits)[0] == pytest.approx(-1e-3, abs=1e-9)
 
 
-def test_fitted_charge_balance_bad_inputs_fail():
+def test_fitted_charge_balance_needs_both_decisions_and_a_positive_gain():
     states, bits = first_stage_loop(1e-3, 16)
-    with pytest.raises(OffsetError):
-        offsets.fitted_charge_balance(states[:-1], bits)
-    with pytest.raises(OffsetError):
-        offsets.fitted_charge_balance(states, np.where(bits == 1, 2, 0))
-    with pytest.raises(OffsetError):
-        offsets.fitted_charge_balance(np.full(17, np.nan), bits)
     with pytest.raises(OffsetError):
         offsets.fitted_charge_balance(np.zeros(17), np.ones(16, dtype=int))
     # v1 stepping against the feedback is a negative gain, not an integrator
