@@ -145,8 +145,8 @@ the fix and the run that covers it.
      - ``make speed`` (ratio in the README), ``retries`` of every
        whole-circuit bench, the simulation CPU that ``.ci/run`` prints.
        Open: the ratio is 0.52 on the extraction (0.39 on the schematic)
-       against 0.3, and stalls still occur, 45 in the CI run of commit
-       70292ba, all continued (attempts in the design notes).
+       against 0.3, and stalls still occur, 47 in the CI run of commit
+       4977c89, all continued (attempts in the design notes).
    * - R11
      - ``int1_ac`` divided the output noise by Cs/Ci and so referred OTA1's
        noise about 3.2 times over, and did not fold the white part.

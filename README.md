@@ -49,20 +49,20 @@ The ports of `sdm_core` are listed below, in their netlist order.
 
 ## 2. Results
 
-The figures below come from the `.ci/run` of commit 70292ba on a clean clone with an empty HOME, started at 16:20 UTC on 2026-12-24. Both configurations gave SIGNOFF PASS, and every row of the specification is met at every corner except the stretch row, which gates nothing. The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from; rows with five mismatch samples give the range over them. The datasheet, `doc/datasheet.md`, describes the design and its results in full.
+The figures below come from the `.ci/run` of commit 4977c89 on a clean clone with an empty HOME, started at 19:57 UTC on 2026-12-24. Both configurations gave SIGNOFF PASS, and every row of the specification is met at every corner except the stretch row, which gates nothing. The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from; rows with five mismatch samples give the range over them. The datasheet, `doc/datasheet.md`, describes the design and its results in full.
 
 | Row | Figure | Limit | From | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|---|---|---|
-| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.82 | 69.73 | 69.93 | 69.15 |
-| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.82 | 69.73 | 69.93 | 69.15 |
+| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.42 | 69.51 | 69.46 | 69.63 |
+| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.42 | 69.51 | 69.46 | 69.63 |
 | ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | extraction | 57.2 | 55.2 | 58.1 | 59.4 |
 | int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.82 | 9.84 | 8.19 |
 | int1_settling_extracted | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.71 | 9.83 | 8.19 |
 | ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 65.9 | 66.7 | 63.1 | 65.3 |
 | ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic | 66.4 | 61.6 | 59.0 | 70.3 |
-| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | extraction, model-chosen code | 0.18 to 0.98 | -0.61 to 0.67 | -0.85 to 0.55 | -1.28 to 0.24 |
+| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | extraction, model-chosen code | -0.37 to 0.31 | -0.24 to 0.31 | -0.49 to 0.31 | 0.00 to 0.24 |
 | power | tone_typ.power_mw | ≤ 3 mW | extraction | 1.47 |  |  |  |
-| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.024 | 0.024 | 0.146 | 0.012 |
+| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.037 | 0.024 | 0.061 | 0.012 |
 | function_typ | tone_typ.sndr_db | ≥ 60 dB | extraction | 71.5 |  |  |  |
 | function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | extraction | 0.09 | 0.17 | 0.07 | 0.09 |
 | ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.8 | 120.5 | 108.9 |
@@ -73,7 +73,7 @@ The figures below come from the `.ci/run` of commit 70292ba on a clean clone wit
 | cal_setup_slack | cal_flow.setup_slack_ns | ≥ 0 ns | routed, slow Liberty, 5 % derate | 0.420 |  |  |  |
 | cal_hold_slack | cal_flow.hold_slack_ns | ≥ 0 ns | routed, fast Liberty, 5 % derate | 0.127 |  |  |  |
 | cal_route_violations | cal_flow.route_violations | 0 | routed | 0 |  |  |  |
-| residual_agreement (own) | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and extraction | 0.000 to 0.854 | 0.000 to 0.671 | 0.061 to 0.732 | 0.061 to 0.854 |
+| residual_agreement (own) | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and extraction | 0.000 to 0.122 | 0.000 to 0.122 | 0.061 to 0.122 | 0.000 to 0.061 |
 | added_noise (own) | int1_ac.noise_total_uv | ≤ 30 uV | extraction, .noise estimate | 18.8 | 19.6 | 15.7 | 17.2 |
 | added_noise_slow_hot (own) | int1_ac.noise_total_uv | ≤ 25 uV | extraction, .noise estimate |  | 19.6 |  |  |
 | ota1_noise_slow_hot (own) | int1_ac.noise_ota1_uv | ≤ 18 uV | extraction, .noise estimate |  | 10.7 |  |  |
@@ -138,9 +138,9 @@ The record lengths are the shortest that the measurements allow.
 | `startup` | 32-cycle supply ramp, then 128 cycles, twice the startup row's 64 | 160 | 4 |
 | `model_sndr` | 24 warm-up cycles and 16 in situ at code 0 for the model's offsets | 41 | 4, and 4 more under the model fault |
 
-That is 11,862 whole-circuit cycles a CI run before stalls and power-ups, planted faults included. A deck that starts from a power-up adds its 24 cycles (two decks in the run of commit 70292ba, 48 cycles, 11,910 in all against the budget of 12,000), and each stall adds about one period at a 0.1 ns step limit. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through its two timed windows (a breakpoint grid) and runs at the 1 ns limit before them. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 17,683 s (295 minutes) in the run of commit 70292ba, which took 73 minutes on a machine with 8 cores, all four planted faults included.
+That is 11,862 whole-circuit cycles a CI run before stalls and power-ups, planted faults included. A deck that starts from a power-up adds its 24 cycles (two decks in the run of commit 4977c89, as in that of 70292ba: 48 cycles, 11,910 in all against the budget of 12,000), and each stall adds about one period at a 0.1 ns step limit. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through its two timed windows (a breakpoint grid) and runs at the 1 ns limit before them. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 17,557 s (293 minutes) in the run of commit 4977c89, which took 81 minutes on a machine with 8 cores, all four planted faults included.
 
-A core deck (`trim`, `dc_transfer` and the in-situ runs of `model_sndr`) or `tone_typ` that stops with "timestep too small" has saved every node, and a run that ends before its stop writes them to a file. It continues from its last point 1 to 2 ns before the rising clock edge ahead of the stall, runs the period through the stall at a 0.1 ns step limit (0.05 ns if that stalls too), and then goes on with its own settings, with the bench clock and `tone_typ`'s tone shifted to the restart. On a stalled `trim` deck at slow_1p08V_m40C this took 0.544 of the CPU of the former continuation, which ran the deck again up to the restart point, with the same reading. `startup` still repeats a stalled transient from zero at 0.3, 0.1 and 0.05 ns, because its clock comes through a driver on the ramping supply. A core deck whose operating point is not found starts from a 0.5 us power-up of every bench level with the clock running, and keeps its own warm-up after it. Every whole-circuit bench prints its stalls and power-ups as `retries`. In the run of commit 70292ba, 18 of the 33 whole-circuit bench runs met 45 stalls between them, all continued, and two `trim` decks at slow_1p08V_m40C started from a power-up; every run ended with its figures. 44 of the 45 stalls fell 0.67 to 3.42 ns after a rising clock edge, where P1 rises and the comparator decides. These stalls start in a Newton step that reaches kilovolts, through a half-resolved comparator latch (whose loop gain meets the integration formula's 1.5 C/h) or at a clock edge (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
+A core deck (`trim`, `dc_transfer` and the in-situ runs of `model_sndr`) or `tone_typ` that stops with "timestep too small" has saved every node, and a run that ends before its stop writes them to a file. It continues from its last point 1 to 2 ns before the rising clock edge ahead of the stall, runs the period through the stall at a 0.1 ns step limit (0.05 ns if that stalls too), and then goes on with its own settings, with the bench clock and `tone_typ`'s tone shifted to the restart. On a stalled `trim` deck at slow_1p08V_m40C this took 0.544 of the CPU of the former continuation, which ran the deck again up to the restart point, with the same reading. `startup` still repeats a stalled transient from zero at 0.3, 0.1 and 0.05 ns, because its clock comes through a driver on the ramping supply. A core deck whose operating point is not found starts from a 0.5 us power-up of every bench level with the clock running, and keeps its own warm-up after it. Every whole-circuit bench prints its stalls and power-ups as `retries`. In the run of commit 4977c89, 17 of the 33 whole-circuit bench runs met 47 stalls between them (26 in 12 of the 20 `trim` samples, 6 in `tone_typ`, 15 in the four `dc_transfer` runs, none in `startup` and `model_sndr`), all continued, and two `trim` decks at slow_1p08V_m40C started from a power-up; every run ended with its figures, and the most in one bench process were 6. In the run of commit 70292ba, 44 of its 45 stalls fell 0.67 to 3.42 ns after a rising clock edge, where P1 rises and the comparator decides; the stalls of the later run were not placed against the clock. These stalls start in a Newton step that reaches kilovolts, through a half-resolved comparator latch (whose loop gain meets the integration formula's 1.5 C/h) or at a clock edge (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
 
 ## 5. Layout of the repository
 

@@ -77,20 +77,20 @@ Mismatch is judged on five fixed-seed samples at every corner in the trim testbe
 
 ## 4. Electrical characteristics
 
-The figures come from the `.ci/run` of commit 70292ba on a clean clone with an empty HOME, started at 16:20 UTC on 2026-12-24, in which both configurations gave SIGNOFF PASS. The table below lists every row of the specification and the project's own rows, with the figure at each corner and the netlist it comes from. "Model" means the real-number model with the block figures of that corner, "extraction" the first integrator from its layout with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. Where a row runs five mismatch samples, the range over the samples is given.
+The figures come from the `.ci/run` of commit 4977c89 on a clean clone with an empty HOME, started at 19:57 UTC on 2026-12-24, in which both configurations gave SIGNOFF PASS. The table below lists every row of the specification and the project's own rows, with the figure at each corner and the netlist it comes from. "Model" means the real-number model with the block figures of that corner, "extraction" the first integrator from its layout with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. Where a row runs five mismatch samples, the range over the samples is given.
 
 | Row | Figure | Limit | From | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|---|---|---|
-| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.82 | 69.73 | 69.93 | 69.15 |
-| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.82 | 69.73 | 69.93 | 69.15 |
+| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.42 | 69.51 | 69.46 | 69.63 |
+| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.42 | 69.51 | 69.46 | 69.63 |
 | ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | extraction | 57.2 | 55.2 | 58.1 | 59.4 |
 | int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.82 | 9.84 | 8.19 |
 | int1_settling_extracted | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.71 | 9.83 | 8.19 |
 | ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 65.9 | 66.7 | 63.1 | 65.3 |
 | ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic | 66.4 | 61.6 | 59.0 | 70.3 |
-| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | extraction, model-chosen code | 0.18 to 0.98 | -0.61 to 0.67 | -0.85 to 0.55 | -1.28 to 0.24 |
+| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | extraction, model-chosen code | -0.37 to 0.31 | -0.24 to 0.31 | -0.49 to 0.31 | 0.00 to 0.24 |
 | power | tone_typ.power_mw | ≤ 3 mW | extraction | 1.47 |  |  |  |
-| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.024 | 0.024 | 0.146 | 0.012 |
+| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.037 | 0.024 | 0.061 | 0.012 |
 | function_typ | tone_typ.sndr_db | ≥ 60 dB | extraction | 71.5 |  |  |  |
 | function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | extraction | 0.09 | 0.17 | 0.07 | 0.09 |
 | ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.8 | 120.5 | 108.9 |
@@ -101,7 +101,7 @@ The figures come from the `.ci/run` of commit 70292ba on a clean clone with an e
 | cal_setup_slack | cal_flow.setup_slack_ns | ≥ 0 ns | routed, slow Liberty, 5 % derate | 0.420 |  |  |  |
 | cal_hold_slack | cal_flow.hold_slack_ns | ≥ 0 ns | routed, fast Liberty, 5 % derate | 0.127 |  |  |  |
 | cal_route_violations | cal_flow.route_violations | 0 | routed | 0 |  |  |  |
-| residual_agreement | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and extraction | 0.000 to 0.854 | 0.000 to 0.671 | 0.061 to 0.732 | 0.061 to 0.854 |
+| residual_agreement | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and extraction | 0.000 to 0.122 | 0.000 to 0.122 | 0.061 to 0.122 | 0.000 to 0.061 |
 | added_noise | int1_ac.noise_total_uv | ≤ 30 uV | extraction, .noise estimate | 18.8 | 19.6 | 15.7 | 17.2 |
 | added_noise_slow_hot | int1_ac.noise_total_uv | ≤ 25 uV | extraction, .noise estimate |  | 19.6 |  |  |
 | ota1_noise_slow_hot | int1_ac.noise_ota1_uv | ≤ 18 uV | extraction, .noise estimate |  | 10.7 |  |  |
@@ -136,7 +136,7 @@ ngspice has no periodic noise analysis, so the noise figures are estimates from 
 | Total added (row added_noise) | 18.8 | 19.6 | 15.7 | 17.2 |
 | Referral (Cs + Ctop)/Cs | 1.096 | 1.087 | 1.087 | 1.106 |
 
-With ideal parameters the model reads 70.0 dB over the same four records (a run of the model alone on this tree, outside CI), so the model's SNDR at the corners lies 0.1 to 0.4 dB below the ideal loop's.
+With ideal parameters the model reads 70.0 dB over the same four records (a run of the model alone on this tree, outside CI), so the model's SNDR at the corners lies 0.4 to 0.6 dB below the ideal loop's.
 
 ### 4.2 Offset and trim
 
@@ -144,28 +144,28 @@ The trim testbench runs five mismatch samples at every corner. A 41-cycle transi
 
 | Corner | Sample | Whole offset, in situ (mV) | Code | Model before (mV) | Model after (mV) | Transistors after (mV) | Difference (mV) | Retries |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_27C | 1 | +0.131 | +0 | +0.061 | +0.061 | +0.061 | 0.000 | 0 |
-| typ_1p20V_27C | 2 | +0.084 | +0 | +0.061 | +0.061 | +0.061 | 0.000 | 0 |
-| typ_1p20V_27C | 3 | +0.606 | -1 | +0.549 | -0.061 | -0.061 | 0.000 | 0 |
-| typ_1p20V_27C | 4 | -0.036 | +0 | -0.061 | -0.061 | -0.061 | 0.000 | 1 |
-| typ_1p20V_27C | 5 | -0.455 | +1 | -0.427 | +0.183 | +0.183 | 0.000 | 2 |
-| slow_1p08V_85C | 1 | +0.144 | +0 | +0.122 | +0.183 | +0.122 | 0.061 | 0 |
-| slow_1p08V_85C | 2 | +0.064 | +0 | +0.122 | +0.122 | +0.000 | 0.122 | 0 |
-| slow_1p08V_85C | 3 | +0.442 | -1 | +0.488 | -0.244 | -0.122 | 0.122 | 2 |
-| slow_1p08V_85C | 4 | -0.203 | +0 | -0.122 | -0.244 | -0.122 | 0.122 | 0 |
-| slow_1p08V_85C | 5 | -0.470 | +1 | -0.427 | +0.183 | +0.061 | 0.122 | 0 |
-| slow_1p08V_m40C | 1 | +0.227 | +0 | +0.183 | +0.305 | +0.183 | 0.122 | 0 |
-| slow_1p08V_m40C | 2 | +0.085 | +0 | +0.061 | +0.061 | +0.122 | 0.061 | 0 |
-| slow_1p08V_m40C | 3 | +0.596 | -1 | +0.671 | -0.061 | +0.061 | 0.122 | 0 |
-| slow_1p08V_m40C | 4 | -0.075 | +0 | -0.061 | +0.000 | -0.122 | 0.122 | 0 |
-| slow_1p08V_m40C | 5 | -0.603 | +1 | -0.549 | +0.061 | +0.000 | 0.061 | 2 |
-| fast_1p32V_m40C | 1 | +0.171 | +0 | +0.122 | +0.183 | +0.183 | 0.000 | 0 |
-| fast_1p32V_m40C | 2 | +0.245 | +0 | +0.183 | +0.183 | +0.305 | 0.122 | 0 |
-| fast_1p32V_m40C | 3 | +0.649 | -1 | +0.671 | +0.000 | +0.000 | 0.000 | 2 |
-| fast_1p32V_m40C | 4 | -0.052 | +0 | +0.000 | -0.061 | -0.061 | 0.000 | 0 |
-| fast_1p32V_m40C | 5 | -0.430 | +1 | -0.488 | +0.183 | +0.183 | 0.000 | 2 |
+| typ_1p20V_27C | 1 | -0.072 | +0 | +0.000 | +0.000 | +0.000 | 0.000 | 1 |
+| typ_1p20V_27C | 2 | +0.240 | -1 | +0.244 | -0.305 | -0.366 | 0.061 | 3 |
+| typ_1p20V_27C | 3 | -0.672 | +1 | -0.671 | -0.061 | +0.000 | 0.061 | 2 |
+| typ_1p20V_27C | 4 | -0.990 | +2 | -0.916 | +0.183 | +0.305 | 0.122 | 6 |
+| typ_1p20V_27C | 5 | -0.345 | +1 | -0.427 | +0.244 | +0.305 | 0.061 | 0 |
+| slow_1p08V_85C | 1 | +0.040 | +0 | +0.061 | +0.061 | +0.000 | 0.061 | 4 |
+| slow_1p08V_85C | 2 | +0.274 | +0 | +0.244 | +0.305 | +0.305 | 0.000 | 0 |
+| slow_1p08V_85C | 3 | -0.608 | +1 | -0.610 | +0.000 | +0.122 | 0.122 | 0 |
+| slow_1p08V_85C | 4 | -0.889 | +2 | -0.854 | +0.244 | +0.305 | 0.061 | 3 |
+| slow_1p08V_85C | 5 | -0.325 | +0 | -0.366 | -0.366 | -0.244 | 0.122 | 0 |
+| slow_1p08V_m40C | 1 | +0.076 | +0 | +0.061 | +0.061 | +0.122 | 0.061 | 2 |
+| slow_1p08V_m40C | 2 | +0.240 | -1 | +0.244 | -0.366 | -0.488 | 0.122 | 1 |
+| slow_1p08V_m40C | 3 | -0.420 | +1 | -0.366 | +0.244 | +0.305 | 0.061 | 1 |
+| slow_1p08V_m40C | 4 | -0.824 | +1 | -0.793 | -0.244 | -0.183 | 0.061 | 1 |
+| slow_1p08V_m40C | 5 | -0.242 | +0 | -0.305 | -0.244 | -0.183 | 0.061 | 2 |
+| fast_1p32V_m40C | 1 | +0.052 | +0 | +0.122 | +0.000 | +0.061 | 0.061 | 0 |
+| fast_1p32V_m40C | 2 | +0.228 | +0 | +0.244 | +0.244 | +0.244 | 0.000 | 1 |
+| fast_1p32V_m40C | 3 | -0.607 | +1 | -0.549 | +0.000 | +0.000 | 0.000 | 1 |
+| fast_1p32V_m40C | 4 | -1.038 | +2 | -0.977 | +0.183 | +0.244 | 0.061 | 0 |
+| fast_1p32V_m40C | 5 | -0.360 | +1 | -0.366 | +0.244 | +0.244 | 0.000 | 0 |
 
-The whole offsets before trim are below 0.7 mV in every sample, so the chosen codes stay within ±1 and the residual is set by the reading itself. The trim array's step and range on transistors are shown by `trim_step` (rows trim_step and trim_range above), and the calibration of offsets over the whole range by `cal_bench` around the model.
+The whole offsets in situ lie between -1.04 and +0.27 mV, so the chosen codes lie between -1 and +2, and the transistors' residual after trim lies within 0.12 mV of the model's prediction in every sample. The integrator gain fitted by the in-situ charge balance reads 0.496 to 0.498 over the twenty samples, against Cs/Ci = 0.5 on the schematic. The trim array's step and range on transistors are shown by `trim_step` (rows trim_step and trim_range above), and the calibration of offsets over the whole range by `cal_bench` around the model.
 
 ## 5. Calibration
 
@@ -233,24 +233,24 @@ The noise is drawn from a seeded generator. kT/C enters as a charge of variance 
 
 | Parameter | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|
-| Cs of int1 (pF) | 1.036 | 1.135 | 1.135 | 0.937 |
-| Ci of int1 (pF) | 2.056 | 2.259 | 2.252 | 1.854 |
-| Ctop, switched with Cs (fF) | 99 | 98 | 98 | 100 |
+| Cs of int1 (pF) | 1.036 | 1.136 | 1.135 | 0.937 |
+| Ci of int1 (pF) | 2.057 | 2.260 | 2.253 | 1.855 |
+| Ctop, switched with Cs (fF) | 99 | 99 | 99 | 100 |
 | Cp, summing node (fF) | 256 | 253 | 259 | 259 |
 | Trim unit (fF) | 10.01 | 10.97 | 10.96 | 9.04 |
 | OTA1 gain at the output common mode (dB) | 57.2 | 55.2 | 58.1 | 59.4 |
-| OTA1 gain at ±0.34 V per side (dB) | 37.6 | 26.8 | 36.1 | 55.5 |
-| OTA2 gain at the output common mode (dB) | 53.2 | 51.2 | 54.0 | 55.5 |
+| OTA1 gain at ±0.34 V per side (dB) | 37.6 | 26.8 | 36.1 | 55.4 |
+| OTA2 gain at the output common mode (dB) | 53.2 | 51.2 | 54.0 | 55.4 |
 | OTA2 gain at ±0.34 V per side (dB) | 38.5 | 24.8 | 37.5 | 52.7 |
 | int1 settling to 0.1 % (ns) | 8.97 | 11.82 | 9.84 | 8.19 |
 | int2 settling to 0.1 % (ns) | 8.85 | 10.39 | 11.01 | 7.07 |
-| Whole offset of int1 at code 0 (mV) | -0.021 | -0.019 | 0.034 | -0.057 |
-| OTA1 offset (mV) | 0.000 | -0.006 | -0.000 | -0.000 |
-| Comparator offset on v2 (mV) | 8.8 | 9.8 | 10.8 | -18.3 |
+| Whole offset of int1 at code 0 (mV) | -0.138 | -0.134 | -0.098 | -0.238 |
+| OTA1 offset (mV) | 0.003 | 0.007 | 0.000 | 0.000 |
+| Comparator offset on v2 (mV) | -13.2 | -1.7 | -16.3 | -19.0 |
 | OTA1 white noise a cycle at its input (uV rms) | 65.2 | 67.3 | 52.1 | 58.3 |
 | OTA1 1/f coefficient K (V², S = K/f) | 3.47e-12 | 4.57e-12 | 2.78e-12 | 2.41e-12 |
-| SNDR, four spectra averaged (dB) | 69.87 | 69.61 | 69.92 | 69.68 |
-| SNDR of the single records (dB) | 69.60 to 70.39 | 69.35 to 69.85 | 69.75 to 70.25 | 69.12 to 70.27 |
+| SNDR, four spectra averaged (dB) | 69.42 | 69.51 | 69.46 | 69.63 |
+| SNDR of the single records (dB) | 69.01 to 69.84 | 69.24 to 69.81 | 69.21 to 69.98 | 69.07 to 70.25 |
 
 The model's own tests (`tests/test_model.py`) give known answers: with ideal parameters the ideal loop's SNDR within 0.3 dB on the same record, white, 1/f and kT/C noise of set size within 1 to 1.5 dB of the expected SNDR, a lower SNDR at 20 dB of OTA1 gain, a broken loop with the DAC sign swapped, the offset referral of a 6 mV OTA1 offset across the trim range (1.86 mV between code 0 and either end), and a failure on a missing or garbled parameter file.
 
@@ -268,14 +268,14 @@ The plots below are made by `make plots` (`plots/plots.py`) from the run folders
 
 ## 10. What was run and what was not
 
-The run named in section 4 built everything from source, ran the unit tests (432 passed) and then `signoff run` on `signoff/int1.toml` and `signoff/sdm.toml`, both SIGNOFF PASS. It took 73 minutes on 8 cores and 17,683 s of simulation CPU. Its planted faults were the OTA1 cascode short (caught by ota1_dc_gain), the calibration threshold of a whole LSB (caught by cal_bench), the VBN replica source drawn at a tenth of its width (caught by sndr_model) and the trim unit moved to another bit in the layout (caught by LVS).
+The run named in section 4 built everything from source, ran the unit tests (439 passed) and then `signoff run` on `signoff/int1.toml` and `signoff/sdm.toml`, both SIGNOFF PASS. It took 81 minutes on 8 cores and 17,557 s of simulation CPU. Its planted faults were the OTA1 cascode short (caught by ota1_dc_gain), the calibration threshold of a whole LSB (caught by cal_bench), the VBN replica source drawn at a tenth of its width (caught by sndr_model) and the trim unit moved to another bit in the layout (caught by LVS).
 
 The items below were not run or stay open, and each open one stands in `signoff/pending`:
 
 | Item | State |
 |---|---|
-| Stalled transients | 18 of the 33 whole-circuit testbench runs met 45 stalls between them, all continued from the nodes kept before the stall; two `trim` decks at slow_1p08V_m40C started from a power-up; `startup` repeats a stalled transient from zero |
+| Stalled transients | 17 of the 33 whole-circuit testbench runs met 47 stalls between them, all continued from the nodes kept before the stall; two `trim` decks at slow_1p08V_m40C started from a power-up; `startup` repeats a stalled transient from zero |
 | CPU of a CI run | `make speed` reads 0.52 of the first cut's CPU a cycle on int1's extraction (0.39 on its schematic) against 0.3, and a CI run does not fit two cores of a slower machine in 120 minutes |
 | Periodic noise | ngspice has no periodic noise analysis, so every noise figure is a `.noise` estimate |
-| Stretch row | The model reads 69.15 to 69.93 dB against the 74 dB stretch row, which gates nothing |
+| Stretch row | The model reads 69.42 to 69.63 dB against the 74 dB stretch row, which gates nothing |
 | Crossings | `doc/crossings.md` holds the block testbenches at the corner crossings, run on commit 4837896, before the model existed; the model was not run at the crossings |

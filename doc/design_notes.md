@@ -120,7 +120,7 @@ Each entry is a design failure met while building the modulator, with its cause 
 | With the extraction in the whole-circuit benches, `make speed` (run alone from 16:09 to 16:14 UTC on 2026-12-24, on the tree of commit 70292ba) read 0.52 of commit 0c6385f's CPU a cycle on the extraction (61.98 s against 119.03 s), 0.39 on the schematic (46.39 s) and 1.34 for the extraction against the schematic | The extraction's factor and load time (rows above). The base cut took 119.0 s here against 84.3 s an hour and a half before on the same machine, so only the ratios of one run compare | Open in `signoff/pending` |
 | The fresh-clone CI run of commit 70292ba, the first with the extraction in the whole-circuit benches, met 45 stalls in 18 of its 33 whole-circuit runs (26 stalls and power-ups in 13 of the 20 `trim` samples, 6 in `tone_typ`, 15 in `dc_transfer`, none in `startup` and `model_sndr`), against 15 in 10 runs on the schematic in the run of commit 6b36232. It passed, in 73 minutes and 17,683 s of simulation CPU against 58 minutes and 14,465 s | 44 of the 45 stalls fell 0.67 to 3.42 ns after a rising edge of CLK, where P1 rises and the comparator decides; the extraction's couplings put the clock lines and the summing nodes into one block of the matrix | Open (`stalled_transients`). Each stall now costs about a period at 0.1 ns. The guard of run_core fails a bench process after 8 stalls in all; the most in one process were 6 (`trim` typ_1p20V_27C sample 4, `tone_typ`, `dc_transfer` typ_1p20V_27C), so the guard is near |
 | In the same run, at codes other than 0 the transistors' residual after trim differed from the model's prediction by up to 0.854 mV (residual_agreement, at most 1 mV), and the largest residual was -1.28 mV (offset_after_trim, within ±2 mV), against at most 0.183 mV and 0.31 mV on the schematic in the run of commit 6b36232. At typ_1p20V_27C the four samples at codes 1 to 3 read 0.79 to 0.85 mV above the model, while the sample at code 0 agreed; at the other corners the differences at codes ±1 and ±2 ranged from -0.85 to +0.61 mV | The in-situ window, not the trim array. Typ_1p20V_27C sample 5's decks from that run, rerun by hand: its reading deck at code 0 instead of 2 read -0.305 mV against +0.977 mV at code 2, a step of 0.64 mV a code as `trim_step` reads (the T pins behind 1 ohm instead of 1 kohm read +0.916 mV). Its in-situ deck run for 282 cycles gave by charge balance -1.084 mV over cycles 24 to 40, the window that the bench uses, but -0.328, -0.324, -0.310, -0.124 and -0.517 mV over the windows 40 to 56, 56 to 88, 88 to 152, 152 to 216 and 216 to 280, and -0.367 mV over all 256, against the sinc2 reading of -0.305 mV; all windows held as many ones as zeros, so the integrator's gain does not enter. On the extraction something still settles between cycles 24 and 40, and the model, given -1.084 mV, chose code 2 where code 0 or 1 was right. The whole offsets in situ were larger than on the schematic (-1.72 to +0.86 mV), so codes up to 3 were chosen, where the schematic's were 0 or ±1 | Taken first for a window that starts too early, whose later start would have cost about 16 more whole-circuit cycles in each of the 28 in-situ runs of a CI run. The next row found the reading's ends at fault, not the circuit's settling, and mends the reading |
-| The in-situ whole offset on the extraction depended on where its 16-cycle window lay (previous row): typ_1p20V_27C sample 5 run alone for 121 cycles on this tree read -1.084 mV over cycles 24 to 40 and -0.29 to -0.35 mV over most other windows from cycle 16 on, but -1.13 to +0.48 mV wherever a window began or ended on a cycle after a large step of v1 (|v1| near 340 mV), so the window was not unsettled; its ends were | v1 was read at the end of phase 2, 0.5 ns before CLK rises, where on the extraction it still missed its level by up to about 6 mV after a large step, and the balance took the integrator's gain as Cs/Ci = 0.5 where the extraction's steps fit 0.497 to 0.498. Over 16 cycles, an error e at one end moves the reading by e/8 | The charge balance reads v1 14 ns after CLK rises, near the end of phase 1, where the first integrator holds its charge and its output has settled, and fits the gain with the offset by least squares over the window's cycles (`offsets.fitted_charge_balance`); the OTA and comparator offsets are still read at the end of phase 2, where the comparator sees v2. On the same 121-cycle run the window starting at cycle 24 then read -0.344 mV, and the windows from cycle 20 to 100 read -0.323 ± 0.024 mV (-0.385 to -0.269 mV); from cycle 16 on they were within 0.04 mV of that, so the 24-cycle warm-up stands. `signoff sim signoff/sdm.toml trim --corner typ_1p20V_27C` on this tree then chose codes -1 to 2 and read residuals of -0.366 to +0.305 mV, at most 0.122 mV from the model's prediction, against 0.854 mV before; the in-situ readings at code 0 (-0.990 to +0.240 mV) lay within 0.08 mV of the residuals of the earlier run at codes 0 to 3 less 0.64 mV a code |
+| The in-situ whole offset on the extraction depended on where its 16-cycle window lay (previous row): typ_1p20V_27C sample 5 run alone for 121 cycles on this tree read -1.084 mV over cycles 24 to 40 and -0.29 to -0.35 mV over most other windows from cycle 16 on, but -1.13 to +0.48 mV wherever a window began or ended on a cycle after a large step of v1 (|v1| near 340 mV), so the window was not unsettled; its ends were | v1 was read at the end of phase 2, 0.5 ns before CLK rises, where on the extraction it still missed its level by up to about 6 mV after a large step, and the balance took the integrator's gain as Cs/Ci = 0.5 where the extraction's steps fit 0.497 to 0.498. Over 16 cycles, an error e at one end moves the reading by e/8 | The charge balance reads v1 14 ns after CLK rises, near the end of phase 1, where the first integrator holds its charge and its output has settled, and fits the gain with the offset by least squares over the window's cycles (`offsets.fitted_charge_balance`); the OTA and comparator offsets are still read at the end of phase 2, where the comparator sees v2. On the same 121-cycle run the window starting at cycle 24 then read -0.344 mV, and the windows from cycle 20 to 100 read -0.323 ± 0.024 mV (-0.385 to -0.269 mV); from cycle 16 on they were within 0.04 mV of that, so the 24-cycle warm-up stands. `signoff sim signoff/sdm.toml trim --corner typ_1p20V_27C` on this tree then chose codes -1 to 2 and read residuals of -0.366 to +0.305 mV, at most 0.122 mV from the model's prediction, against 0.854 mV before; the in-situ readings at code 0 (-0.990 to +0.240 mV) lay within 0.08 mV of the residuals of the earlier run at codes 0 to 3 less 0.64 mV a code. In the fresh-clone CI run of commit 4977c89, residual_agreement read at most 0.122 mV and offset_after_trim -0.488 to +0.305 mV over the 20 samples, and the fitted gain 0.496 to 0.498 |
 | A continued record held one time twice where a window met the part after it (found by the test of a stall that keeps its nodes) | With a restart at a kept point rather than exactly 1 ns before the edge, the window's last time, written with ten digits and shifted by its start, landed within rounding of the next part's first | `merge_records` takes a point within 1 fs of the last one kept as the same point |
 
 ## 7. Bootstrapped input sampling gate
