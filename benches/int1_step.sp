@@ -1,10 +1,10 @@
 * int1_step: first integrator settling after a full-scale step
-* The input and the DAC level alternate every cycle between +0.5 V and -0.5 V
-* of u - y, so the output steps by 0.5 V differential in phase 2, up and down.
-* The clock runs at half rate here, so the end of phase 2 is a settled final
-* value: 62.5 ns period, phase 2 about 30 ns.
-* clock period ns = 62.5
-* step cycles = 20 21
+* From the centre of its range, v1 steps out by 0.5 V differential and back,
+* three times towards +0.5 V and three times towards -0.5 V. Phase 1 lasts
+* 15.625 ns as at 32 MHz, and phase 2 is stretched to 50 ns so that the end
+* of each step is a settled final value.
+* clock period ns = 65.625
+* step cycles = 16 to 27
 
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
@@ -20,7 +20,8 @@
 .include $ROOT/build/sw_p.spice
 .include $ROOT/build/sw_tg.spice
 
-.param tck=62.5n
+.param tp1=15.625n tp2=50n tck={tp1+tp2}
+.param hi={vdd/2+0.25} lo={vdd/2-0.25}
 
 * ---------------------------------------------------------------- circuit under test and its load
 xbias vdd 0 ibias vbp vbpc vbnc vbn bias
@@ -51,27 +52,137 @@ ib    vdd ibias 10u
 rib   vdd ibias 10meg
 cib   ibias 0 10p
 
-* ---------------------------------------------------------------- full-scale input and DAC pattern
+* ---------------------------------------------------------------- input and DAC sequence
+* Cycle k integrates v1 += 0.5 (u - y), with u sampled at the end of phase 1
+* and y the DAC level of phase 2 (D high is +0.5 V):
+*   cycles  0 to 15   u = y, alternating        v1 held at the centre
+*   cycles 16 to 21   u - y = +1, -1, ...       0 to +0.5 V and back, 3 times
+*   cycles 22 to 27   u - y = -1, +1, ...       0 to -0.5 V and back, 3 times
+* The common mode starts far from VCM (the operating point leaves the CMFB
+* charge undefined) and takes up to 12 cycles to come back, hence the long
+* hold.
 * The input moves 2 ns into phase 2, once Cs has let go of it, with 1 ns
 * ramps: a 100 ps edge in mid phase 2 kicked the settling output by 1 mV
 * through the open sampling gate, which a band-limited input never does.
-* D changes in mid phase 1, as the comparator's does.
-vip   vinp_s 0 pulse({vdd/2+0.25} {vdd/2-0.25} {0.5*tck+2n} 1n 1n {tck-1n} {2*tck})
+* D changes 8 ns into phase 1, after the comparator would have decided.
+vip   vinp_s 0 pwl(0 {hi}
++ 17.625n {hi} 18.625n {lo}
++ 83.25n {lo} 84.25n {hi}
++ 148.875n {hi} 149.875n {lo}
++ 214.5n {lo} 215.5n {hi}
++ 280.125n {hi} 281.125n {lo}
++ 345.75n {lo} 346.75n {hi}
++ 411.375n {hi} 412.375n {lo}
++ 477n {lo} 478n {hi}
++ 542.625n {hi} 543.625n {lo}
++ 608.25n {lo} 609.25n {hi}
++ 673.875n {hi} 674.875n {lo}
++ 739.5n {lo} 740.5n {hi}
++ 805.125n {hi} 806.125n {lo}
++ 870.75n {lo} 871.75n {hi}
++ 936.375n {hi} 937.375n {lo}
++ 1002n {lo} 1003n {hi}
++ 1067.625n {hi} 1068.625n {lo}
++ 1133.25n {lo} 1134.25n {hi}
++ 1198.875n {hi} 1199.875n {lo}
++ 1264.5n {lo} 1265.5n {hi}
++ 1330.125n {hi} 1331.125n {lo}
++ 1461.375n {lo} 1462.375n {hi}
++ 1527n {hi} 1528n {lo}
++ 1592.625n {lo} 1593.625n {hi}
++ 1658.25n {hi} 1659.25n {lo}
++ 1723.875n {lo} 1724.875n {hi})
+vin   vinn_s 0 pwl(0 {lo}
++ 17.625n {lo} 18.625n {hi}
++ 83.25n {hi} 84.25n {lo}
++ 148.875n {lo} 149.875n {hi}
++ 214.5n {hi} 215.5n {lo}
++ 280.125n {lo} 281.125n {hi}
++ 345.75n {hi} 346.75n {lo}
++ 411.375n {lo} 412.375n {hi}
++ 477n {hi} 478n {lo}
++ 542.625n {lo} 543.625n {hi}
++ 608.25n {hi} 609.25n {lo}
++ 673.875n {lo} 674.875n {hi}
++ 739.5n {hi} 740.5n {lo}
++ 805.125n {lo} 806.125n {hi}
++ 870.75n {hi} 871.75n {lo}
++ 936.375n {lo} 937.375n {hi}
++ 1002n {hi} 1003n {lo}
++ 1067.625n {lo} 1068.625n {hi}
++ 1133.25n {hi} 1134.25n {lo}
++ 1198.875n {lo} 1199.875n {hi}
++ 1264.5n {hi} 1265.5n {lo}
++ 1330.125n {lo} 1331.125n {hi}
++ 1461.375n {hi} 1462.375n {lo}
++ 1527n {lo} 1528n {hi}
++ 1592.625n {hi} 1593.625n {lo}
++ 1658.25n {lo} 1659.25n {hi}
++ 1723.875n {hi} 1724.875n {lo})
+vd    dd_s   0 pwl(0 {vdd}
++ 73.625n {vdd} 73.725n 0
++ 139.25n 0 139.35n {vdd}
++ 204.875n {vdd} 204.975n 0
++ 270.5n 0 270.6n {vdd}
++ 336.125n {vdd} 336.225n 0
++ 401.75n 0 401.85n {vdd}
++ 467.375n {vdd} 467.475n 0
++ 533n 0 533.1n {vdd}
++ 598.625n {vdd} 598.725n 0
++ 664.25n 0 664.35n {vdd}
++ 729.875n {vdd} 729.975n 0
++ 795.5n 0 795.6n {vdd}
++ 861.125n {vdd} 861.225n 0
++ 926.75n 0 926.85n {vdd}
++ 992.375n {vdd} 992.475n 0
++ 1123.625n 0 1123.725n {vdd}
++ 1189.25n {vdd} 1189.35n 0
++ 1254.875n 0 1254.975n {vdd}
++ 1320.5n {vdd} 1320.6n 0
++ 1386.125n 0 1386.225n {vdd}
++ 1517.375n {vdd} 1517.475n 0
++ 1583n 0 1583.1n {vdd}
++ 1648.625n {vdd} 1648.725n 0
++ 1714.25n 0 1714.35n {vdd}
++ 1779.875n {vdd} 1779.975n 0)
+vdb   ddb_s  0 pwl(0 0
++ 73.625n 0 73.725n {vdd}
++ 139.25n {vdd} 139.35n 0
++ 204.875n 0 204.975n {vdd}
++ 270.5n {vdd} 270.6n 0
++ 336.125n 0 336.225n {vdd}
++ 401.75n {vdd} 401.85n 0
++ 467.375n 0 467.475n {vdd}
++ 533n {vdd} 533.1n 0
++ 598.625n 0 598.725n {vdd}
++ 664.25n {vdd} 664.35n 0
++ 729.875n 0 729.975n {vdd}
++ 795.5n {vdd} 795.6n 0
++ 861.125n 0 861.225n {vdd}
++ 926.75n {vdd} 926.85n 0
++ 992.375n 0 992.475n {vdd}
++ 1123.625n {vdd} 1123.725n 0
++ 1189.25n 0 1189.35n {vdd}
++ 1254.875n {vdd} 1254.975n 0
++ 1320.5n 0 1320.6n {vdd}
++ 1386.125n {vdd} 1386.225n 0
++ 1517.375n 0 1517.475n {vdd}
++ 1583n {vdd} 1583.1n 0
++ 1648.625n 0 1648.725n {vdd}
++ 1714.25n {vdd} 1714.35n 0
++ 1779.875n 0 1779.975n {vdd})
 rip   vinp_s vinp 50
-vin   vinn_s 0 pulse({vdd/2-0.25} {vdd/2+0.25} {0.5*tck+2n} 1n 1n {tck-1n} {2*tck})
 rin   vinn_s vinn 50
-vd    dd_s   0 pulse(0 {vdd} {1.25*tck} 100p 100p {tck-100p} {2*tck})
 rd    dd_s   dd 50
-vdb   ddb_s  0 pulse({vdd} 0 {1.25*tck} 100p 100p {tck-100p} {2*tck})
 rdb   ddb_s  ddb 50
-vclk  clk_s  0 pulse(0 {vdd} 0 100p 100p {tck/2-100p} {tck})
+vclk  clk_s  0 pulse(0 {vdd} 0 100p 100p {tp1-100p} {tck})
 rclk  clk_s  clk 50
 cclk  clk    0   1p
 
 * ---------------------------------------------------------------- time grid of the timed windows
-* Breakpoints every 100 ps through phase-2 windows 20 and 21 hold the step
-* there, while the warm-up before them runs at the 1 ns limit.
-vgrid grid   0   pulse(0 1 1270n 100p 100p 100p 400p)
+* Breakpoints every 100 ps from phase 2 of cycle 16 hold the step through
+* the timed windows, while the hold before them runs at the 1 ns limit.
+vgrid grid   0   pulse(0 1 1065n 100p 100p 100p 400p)
 rgrid grid   0   1k
 
 * ---------------------------------------------------------------- control levels, trim code 0
@@ -89,7 +200,7 @@ rt0   low_s t0 1k
 .control
 set num_threads=1
 save o1p o1n p2
-tran 20p 1.38u 0 1n
+tran 20p 1840.5n 0 1n
 wrdata step.txt v(o1p) v(o1n) v(p2)
 .endc
 .end

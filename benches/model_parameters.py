@@ -20,7 +20,7 @@ CAPACITOR = re.compile(r"^\s*x\S+\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", r
 
 # Block decks with their post scripts, and the figures the model takes from each
 DECKS = {
-    "int1_step": ("benches/int1_step.sp", "benches/step_post.py", ("settle_ns",)),
+    "int1_step": ("benches/int1_step.sp", "benches/step_post.py 16 27", ("settle_ns",)),
     "int2_ac": ("benches/int2_ac.sp", "benches/int2_post.py", ("cs_ci", "phase1_gain", "referral")),
     "int2_step": ("benches/int2_step.sp", "benches/step_post.py", ("settle_ns",)),
 }
@@ -43,10 +43,11 @@ def run_deck(settings, folder, name):
 
     found = figures_of(run.with_suffix(".log").read_text(errors="replace"))
     environment = dict(os.environ, SIGNOFF_DIR=str(where))
-    done = subprocess.run([sys.executable, str(ROOT / post)], cwd=ROOT, env=environment,
+    script, *arguments = post.split()
+    done = subprocess.run([sys.executable, str(ROOT / script), *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     if done.returncode != 0:
-        raise BenchError(f"{name}: {Path(post).name} exited with {done.returncode}: {done.stderr.strip()}")
+        raise BenchError(f"{name}: {Path(script).name} exited with {done.returncode}: {done.stderr.strip()}")
     found.update(figures_of(done.stdout))
     missing = [figure for figure in wanted if figure not in found]
     if missing:

@@ -48,3 +48,41 @@ def settling_time(time, values, start, end, fraction=1e-3, step=None):
     share = (before - band) / (before - after)
     crossing = window_time[last] + share * (window_time[last + 1] - window_time[last])
     return float(crossing - start)
+
+
+def window_steps(time, values, windows, end_margin, fraction=1e-3):
+    """(level at the start, level at the end, settling time) of the step in each (rise, fall) window.
+
+    Each step is timed from the window's rise to `end_margin` before its fall.
+    """
+    steps = []
+    for rise, fall in windows:
+        end = fall - end_margin
+        settle = settling_time(time, values, rise, end, fraction)
+        start_level, end_level = sample(time, values, [rise, end])
+        steps.append((float(start_level), float(end_level), settle))
+    return steps
+
+
+def centred_steps(steps, band):
+    """Settling times of steps out of the centre and back, by kind and side.
+
+    A step out starts within ± band of zero and ends outside it, a step back
+    does the opposite. Keys are "out_pos", "back_pos", "out_neg" and
+    "back_neg", each with its times in the order given; every key must occur.
+    """
+    if band <= 0:
+        raise WaveformError(f"centre band {band} not positive")
+    groups = {"out_pos": [], "back_pos": [], "out_neg": [], "back_neg": []}
+    for start, end, settle in steps:
+        if abs(start) <= band < abs(end):
+            kind, far = "out", end
+        elif abs(end) <= band < abs(start):
+            kind, far = "back", start
+        else:
+            raise WaveformError(f"step from {start:.4g} to {end:.4g} neither leaves nor returns to within {band:g} of zero")
+        groups[f"{kind}_{'pos' if far > 0 else 'neg'}"].append(settle)
+    missing = [key for key, times in groups.items() if not times]
+    if missing:
+        raise WaveformError(f"no step of kind {', '.join(missing)}")
+    return groups

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from sdm.settling import settling_time
+from sdm.settling import centred_steps, settling_time, window_steps
 from sdm.bitstream import WaveformError
 
 TAU = 1e-9
@@ -78,3 +78,86 @@ def test_garbled_inputs_fail():
     broken[500] = np.nan
     with pytest.raises(WaveformError):
         settling_time(time, broken, 2e-9, 30e-9)
+
+
+# ----------------------------------------------------------------- steps about the centre
+
+def centred_record(levels, taus, period=60e-9, phase=40e-9):
+    """v1 moving to each level in turn, with its own time constant, in windows of one period."""
+    step = 10e-12
+    time = np.arange(0, period * len(levels) + step / 2, step)
+    values = np.zeros_like(time)
+    windows = []
+    previous = 0.0
+    for k, (level, tau) in enumerate(zip(levels, taus)):
+        rise = k * period + 5e-9
+        inside = time >= rise
+        values[inside] = level + (previous - level) * np.exp(-(time[inside] - rise) / tau)
+        windows.append((rise, rise + phase))
+        previous = level
+    return time, values, windows
+
+
+def test_window_steps_known_answer():
+    time, values, windows = centred_record([0.5, 0.0], [1e-9, 2e-9])
+    steps = window_steps(time, values, windows, end_margin=1e-9)
+    expected = [closed_form(0.0, 39e-9, 1e-3), 2 * closed_form(0.0, 19.5e-9, 1e-3)]
+    assert [round(start, 6) for start, _, _ in steps] == [0.0, 0.5]
+    assert [round(end, 6) for _, end, _ in steps] == [0.5, 0.0]
+    assert [settle for _, _, settle in steps] == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("order", ["slow first", "slow last"])
+def test_centred_steps_group_in_order(order):
+    slow, fast = 3e-9, 1e-9
+    first, last = (slow, fast) if order == "slow first" else (fast, slow)
+    steps = [(0.0, 0.5, first), (0.5, 0.0, 2e-9), (0.01, 0.5, last), (0.5, 0.0, 2e-9),
+             (0.0, -0.5, 4e-9), (-0.5, 0.0, 5e-9)]
+    groups = centred_steps(steps, 0.1)
+    assert groups["out_pos"] == [first, last]
+    assert max(groups["out_pos"]) == slow
+    assert groups["back_pos"] == [2e-9, 2e-9]
+    assert groups["out_neg"] == [4e-9]
+    assert groups["back_neg"] == [5e-9]
+
+
+def test_centred_steps_sign_is_that_of_the_far_level():
+    steps = [(0.0, -0.5, 1e-9), (-0.5, 0.0, 2e-9), (0.0, 0.5, 3e-9), (0.5, 0.0, 4e-9)]
+    groups = centred_steps(steps, 0.1)
+    assert groups["out_neg"] == [1e-9] and groups["back_neg"] == [2e-9]
+    assert groups["out_pos"] == [3e-9] and groups["back_pos"] == [4e-9]
+
+
+def test_centred_steps_on_a_record():
+    levels = [0.5, 0.0, -0.5, 0.0]
+    taus = [1.5e-9, 1e-9, 1e-9, 1e-9]
+    time, values, windows = centred_record(levels, taus)
+    groups = centred_steps(window_steps(time, values, windows, 1e-9), 0.1)
+    assert groups["out_pos"][0] == pytest.approx(1.5 * closed_form(0.0, 26e-9, 1e-3), rel=2e-3)
+    assert groups["out_pos"][0] > 1.4 * groups["back_neg"][0]
+
+
+def test_off_centre_steps_fail():
+    with pytest.raises(WaveformError, match="neither leaves nor returns"):
+        centred_steps([(0.2, 0.7, 1e-9), (0.7, 0.2, 1e-9)], 0.1)
+    with pytest.raises(WaveformError, match="neither leaves nor returns"):
+        centred_steps([(0.0, 0.05, 1e-9)], 0.1)
+
+
+def test_missing_kind_of_step_fails():
+    with pytest.raises(WaveformError, match="out_neg, back_neg"):
+        centred_steps([(0.0, 0.5, 1e-9), (0.5, 0.0, 1e-9)], 0.1)
+    with pytest.raises(WaveformError):
+        centred_steps([], 0.1)
+    with pytest.raises(WaveformError):
+        centred_steps([(0.0, 0.5, 1e-9)], 0.0)
+
+
+def test_window_steps_of_a_garbled_record_fail():
+    time, values, windows = centred_record([0.5, 0.0], [1e-9, 1e-9])
+    broken = values.copy()
+    broken[100] = np.nan
+    with pytest.raises(WaveformError):
+        window_steps(time, broken, windows, 1e-9)
+    with pytest.raises(WaveformError):
+        window_steps(time, values, [(windows[0][0], time[-1] + 5e-9)], 1e-9)
