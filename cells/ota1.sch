@@ -91,14 +91,14 @@ C {ipin.sym} -920 -120 0 0 {name=p10 lab=VBNC}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -400 0 0 {name=M0 l=0.4u w=336u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -240 0 1 {name=M1 l=0.6u w=960u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 -240 0 0 {name=M2 l=0.6u w=960u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -760 100 0 0 {name=M3 l=2u w=210u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 1 {name=M4 l=2u w=210u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -760 -120 0 0 {name=M5 l=1.1u w=220u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -120 0 1 {name=M6 l=1.1u w=220u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -760 -300 0 0 {name=M7 l=0.7u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -300 0 1 {name=M8 l=0.7u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -760 -400 0 0 {name=M9 l=0.8u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -400 0 1 {name=M10 l=0.8u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -760 100 0 0 {name=M3 l=2u w=260u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 1 {name=M4 l=2u w=260u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -760 -120 0 0 {name=M5 l=1.1u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -120 0 1 {name=M6 l=1.1u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -760 -300 0 0 {name=M7 l=0.7u w=150u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -300 0 1 {name=M8 l=0.7u w=150u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -760 -400 0 0 {name=M9 l=0.8u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -400 0 1 {name=M10 l=0.8u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 -400 0 0 {name=l1 lab=VBP}
 C {lab_wire.sym} 0 -335 0 0 {name=l2 lab=TAIL}
 C {lab_wire.sym} -330 -10 0 0 {name=l4 lab=FP}
@@ -112,19 +112,19 @@ C {lab_pin.sym} 840 100 0 1 {name=l14 lab=CMC}
 T {M0: tail, 583 uA at typ} 100 -420 0 0 0.2 0.2 {}
 T {M1, M2: input pair, 4.8 mS at ss 85C; 576 um2 each} -200 -140 0 0 0.2 0.2 {}
 T {keeps 1/f noise low, and L 0.6 adds gain} -200 -120 0 0 0.2 0.2 {}
-T {M9: top source, 122 uA at typ} -610 -455 0 0 0.2 0.2 {}
-T {L 0.8 for 1/f noise and output resistance} -610 -437 0 0 0.2 0.2 {}
-T {M7: PMOS cascode, L 0.7} -610 -355 0 0 0.2 0.2 {}
-T {Vds 0.30 V at ss 85C} -610 -337 0 0 0.2 0.2 {}
+T {M9: top source, L 0.8, 0.38 of the tail:} -610 -455 0 0 0.2 0.2 {}
+T {near-equal slew, large-swing gain kept} -610 -437 0 0 0.2 0.2 {}
+T {M7: PMOS cascode, narrow: its Vgs lifts the} -610 -355 0 0 0.2 0.2 {}
+T {top node for swing, with little capacitance} -610 -337 0 0 0.2 0.2 {}
 T {M5: NMOS cascode, L 1.1 for gain} -610 -80 0 0 0.2 0.2 {}
-T {Vds 0.26 V at ss 85C} -610 -62 0 0 0.2 0.2 {}
+T {W in step with the top source} -610 -62 0 0 0.2 0.2 {}
 T {M3: folding sink, L 2 in 10 um fingers} -610 140 0 0 0.2 0.2 {}
-T {like the VBN replica of bias} -610 158 0 0 0.2 0.2 {}
-T {M10: top source, 122 uA at typ} 282 -455 0 0 0.2 0.2 {}
-T {L 0.8 for 1/f noise and output resistance} 282 -437 0 0 0.2 0.2 {}
-T {M8: PMOS cascode, L 0.7} 426 -355 0 0 0.2 0.2 {}
-T {Vds 0.30 V at ss 85C} 426 -337 0 0 0.2 0.2 {}
+T {at the current of the VBN replica's finger} -610 158 0 0 0.2 0.2 {}
+T {M10: top source, L 0.8, 0.38 of the tail:} 282 -455 0 0 0.2 0.2 {}
+T {near-equal slew, large-swing gain kept} 282 -437 0 0 0.2 0.2 {}
+T {M8: PMOS cascode, narrow: its Vgs lifts the} 426 -355 0 0 0.2 0.2 {}
+T {top node for swing, with little capacitance} 426 -337 0 0 0.2 0.2 {}
 T {M6: NMOS cascode, L 1.1 for gain} 354 -80 0 0 0.2 0.2 {}
-T {Vds 0.26 V at ss 85C} 354 -62 0 0 0.2 0.2 {}
+T {W in step with the top source} 354 -62 0 0 0.2 0.2 {}
 T {M4: folding sink, L 2 in 10 um fingers} 306 140 0 0 0.2 0.2 {}
-T {like the VBN replica of bias} 306 158 0 0 0.2 0.2 {}
+T {at the current of the VBN replica's finger} 306 158 0 0 0.2 0.2 {}

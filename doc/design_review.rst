@@ -134,7 +134,7 @@ the fix and the run that covers it.
        remove the stalls at clock edges, an in-situ trim transient of 41
        cycles with one 282-cycle reading at the chosen code, a 1024-cycle
        tone record, and a breakpoint grid in ``int1_step`` that holds its
-       short step to the two timed windows: 11,534 whole-circuit cycles a run
+       short step to the timed windows: 11,534 whole-circuit cycles a run
        before repeats. A stalled core deck or ``tone_typ`` keeps every node
        and continues from its last point before the clock edge ahead of the
        stall, without running again up to it (0.544 of the CPU of the former
@@ -193,3 +193,10 @@ the fix and the run that covers it.
        edges (1.383 V at fast_1p32V_m40C).
      - ``trim_step``, ``switch_ron`` and ``boot_stress`` at every corner;
        ``trim``.
+   * - R15
+     - ``int1_step`` never stepped from the centre to full scale; such steps
+       took 13.88 ns at slow_1p08V_85C.
+     - high
+     - Centred steps out and back; OTA1's top sources at 0.38 of the tail,
+       narrower PMOS cascodes.
+     - ``int1_step`` at every corner.

@@ -203,7 +203,8 @@ class Row:
         for bottom in strips:
             self.rect("activ", start + 200, bottom, end, bottom + 500)
             self.rect("m1", start + 200, bottom, end, bottom + 500)
-            for x in range(start + 400, end - 200, 500):
+            # the last contact stays 70 nm inside the strip's end (Cnt.c)
+            for x in range(start + 400, end - 230 + 1, 500):
                 self.rect("cont", x, bottom + 170, x + 160, bottom + 330)
         tap = self.grid(start, start + 2000)[0]
         self.rect("m1", tap - 250, -1500, tap + 250, -1000)

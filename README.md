@@ -22,7 +22,7 @@ The leaf cells are xschem schematics in `cells/`, the levels above them are hand
 | sdm_core | `spice/sdm_core.spice` | Analog top: bias, clock generator, both integrators, comparator, DAC drive |
 | int1 | `spice/int1.spice`, `layout/int1.py` | First integrator: ota1, cmfb_sc, Cs 4 × 250 fF and Ci 8 × 250 fF per side, sampling, DAC and top-plate switches, input short, trim array; drawn and extracted |
 | int2 | `spice/int2.spice` | Second integrator: ota2, cmfb_sc2, Cs 250 fF and Ci 2 × 250 fF per side |
-| ota1, ota2 | `cells/ota1.sch`, `cells/ota2.sch` | Folded cascode, PMOS input pair, NMOS folding sinks driven by the CMFB; ota1 has a 960/0.6 um input pair and draws about 1 mW |
+| ota1, ota2 | `cells/ota1.sch`, `cells/ota2.sch` | Folded cascode, PMOS input pair, NMOS folding sinks driven by the CMFB; ota1 has a 960/0.6 um input pair and top sources at 0.38 of its tail, and draws about 1.3 mW |
 | cmfb_sc, cmfb_sc2 | `cells/cmfb_sc.sch`, `cells/cmfb_sc2.sch` | Switched-capacitor CMFB, sense caps of 200 fF and 50 fF |
 | bias | `cells/bias.sch` | Mirrors of the 10 uA bench current, VBN from a replica of one output branch |
 | comp | `cells/comp.sch` | NMOS-input StrongARM, outputs precharged high, buffered into a NAND SR latch |
@@ -138,7 +138,7 @@ The record lengths are the shortest that the measurements allow.
 | `startup` | 32-cycle supply ramp, then 128 cycles, twice the startup row's 64 | 160 | 4 |
 | `model_sndr` | 24 warm-up cycles and 16 in situ at code 0 for the model's offsets | 41 | 4, and 4 more under the model fault |
 
-That is 11,862 whole-circuit cycles a CI run before stalls and power-ups, planted faults included. A deck that starts from a power-up adds its 24 cycles (two decks in the run of commit 4977c89, as in that of 70292ba: 48 cycles, 11,910 in all against the budget of 12,000), and each stall adds about one period at a 0.1 ns step limit. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through its two timed windows (a breakpoint grid) and runs at the 1 ns limit before them. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 17,557 s (293 minutes) in the run of commit 4977c89, which took 81 minutes on a machine with 8 cores, all four planted faults included.
+That is 11,862 whole-circuit cycles a CI run before stalls and power-ups, planted faults included. A deck that starts from a power-up adds its 24 cycles (two decks in the run of commit 4977c89, as in that of 70292ba: 48 cycles, 11,910 in all against the budget of 12,000), and each stall adds about one period at a 0.1 ns step limit. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through its twelve timed windows (a breakpoint grid) and runs at the 1 ns limit before them. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 17,557 s (293 minutes) in the run of commit 4977c89, which took 81 minutes on a machine with 8 cores, all four planted faults included.
 
 A core deck (`trim`, `dc_transfer` and the in-situ runs of `model_sndr`) or `tone_typ` that stops with "timestep too small" has saved every node, and a run that ends before its stop writes them to a file. It continues from its last point 1 to 2 ns before the rising clock edge ahead of the stall, runs the period through the stall at a 0.1 ns step limit (0.05 ns if that stalls too), and then goes on with its own settings, with the bench clock and `tone_typ`'s tone shifted to the restart. On a stalled `trim` deck at slow_1p08V_m40C this took 0.544 of the CPU of the former continuation, which ran the deck again up to the restart point, with the same reading. `startup` still repeats a stalled transient from zero at 0.3, 0.1 and 0.05 ns, because its clock comes through a driver on the ramping supply. A core deck whose operating point is not found starts from a 0.5 us power-up of every bench level with the clock running, and keeps its own warm-up after it. Every whole-circuit bench prints its stalls and power-ups as `retries`. In the run of commit 4977c89, 17 of the 33 whole-circuit bench runs met 47 stalls between them (26 in 12 of the 20 `trim` samples, 6 in `tone_typ`, 15 in the four `dc_transfer` runs, none in `startup` and `model_sndr`), all continued, and two `trim` decks at slow_1p08V_m40C started from a power-up; every run ended with its figures, and the most in one bench process were 6. In the run of commit 70292ba, 44 of its 45 stalls fell 0.67 to 3.42 ns after a rising clock edge, where P1 rises and the comparator decides; the stalls of the later run were not placed against the clock. These stalls start in a Newton step that reaches kilovolts, through a half-resolved comparator latch (whose loop gain meets the integration formula's 1.5 C/h) or at a clock edge (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
 

@@ -172,3 +172,17 @@ The first two entries were met with a stand-in RTL of sdm_cal's ports, outside t
 | The model's error for a missing parameter named none | Icarus 13 prints an empty string for a conditional operator between two string function calls in `$fatal` | The name is put in a variable first |
 | `trim` and `dc_transfer` stopped at slow_1p08V_85C and typ_1p20V_27C: phase-1 gain 0.998 below 1 | On int1's schematic, which carries no wire loads, the summing node holds almost no parasitic beside Ci, and mismatch moves the AC reading by 0.2 % | A phase-1 gain within 1 % below 1 is read as Cp = 0; the extraction reads 1.12 (Cp 0.25 pF) at typ_1p20V_27C |
 | The model's Cp leaves out OTA1's input gate capacitance | The injection source of `int1_ac` sits in series with the gates, so the gates lie beyond it and the phase gains do not see them | Open: the leak that the model computes from finite gain is low by that capacitance over Ci; its effect on the SNDR was not measured |
+
+## 11. First integrator at full-scale steps from the centre
+
+The runs below are `signoff sim signoff/sdm.toml int1_step` (and `int1_ac`, `model_sndr`) at slow_1p08V_85C on int1's merged extraction, on trial copies of the tree of commit 2d36e77, on 2026-12-25. The settling figures are the worst of three steps from the centre to ±0.5 V differential and back.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| `int1_step` read 11.82 ns at slow_1p08V_85C while steps from the centre to ±0.5 V took 13.88 ns | The bench held v1 wherever its first alternating steps left it, so its two timed steps ran between -0.18 and +0.32 V and never ended near full scale | The bench holds v1 at the centre for 16 cycles and times three steps out to +0.5 V and back and three to -0.5 V and back, with phase 1 at 15.625 ns |
+| The first record of the new bench had both outputs at VDD for five cycles | The operating point leaves the CMFB charge undefined, and the common mode took about 12 cycles to come back | 16 hold cycles instead of 8, and the post script fails when the common mode ends a timed step more than 0.1 V from VCM |
+| Steps out settled in 13.44 to 13.88 ns and steps back in 10.1 ns | With 122 uA in each top source against 292 uA in each half of the tail, the rising output slewed at less than half the rate of the falling one. The output common mode fell 64 to 68 mV below its final level 4 ns into phase 2 and was still 6.1 to 9.5 mV low at 12 ns. Near ±0.25 V per side the output stack turned that common-mode tail into a differential one (7.8 to 9.0 mV at 8 ns, 1.3 to 1.5 mV at 12 ns) | See the rows below |
+| With the top sources over half the tail (27 fingers), the sinks at 30 fingers and the cascodes scaled with their current, the steps out still took 11.79 ns, and OTA1's gain fell to 52.1 dB | The common-mode dip was gone (1 to 3.4 mV at 4 ns), but the steps out kept a tail of about 1.4 ns time constant against 0.7 ns for the steps back. The steps out sped up as the PMOS cascode was narrowed, which points at the capacitance that it adds to the top node and at its headroom at the high output | Narrower cascodes M7 and M8: 10.76 ns at 160 um, 10.41 ns at 110 um |
+| With the top sources over half the tail and the cascodes at 160 um, the model's SNDR fell to 67.66 dB | OTA1's gain at ±0.30 V per side fell from 32.0 to 26.5 dB, because the collapsed output resistance near full scale scales with the branch current, and the first integrator's distortion set the SNDR | Top sources at 20 fingers, 0.38 of the tail (sinks 26, NMOS cascodes 300 um, PMOS cascodes 150 um): 9.52 ns, 53.1 dB at the common mode, 28.9 dB at ±0.30 V per side and 68.71 dB of model SNDR |
+| Trials not taken | VBNC lowered by a 3.2 um bias diode: 13.83 ns. VBPC raised by a 3 um bias diode: 10.65 ns, but it moves OTA2's bias too. Top sources at L = 1.2 um: no gain back (51.2 dB). NMOS cascodes at L = 1.5 um: 0.7 dB more gain, but 62.5 degrees of phase margin and 11.43 ns. CMFB sense caps doubled: the common-mode loop ran at 38 MHz against 10 MHz, but the load took the steps out to 15.75 ns. Top sources at 17 fingers: 10.13 ns, with a slow tail of 0.3 mV against the 0.5 mV band, and at 15 fingers 12.10 ns | None |
+| DRC Cnt.c on the first layout with the new sizes: two tap-strip contacts 41 nm from the end of their Activ | The contact loop of a well's tap strip stopped 200 nm before the strip's end, less than the contact's width plus its 70 nm enclosure | The loop stops 230 nm before the end |
