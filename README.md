@@ -2,7 +2,7 @@
 
 ocotillo-sigma is the baseband ADC channel of a zero-IF receiver: a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator on IHP SG13G2. It is clocked at 32 MHz with a 250 kHz band (oversampling ratio 64) and runs from a 1.08 to 1.32 V supply over -40 to 85 C. Full scale is ±0.5 V differential, set by the bench references. The loop is the Boser-Wooley form with half-gain branches, and a 6-bit trim array on the first summing node takes out the loop's offset under a start-up calibration.
 
-Only what `signoff` reports as SIGNOFF PASS is signed off. Both sign-off configurations reach SIGNOFF PASS in CI. Two items of the project's own stay open and are listed in `signoff/pending`, which CI prints: transients that stall and are continued, and the CPU of a CI run on a slower machine.
+Only what `signoff` reports as SIGNOFF PASS is signed off. Both sign-off configurations reached SIGNOFF PASS in the CI run of commit 4977c89, and `signoff/int1.toml` did again in the run of commit 430be02, whose `signoff/sdm.toml` had not ended when this was written (section 2). Two items of the project's own stay open and are listed in `signoff/pending`, which CI prints: transients that stall and are continued, and the CPU of a CI run on a slower machine.
 
 ## 1. Block diagram
 
@@ -49,37 +49,37 @@ The ports of `sdm_core` are listed below, in their netlist order.
 
 ## 2. Results
 
-The figures below come from the `.ci/run` of commit 4977c89 on a clean clone with an empty HOME, started at 19:57 UTC on 2026-12-24. Both configurations gave SIGNOFF PASS, and every row of the specification is met at every corner except the stretch row, which gates nothing. The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from; rows with five mismatch samples give the range over them. The datasheet, `doc/datasheet.md`, describes the design and its results in full.
+The figures below come from the `.ci/run` of commit 430be02 on a clean clone with an empty HOME, run on two cores (`taskset -c 0,1`) from 13:46 UTC on 2026-12-25. That run had not ended when this table was written, at 17:10 UTC: `signoff/int1.toml` had given SIGNOFF PASS, and `signoff/sdm.toml` had finished `int1_ac`, `int1_step`, `int2_ac`, `model_sndr`, `trim`, `tone_typ` and `dc_transfer` but for its slow_1p08V_m40C run (marked running in the table) and was still running. The rows of the other testbenches (`startup`, `trim_step`, `comp`, `switch_ron`, `boot_stress` and the calibration logic's) come from `signoff sim` runs of the same tree at each corner, from 16:47 to 17:10 UTC on the same day. Every figure in the table meets its row except the stretch row, which gates nothing. The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from; rows with five mismatch samples give the range over them. The datasheet, `doc/datasheet.md`, describes the design and its results in full.
 
 | Row | Figure | Limit | From | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|---|---|---|
-| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.42 | 69.51 | 69.46 | 69.63 |
-| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.42 | 69.51 | 69.46 | 69.63 |
-| ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | extraction | 57.2 | 55.2 | 58.1 | 59.4 |
-| int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.82 | 9.84 | 8.19 |
-| int1_settling_extracted | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.71 | 9.83 | 8.19 |
-| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 65.9 | 66.7 | 63.1 | 65.3 |
+| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.70 | 68.71 | 70.30 | 69.64 |
+| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.70 | 68.71 | 70.30 | 69.64 |
+| ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | extraction | 55.2 | 53.1 | 55.7 | 57.2 |
+| int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 7.30 | 9.52 | 6.40 | 5.82 |
+| int1_settling_extracted | int1_step.settle_ns | ≤ 12 ns | extraction | 7.30 | 9.51 | 6.43 | 5.82 |
+| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 68.3 | 68.7 | 65.2 | 67.6 |
 | ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic | 66.4 | 61.6 | 59.0 | 70.3 |
-| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | extraction, model-chosen code | -0.37 to 0.31 | -0.24 to 0.31 | -0.49 to 0.31 | 0.00 to 0.24 |
-| power | tone_typ.power_mw | ≤ 3 mW | extraction | 1.47 |  |  |  |
-| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.037 | 0.024 | 0.061 | 0.012 |
-| function_typ | tone_typ.sndr_db | ≥ 60 dB | extraction | 71.5 |  |  |  |
-| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | extraction | 0.09 | 0.17 | 0.07 | 0.09 |
-| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.8 | 120.5 | 108.9 |
+| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | extraction, model-chosen code | -0.37 to 0.31 | -0.24 to 0.31 | -0.37 to 0.00 | -0.24 to 0.18 |
+| power | tone_typ.power_mw | ≤ 3 mW | extraction | 1.70 |  |  |  |
+| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.037 | 0.024 | running | 0.012 |
+| function_typ | tone_typ.sndr_db | ≥ 60 dB | extraction | 67.2 |  |  |  |
+| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | extraction | 0.12 | 0.20 | running | 0.11 |
+| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 113.5 | 116.1 | 128.1 | 114.7 |
 | ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic | 79.2 | 86.1 | 108.0 | 79.7 |
-| startup | startup.settle_cycles | ≤ 64 cycles | extraction | 0 | 4 | 9 | 0 |
+| startup | startup.settle_cycles | ≤ 64 cycles | extraction | 3 | 8 | 8 | 0 |
 | cal_bench | cal_bench.failures | 0 cases | RTL and model | 0 |  |  |  |
 | cal_reset | cal_reset.unknown_outputs | 0 outputs | RTL | 0 |  |  |  |
 | cal_setup_slack | cal_flow.setup_slack_ns | ≥ 0 ns | routed, slow Liberty, 5 % derate | 0.420 |  |  |  |
 | cal_hold_slack | cal_flow.hold_slack_ns | ≥ 0 ns | routed, fast Liberty, 5 % derate | 0.127 |  |  |  |
 | cal_route_violations | cal_flow.route_violations | 0 | routed | 0 |  |  |  |
-| residual_agreement (own) | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and extraction | 0.000 to 0.122 | 0.000 to 0.122 | 0.061 to 0.122 | 0.000 to 0.061 |
-| added_noise (own) | int1_ac.noise_total_uv | ≤ 30 uV | extraction, .noise estimate | 18.8 | 19.6 | 15.7 | 17.2 |
-| added_noise_slow_hot (own) | int1_ac.noise_total_uv | ≤ 25 uV | extraction, .noise estimate |  | 19.6 |  |  |
-| ota1_noise_slow_hot (own) | int1_ac.noise_ota1_uv | ≤ 18 uV | extraction, .noise estimate |  | 10.7 |  |  |
-| trim_step (own) | trim_step.trim_step_mv | 0.55 to 0.70 mV | extraction | 0.634 | 0.630 | 0.605 | 0.639 |
-| trim_range (own) | trim_step.trim_range_mv | ≥ 18 mV | extraction | 19.7 | 19.5 | 18.7 | 19.8 |
-| trim_code0_repeat (own) | trim_step.code0_spread_mv | ≤ 0.1 mV | extraction | 0.029 | 0.006 | 0.017 | 0.009 |
+| residual_agreement (own) | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and extraction | 0.000 to 0.122 | 0.000 to 0.122 | 0.061 to 0.061 | 0.000 to 0.122 |
+| added_noise (own) | int1_ac.noise_total_uv | ≤ 30 uV | extraction, .noise estimate | 19.2 | 20.1 | 16.0 | 17.5 |
+| added_noise_slow_hot (own) | int1_ac.noise_total_uv | ≤ 25 uV | extraction, .noise estimate |  | 20.1 |  |  |
+| ota1_noise_slow_hot (own) | int1_ac.noise_ota1_uv | ≤ 18 uV | extraction, .noise estimate |  | 11.5 |  |  |
+| trim_step (own) | trim_step.trim_step_mv | 0.55 to 0.70 mV | extraction | 0.633 | 0.629 | 0.604 | 0.638 |
+| trim_range (own) | trim_step.trim_range_mv | ≥ 18 mV | extraction | 19.6 | 19.5 | 18.7 | 19.8 |
+| trim_code0_repeat (own) | trim_step.code0_spread_mv | ≤ 0.1 mV | extraction | 0.008 | 0.003 | 0.004 | 0.009 |
 | comp_decision (own) | comp.decision_ns | ≤ 10 ns | schematic | 0.88 | 1.91 | 4.85 | 0.50 |
 | comp_wrong (own) | comp.wrong_decisions | 0 | schematic | 0 | 0 | 0 | 0 |
 | comp_both_high (own) | comp.both_high | 0 | schematic | 0 | 0 | 0 | 0 |
@@ -98,7 +98,7 @@ The first integrator's layout passes DRC and LVS in `signoff run signoff/int1.to
 
 The first integrator samples its input through bootstrapped NMOS gates (`sw_boot`). The testbench `boot_stress` holds every gate, drain and source pair of the gate to 1.40 V on the clock edges (own row boot_oxide_stress).
 
-The crossings of the specification's ranges (ss and ff transistors against the other capacitor corner, and fast and hot at the lowest supply) are in `doc/crossings.md`, made by `make crossings` on commit 4837896, where every row was met at every crossing. The model did not exist then and was not run at the crossings.
+The crossings of the specification's ranges (ss and ff transistors against the other capacitor corner, and fast and hot at the lowest supply) are in `doc/crossings.md`, made by `make crossings` on the tree of commit 430be02 from 13:46 to 14:17 UTC on 2026-12-25, where every row was met at every crossing. The model was not run at the crossings.
 
 ## 3. Running it
 
@@ -138,9 +138,9 @@ The record lengths are the shortest that the measurements allow.
 | `startup` | 32-cycle supply ramp, then 128 cycles, twice the startup row's 64 | 160 | 4 |
 | `model_sndr` | 24 warm-up cycles and 16 in situ at code 0 for the model's offsets | 41 | 4, and 4 more under the model fault |
 
-That is 11,862 whole-circuit cycles a CI run before stalls and power-ups, planted faults included. A deck that starts from a power-up adds its 24 cycles (two decks in the run of commit 4977c89, as in that of 70292ba: 48 cycles, 11,910 in all against the budget of 12,000), and each stall adds about one period at a 0.1 ns step limit. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through its twelve timed windows (a breakpoint grid) and runs at the 1 ns limit before them. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 17,557 s (293 minutes) in the run of commit 4977c89, which took 81 minutes on a machine with 8 cores, all four planted faults included.
+That is 11,862 whole-circuit cycles a CI run before stalls and power-ups, planted faults included. A deck that starts from a power-up adds its 24 cycles (two decks in the runs of commits 4977c89 and 70292ba: 48 cycles, 11,910 in all against the budget of 12,000; none in the run of commit 430be02 up to 17:10 UTC), and each stall adds about one period at a 0.1 ns step limit. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through its twelve timed windows (a breakpoint grid) and runs at the 1 ns limit before them. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 17,557 s (293 minutes) in the run of commit 4977c89, which took 81 minutes on a machine with 8 cores, all four planted faults included. The run of commit 430be02 was made on two cores of the same machine (`taskset -c 0,1`) and had not ended after 204 minutes, at 17:10 UTC: `signoff/int1.toml` took 27 minutes, and `signoff/sdm.toml` had then run for 177 minutes without its planted faults, so a CI run on two cores does not fit in 120 minutes. Its `int1_step` times twelve steps over 28 cycles instead of two over 23, which took the bench from 42 to 250 s of CPU at slow_1p08V_85C on the merged extraction (`signoff sim`, each run alone on 2026-12-25, the second pinned to one core beside other runs), and to 1,483 s for the four corners on two cores on Magic's netlist in `signoff/int1.toml`.
 
-A core deck (`trim`, `dc_transfer` and the in-situ runs of `model_sndr`) or `tone_typ` that stops with "timestep too small" has saved every node, and a run that ends before its stop writes them to a file. It continues from its last point 1 to 2 ns before the rising clock edge ahead of the stall, runs the period through the stall at a 0.1 ns step limit (0.05 ns if that stalls too), and then goes on with its own settings, with the bench clock and `tone_typ`'s tone shifted to the restart. On a stalled `trim` deck at slow_1p08V_m40C this took 0.544 of the CPU of the former continuation, which ran the deck again up to the restart point, with the same reading. `startup` still repeats a stalled transient from zero at 0.3, 0.1 and 0.05 ns, because its clock comes through a driver on the ramping supply. A core deck whose operating point is not found starts from a 0.5 us power-up of every bench level with the clock running, and keeps its own warm-up after it. Every whole-circuit bench prints its stalls and power-ups as `retries`. In the run of commit 4977c89, 17 of the 33 whole-circuit bench runs met 47 stalls between them (26 in 12 of the 20 `trim` samples, 6 in `tone_typ`, 15 in the four `dc_transfer` runs, none in `startup` and `model_sndr`), all continued, and two `trim` decks at slow_1p08V_m40C started from a power-up; every run ended with its figures, and the most in one bench process were 6. In the run of commit 70292ba, 44 of its 45 stalls fell 0.67 to 3.42 ns after a rising clock edge, where P1 rises and the comparator decides; the stalls of the later run were not placed against the clock. These stalls start in a Newton step that reaches kilovolts, through a half-resolved comparator latch (whose loop gain meets the integration formula's 1.5 C/h) or at a clock edge (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
+A core deck (`trim`, `dc_transfer` and the in-situ runs of `model_sndr`) or `tone_typ` that stops with "timestep too small" has saved every node, and a run that ends before its stop writes them to a file. It continues from its last point 1 to 2 ns before the rising clock edge ahead of the stall, runs the period through the stall at a 0.1 ns step limit (0.05 ns if that stalls too), and then goes on with its own settings, with the bench clock and `tone_typ`'s tone shifted to the restart. On a stalled `trim` deck at slow_1p08V_m40C this took 0.544 of the CPU of the former continuation, which ran the deck again up to the restart point, with the same reading. `startup` still repeats a stalled transient from zero at 0.3, 0.1 and 0.05 ns, because its clock comes through a driver on the ramping supply. A core deck whose operating point is not found starts from a 0.5 us power-up of every bench level with the clock running, and keeps its own warm-up after it. Every whole-circuit bench prints its stalls and power-ups as `retries`. In the run of commit 430be02, by 17:10 UTC, 13 of the 20 `trim` samples had met 24 stalls between them, `tone_typ` 4 and three of the four `dc_transfer` runs 7, and `model_sndr` and the `startup` runs that had ended none; all were continued, and no deck started from a power-up. In the run of commit 4977c89, 17 of the 33 whole-circuit bench runs met 47 stalls between them (26 in 12 of the 20 `trim` samples, 6 in `tone_typ`, 15 in the four `dc_transfer` runs, none in `startup` and `model_sndr`), all continued, and two `trim` decks at slow_1p08V_m40C started from a power-up; every run ended with its figures, and the most in one bench process were 6. In the run of commit 70292ba, 44 of its 45 stalls fell 0.67 to 3.42 ns after a rising clock edge, where P1 rises and the comparator decides; the stalls of the later run were not placed against the clock. These stalls start in a Newton step that reaches kilovolts, through a half-resolved comparator latch (whose loop gain meets the integration formula's 1.5 C/h) or at a clock edge (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
 
 ## 5. Layout of the repository
 

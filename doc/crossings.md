@@ -25,10 +25,10 @@ The rows of `int1_ac` at the crossings are listed below.
 
 | Row | Figure | Limit | ss_typ_1p08V_m40C | ff_typ_1p08V_85C | ss_bcs_1p08V_m40C | ff_wcs_1p08V_85C |
 |---|---|---|---|---|---|---|
-| ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | 58.08, met | 55.31, met | 58.08, met | 55.31, met |
-| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | 63.63, met | 65.77, met | 64.24, met | 65.95, met |
-| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | 124, met | 112.7, met | 128.1, met | 109.1, met |
-| added_noise | int1_ac.noise_total_uv | ≤ 30 uV | 16.27, met | 20.35, met | 16.96, met | 19.61, met |
+| ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | 55.7, met | 53.32, met | 55.7, met | 53.32, met |
+| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | 65.78, met | 68.23, met | 66.43, met | 68.38, met |
+| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | 132.5, met | 119.1, met | 134.4, met | 114.7, met |
+| added_noise | int1_ac.noise_total_uv | ≤ 30 uV | 16.62, met | 20.8, met | 17.3, met | 20.08, met |
 
 ### 2.2 int2_ac (OTA2 in the second integrator)
 
@@ -45,7 +45,7 @@ The rows of `int1_step` at the crossings are listed below.
 
 | Row | Figure | Limit | ss_typ_1p08V_m40C | ff_typ_1p08V_85C | ss_bcs_1p08V_m40C | ff_wcs_1p08V_85C |
 |---|---|---|---|---|---|---|
-| int1_settling | int1_step.settle_ns | ≤ 12 ns | 9.35, met | 10.48, met | 8.891, met | 10.9, met |
+| int1_settling | int1_step.settle_ns | ≤ 12 ns | 5.965, met | 8.271, met | 6.285, met | 8.363, met |
 
 ### 2.4 comp (comparator)
 
@@ -63,9 +63,9 @@ The rows of `trim_step` at the crossings are listed below.
 
 | Row | Figure | Limit | ss_typ_1p08V_m40C | ff_typ_1p08V_85C | ss_bcs_1p08V_m40C | ff_wcs_1p08V_85C |
 |---|---|---|---|---|---|---|
-| trim_step | trim_step.trim_step_mv | 0.55 to 0.7 mV | 0.6134, met | 0.6327, met | 0.6215, met | 0.6301, met |
-| trim_range | trim_step.trim_range_mv | ≥ 18 mV | 19.01, met | 19.61, met | 19.26, met | 19.53, met |
-| trim_code0_repeat | trim_step.code0_spread_mv | ≤ 0.1 mV | 0.0034, met | 0.008, met | 0.0048, met | 0.0066, met |
+| trim_step | trim_step.trim_step_mv | 0.55 to 0.7 mV | 0.6122, met | 0.6316, met | 0.6203, met | 0.6291, met |
+| trim_range | trim_step.trim_range_mv | ≥ 18 mV | 18.97, met | 19.57, met | 19.23, met | 19.5, met |
+| trim_code0_repeat | trim_step.code0_spread_mv | ≤ 0.1 mV | 0.0053, met | 0.0052, met | 0.0029, met | 0.007, met |
 
 ### 2.6 startup (bias and common-mode start-up, whole circuit)
 
@@ -73,7 +73,7 @@ The rows of `startup` at the crossings are listed below.
 
 | Row | Figure | Limit | ss_typ_1p08V_m40C | ff_typ_1p08V_85C | ss_bcs_1p08V_m40C | ff_wcs_1p08V_85C |
 |---|---|---|---|---|---|---|
-| startup | startup.settle_cycles | ≤ 64 cycles | 11, met | 1, met | 11, met | 0, met |
+| startup | startup.settle_cycles | ≤ 64 cycles | 10, met | 3, met | 11, met | 1, met |
 
 ## 3. Misses
 
@@ -81,4 +81,4 @@ Every row was met at every crossing.
 
 ## 4. Run
 
-The runs were made by `make crossings` at commit 4837896, from 2026-12-24 00:23 to 2026-12-24 00:46 UTC, with at most two simulations at once. Each run's log is in `build/crossings/runs/`.
+The runs were made by `make crossings` at commit 430be02 with uncommitted changes in the working tree, from 2026-12-25 13:46 to 2026-12-25 14:17 UTC, with at most two simulations at once. Each run's log is in `build/crossings/runs/`.

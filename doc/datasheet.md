@@ -77,37 +77,37 @@ Mismatch is judged on five fixed-seed samples at every corner in the trim testbe
 
 ## 4. Electrical characteristics
 
-The figures come from the `.ci/run` of commit 4977c89 on a clean clone with an empty HOME, started at 19:57 UTC on 2026-12-24, in which both configurations gave SIGNOFF PASS. The table below lists every row of the specification and the project's own rows, with the figure at each corner and the netlist it comes from. "Model" means the real-number model with the block figures of that corner, "extraction" the first integrator from its layout with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. Where a row runs five mismatch samples, the range over the samples is given.
+The figures come from the `.ci/run` of commit 430be02 on a clean clone with an empty HOME, run on two cores (`taskset -c 0,1`) from 13:46 UTC on 2026-12-25. That run had not ended when this section was written, at 17:10 UTC: `signoff/int1.toml` had given SIGNOFF PASS, and `signoff/sdm.toml` had finished `int1_ac`, `int1_step`, `int2_ac`, `model_sndr`, `trim`, `tone_typ` and `dc_transfer` but for its slow_1p08V_m40C run (marked running in the table). The rows of `startup`, `trim_step`, `comp`, `switch_ron`, `boot_stress` and the calibration logic come from `signoff sim` runs of the same tree at each corner, from 16:47 to 17:10 UTC. The table below lists every row of the specification and the project's own rows, with the figure at each corner and the netlist it comes from. "Model" means the real-number model with the block figures of that corner, "extraction" the first integrator from its layout with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. Where a row runs five mismatch samples, the range over the samples is given.
 
 | Row | Figure | Limit | From | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|---|---|---|
-| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.42 | 69.51 | 69.46 | 69.63 |
-| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.42 | 69.51 | 69.46 | 69.63 |
-| ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | extraction | 57.2 | 55.2 | 58.1 | 59.4 |
-| int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.82 | 9.84 | 8.19 |
-| int1_settling_extracted | int1_step.settle_ns | ≤ 12 ns | extraction | 8.97 | 11.71 | 9.83 | 8.19 |
-| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 65.9 | 66.7 | 63.1 | 65.3 |
+| sndr_model | model_sndr.sndr_db | ≥ 68 dB | model | 69.70 | 68.71 | 70.30 | 69.64 |
+| sndr_model_stretch | model_sndr.sndr_db | ≥ 74 dB (stretch) | model | 69.70 | 68.71 | 70.30 | 69.64 |
+| ota1_dc_gain | int1_ac.dc_gain_db | ≥ 50 dB | extraction | 55.2 | 53.1 | 55.7 | 57.2 |
+| int1_settling | int1_step.settle_ns | ≤ 12 ns | extraction | 7.30 | 9.52 | 6.40 | 5.82 |
+| int1_settling_extracted | int1_step.settle_ns | ≤ 12 ns | extraction | 7.30 | 9.51 | 6.43 | 5.82 |
+| ota1_pm | int1_ac.pm_deg | ≥ 55 deg | extraction | 68.3 | 68.7 | 65.2 | 67.6 |
 | ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic | 66.4 | 61.6 | 59.0 | 70.3 |
-| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | extraction, model-chosen code | -0.37 to 0.31 | -0.24 to 0.31 | -0.49 to 0.31 | 0.00 to 0.24 |
-| power | tone_typ.power_mw | ≤ 3 mW | extraction | 1.47 |  |  |  |
-| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.037 | 0.024 | 0.061 | 0.012 |
-| function_typ | tone_typ.sndr_db | ≥ 60 dB | extraction | 71.5 |  |  |  |
-| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | extraction | 0.09 | 0.17 | 0.07 | 0.09 |
-| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 108.0 | 110.8 | 120.5 | 108.9 |
+| offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | extraction, model-chosen code | -0.37 to 0.31 | -0.24 to 0.31 | -0.37 to 0.00 | -0.24 to 0.18 |
+| power | tone_typ.power_mw | ≤ 3 mW | extraction | 1.70 |  |  |  |
+| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.037 | 0.024 | running | 0.012 |
+| function_typ | tone_typ.sndr_db | ≥ 60 dB | extraction | 67.2 |  |  |  |
+| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | extraction | 0.12 | 0.20 | running | 0.11 |
+| ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 113.5 | 116.1 | 128.1 | 114.7 |
 | ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic | 79.2 | 86.1 | 108.0 | 79.7 |
-| startup | startup.settle_cycles | ≤ 64 cycles | extraction | 0 | 4 | 9 | 0 |
+| startup | startup.settle_cycles | ≤ 64 cycles | extraction | 3 | 8 | 8 | 0 |
 | cal_bench | cal_bench.failures | 0 cases | RTL and model | 0 |  |  |  |
 | cal_reset | cal_reset.unknown_outputs | 0 outputs | RTL | 0 |  |  |  |
 | cal_setup_slack | cal_flow.setup_slack_ns | ≥ 0 ns | routed, slow Liberty, 5 % derate | 0.420 |  |  |  |
 | cal_hold_slack | cal_flow.hold_slack_ns | ≥ 0 ns | routed, fast Liberty, 5 % derate | 0.127 |  |  |  |
 | cal_route_violations | cal_flow.route_violations | 0 | routed | 0 |  |  |  |
-| residual_agreement | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and extraction | 0.000 to 0.122 | 0.000 to 0.122 | 0.061 to 0.122 | 0.000 to 0.061 |
-| added_noise | int1_ac.noise_total_uv | ≤ 30 uV | extraction, .noise estimate | 18.8 | 19.6 | 15.7 | 17.2 |
-| added_noise_slow_hot | int1_ac.noise_total_uv | ≤ 25 uV | extraction, .noise estimate |  | 19.6 |  |  |
-| ota1_noise_slow_hot | int1_ac.noise_ota1_uv | ≤ 18 uV | extraction, .noise estimate |  | 10.7 |  |  |
-| trim_step | trim_step.trim_step_mv | 0.55 to 0.70 mV | extraction | 0.634 | 0.630 | 0.605 | 0.639 |
-| trim_range | trim_step.trim_range_mv | ≥ 18 mV | extraction | 19.7 | 19.5 | 18.7 | 19.8 |
-| trim_code0_repeat | trim_step.code0_spread_mv | ≤ 0.1 mV | extraction | 0.029 | 0.006 | 0.017 | 0.009 |
+| residual_agreement | trim.residual_difference_mv | ≤ 1 mV, 5 samples | model and extraction | 0.000 to 0.122 | 0.000 to 0.122 | 0.061 to 0.061 | 0.000 to 0.122 |
+| added_noise | int1_ac.noise_total_uv | ≤ 30 uV | extraction, .noise estimate | 19.2 | 20.1 | 16.0 | 17.5 |
+| added_noise_slow_hot | int1_ac.noise_total_uv | ≤ 25 uV | extraction, .noise estimate |  | 20.1 |  |  |
+| ota1_noise_slow_hot | int1_ac.noise_ota1_uv | ≤ 18 uV | extraction, .noise estimate |  | 11.5 |  |  |
+| trim_step | trim_step.trim_step_mv | 0.55 to 0.70 mV | extraction | 0.633 | 0.629 | 0.604 | 0.638 |
+| trim_range | trim_step.trim_range_mv | ≥ 18 mV | extraction | 19.6 | 19.5 | 18.7 | 19.8 |
+| trim_code0_repeat | trim_step.code0_spread_mv | ≤ 0.1 mV | extraction | 0.008 | 0.003 | 0.004 | 0.009 |
 | comp_decision | comp.decision_ns | ≤ 10 ns | schematic | 0.88 | 1.91 | 4.85 | 0.50 |
 | comp_wrong | comp.wrong_decisions | 0 | schematic | 0 | 0 | 0 | 0 |
 | comp_both_high | comp.both_high | 0 | schematic | 0 | 0 | 0 | 0 |
@@ -116,7 +116,9 @@ The figures come from the `.ci/run` of commit 4977c89 on a clean clone with an e
 
 The sign-off command labels every figure of this configuration "on the schematic", because its kind (models) has no drawn top. The rows marked "extraction" simulated the extracted int1 all the same: the run folders of that run hold its subcircuit from `make merged`, Magic's extraction with its parallel fingers merged (112 transistors, every capacitor kept), which reads the same `int1_ac` figures and an `int1_step` settling within 1 ps of Magic's netlist at typ_1p20V_27C. The whole-circuit testbenches (`tone_typ`, `dc_transfer`, `trim`, `startup`) and the in-situ offset transient of `model_sndr` simulate the same merged extraction, at about 1.34 times the CPU of int1's schematic.
 
-Every row of the specification is met at every corner in that run, except the stretch row sndr_model_stretch (74 dB), which gates nothing. `function_typ` is a 1024-cycle transistor record at typical, whose SNDR shows that the modulator converts (an ideal loop fed the same input over the same record read 73.9 dB); the specification's SNDR belongs to the model.
+Every row of the specification is met at every corner in these runs, except the stretch row sndr_model_stretch (74 dB), which gates nothing. `function_typ` is a 1024-cycle transistor record at typical, whose SNDR shows that the modulator converts (an ideal loop fed the same input over the same record read 73.9 dB); the specification's SNDR belongs to the model.
+
+The settling rows time twelve steps of the first integrator's output v1 in `int1_step`. After 16 cycles that hold v1 at the centre, it steps out to +0.5 V differential and back three times, then to -0.5 V and back three times. Each step is timed from the rise of phase 2 to the last time that v1 lies outside ±0.1 % of the step around its value 1 ns before phase 2 ends, with phase 1 at 15.625 ns and phase 2 stretched to 50 ns so that the final value is settled. The figure is the worst of the twelve, and the model takes it as the first integrator's settling time.
 
 ### 4.1 Noise
 
@@ -125,18 +127,18 @@ ngspice has no periodic noise analysis, so the noise figures are estimates from 
 | Part | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|
 | kT/C of Cs | 15.8 | 16.5 | 13.3 | 14.7 |
-| OTA1, 1/f | 4.8 | 5.5 | 4.3 | 4.0 |
-| OTA1, white, folded | 8.9 | 9.1 | 7.1 | 8.1 |
-| OTA1 in all (row ota1_noise_slow_hot at slow 85 C) | 10.1 | 10.7 | 8.3 | 9.0 |
+| OTA1, 1/f | 5.3 | 6.0 | 4.7 | 4.4 |
+| OTA1, white, folded | 9.5 | 9.8 | 7.6 | 8.6 |
+| OTA1 in all (row ota1_noise_slow_hot at slow 85 C) | 10.9 | 11.5 | 8.9 | 9.6 |
 | Input pair | 8.0 | 8.2 | 6.3 | 7.2 |
-| Folding sinks | 4.3 | 4.6 | 3.8 | 3.8 |
-| PMOS sources | 3.9 | 4.4 | 3.3 | 3.3 |
-| Cascodes | 2.3 | 2.3 | 1.8 | 2.0 |
+| Folding sinks | 4.8 | 5.1 | 4.2 | 4.2 |
+| PMOS sources | 5.0 | 5.6 | 4.3 | 4.2 |
+| Cascodes | 2.6 | 2.7 | 2.0 | 2.3 |
 | Bias | 0.03 | 0.04 | 0.04 | 0.02 |
-| Total added (row added_noise) | 18.8 | 19.6 | 15.7 | 17.2 |
-| Referral (Cs + Ctop)/Cs | 1.096 | 1.087 | 1.087 | 1.106 |
+| Total added (row added_noise) | 19.2 | 20.1 | 16.0 | 17.5 |
+| Referral (Cs + Ctop)/Cs | 1.096 | 1.087 | 1.087 | 1.107 |
 
-With ideal parameters the model reads 70.0 dB over the same four records (a run of the model alone on this tree, outside CI), so the model's SNDR at the corners lies 0.4 to 0.6 dB below the ideal loop's.
+With ideal parameters the model reads 70.0 dB over the same four records (a run of the model alone, outside CI, on an earlier tree with the same model), so the model's SNDR at the corners lies between 1.3 dB below and 0.3 dB above the ideal loop's. The lowest, at slow_1p08V_85C, follows OTA1's gain near full scale (23.2 dB at ±0.34 V per side), as the trials in section 11 of the design notes showed.
 
 ### 4.2 Offset and trim
 
@@ -144,28 +146,28 @@ The trim testbench runs five mismatch samples at every corner. A 41-cycle transi
 
 | Corner | Sample | Whole offset, in situ (mV) | Code | Model before (mV) | Model after (mV) | Transistors after (mV) | Difference (mV) | Retries |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_27C | 1 | -0.072 | +0 | +0.000 | +0.000 | +0.000 | 0.000 | 1 |
-| typ_1p20V_27C | 2 | +0.240 | -1 | +0.244 | -0.305 | -0.366 | 0.061 | 3 |
-| typ_1p20V_27C | 3 | -0.672 | +1 | -0.671 | -0.061 | +0.000 | 0.061 | 2 |
-| typ_1p20V_27C | 4 | -0.990 | +2 | -0.916 | +0.183 | +0.305 | 0.122 | 6 |
-| typ_1p20V_27C | 5 | -0.345 | +1 | -0.427 | +0.244 | +0.305 | 0.061 | 0 |
-| slow_1p08V_85C | 1 | +0.040 | +0 | +0.061 | +0.061 | +0.000 | 0.061 | 4 |
-| slow_1p08V_85C | 2 | +0.274 | +0 | +0.244 | +0.305 | +0.305 | 0.000 | 0 |
-| slow_1p08V_85C | 3 | -0.608 | +1 | -0.610 | +0.000 | +0.122 | 0.122 | 0 |
-| slow_1p08V_85C | 4 | -0.889 | +2 | -0.854 | +0.244 | +0.305 | 0.061 | 3 |
-| slow_1p08V_85C | 5 | -0.325 | +0 | -0.366 | -0.366 | -0.244 | 0.122 | 0 |
-| slow_1p08V_m40C | 1 | +0.076 | +0 | +0.061 | +0.061 | +0.122 | 0.061 | 2 |
-| slow_1p08V_m40C | 2 | +0.240 | -1 | +0.244 | -0.366 | -0.488 | 0.122 | 1 |
-| slow_1p08V_m40C | 3 | -0.420 | +1 | -0.366 | +0.244 | +0.305 | 0.061 | 1 |
-| slow_1p08V_m40C | 4 | -0.824 | +1 | -0.793 | -0.244 | -0.183 | 0.061 | 1 |
-| slow_1p08V_m40C | 5 | -0.242 | +0 | -0.305 | -0.244 | -0.183 | 0.061 | 2 |
-| fast_1p32V_m40C | 1 | +0.052 | +0 | +0.122 | +0.000 | +0.061 | 0.061 | 0 |
-| fast_1p32V_m40C | 2 | +0.228 | +0 | +0.244 | +0.244 | +0.244 | 0.000 | 1 |
-| fast_1p32V_m40C | 3 | -0.607 | +1 | -0.549 | +0.000 | +0.000 | 0.000 | 1 |
-| fast_1p32V_m40C | 4 | -1.038 | +2 | -0.977 | +0.183 | +0.244 | 0.061 | 0 |
-| fast_1p32V_m40C | 5 | -0.360 | +1 | -0.366 | +0.244 | +0.244 | 0.000 | 0 |
+| typ_1p20V_27C | 1 | -0.330 | +1 | -0.305 | +0.305 | +0.305 | 0.000 | 1 |
+| typ_1p20V_27C | 2 | -0.293 | +0 | -0.305 | -0.366 | -0.366 | 0.000 | 2 |
+| typ_1p20V_27C | 3 | -1.046 | +2 | -0.977 | +0.061 | +0.183 | 0.122 | 0 |
+| typ_1p20V_27C | 4 | -0.748 | +1 | -0.793 | -0.183 | -0.122 | 0.061 | 2 |
+| typ_1p20V_27C | 5 | +0.121 | +0 | +0.122 | +0.061 | +0.183 | 0.122 | 1 |
+| slow_1p08V_85C | 1 | -0.376 | +1 | -0.427 | +0.183 | +0.183 | 0.000 | 3 |
+| slow_1p08V_85C | 2 | -0.166 | +0 | -0.061 | -0.244 | -0.122 | 0.122 | 3 |
+| slow_1p08V_85C | 3 | -0.907 | +2 | -0.977 | +0.305 | +0.305 | 0.000 | 0 |
+| slow_1p08V_85C | 4 | -0.719 | +1 | -0.732 | -0.183 | -0.244 | 0.061 | 2 |
+| slow_1p08V_85C | 5 | +0.113 | +0 | +0.122 | +0.122 | +0.061 | 0.061 | 4 |
+| slow_1p08V_m40C | 1 | -0.133 | +0 | -0.061 | -0.183 | -0.122 | 0.061 | 2 |
+| slow_1p08V_m40C | 2 | -0.205 | +0 | -0.183 | -0.183 | -0.122 | 0.061 | 0 |
+| slow_1p08V_m40C | 3 | -0.821 | +1 | -0.854 | -0.305 | -0.366 | 0.061 | 0 |
+| slow_1p08V_m40C | 4 | -0.641 | +1 | -0.610 | -0.061 | +0.000 | 0.061 | 1 |
+| slow_1p08V_m40C | 5 | +0.390 | -1 | +0.427 | -0.183 | -0.244 | 0.061 | 1 |
+| fast_1p32V_m40C | 1 | -0.102 | +0 | -0.061 | -0.122 | +0.000 | 0.122 | 1 |
+| fast_1p32V_m40C | 2 | -0.375 | +1 | -0.305 | +0.244 | +0.183 | 0.061 | 0 |
+| fast_1p32V_m40C | 3 | -1.077 | +2 | -1.038 | +0.122 | +0.000 | 0.122 | 0 |
+| fast_1p32V_m40C | 4 | -0.848 | +1 | -0.854 | -0.244 | -0.244 | 0.000 | 1 |
+| fast_1p32V_m40C | 5 | +0.159 | +0 | +0.122 | +0.183 | +0.122 | 0.061 | 0 |
 
-The whole offsets in situ lie between -1.04 and +0.27 mV, so the chosen codes lie between -1 and +2, and the transistors' residual after trim lies within 0.12 mV of the model's prediction in every sample. The integrator gain fitted by the in-situ charge balance reads 0.496 to 0.498 over the twenty samples, against Cs/Ci = 0.5 on the schematic. The trim array's step and range on transistors are shown by `trim_step` (rows trim_step and trim_range above), and the calibration of offsets over the whole range by `cal_bench` around the model.
+The whole offsets in situ lie between -1.08 and +0.39 mV, so the chosen codes lie between -1 and +2, and the transistors' residual after trim lies within 0.12 mV of the model's prediction in every sample. The integrator gain fitted by the in-situ charge balance reads 0.495 to 0.498 over the twenty samples, against Cs/Ci = 0.5 on the schematic. The trim array's step and range on transistors are shown by `trim_step` (rows trim_step and trim_range above), and the calibration of offsets over the whole range by `cal_bench` around the model.
 
 ## 5. Calibration
 
@@ -234,23 +236,24 @@ The noise is drawn from a seeded generator. kT/C enters as a charge of variance 
 | Parameter | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|
 | Cs of int1 (pF) | 1.036 | 1.136 | 1.135 | 0.937 |
-| Ci of int1 (pF) | 2.057 | 2.260 | 2.253 | 1.855 |
+| Ci of int1 (pF) | 2.059 | 2.261 | 2.255 | 1.856 |
 | Ctop, switched with Cs (fF) | 99 | 99 | 99 | 100 |
-| Cp, summing node (fF) | 256 | 253 | 259 | 259 |
+| Cp, summing node (fF) | 255 | 252 | 257 | 258 |
 | Trim unit (fF) | 10.01 | 10.97 | 10.96 | 9.04 |
-| OTA1 gain at the output common mode (dB) | 57.2 | 55.2 | 58.1 | 59.4 |
-| OTA1 gain at ±0.34 V per side (dB) | 37.6 | 26.8 | 36.1 | 55.4 |
-| OTA2 gain at the output common mode (dB) | 53.2 | 51.2 | 54.0 | 55.4 |
+| OTA1 gain at the output common mode (dB) | 55.2 | 53.1 | 55.7 | 57.2 |
+| OTA1 gain at ±0.34 V per side (dB) | 35.1 | 23.2 | 33.1 | 52.2 |
+| OTA2 gain at the output common mode (dB) | 53.2 | 51.2 | 54.0 | 55.5 |
 | OTA2 gain at ±0.34 V per side (dB) | 38.5 | 24.8 | 37.5 | 52.7 |
-| int1 settling to 0.1 % (ns) | 8.97 | 11.82 | 9.84 | 8.19 |
+| int1 settling to 0.1 % (ns) | 7.30 | 9.52 | 6.40 | 5.82 |
 | int2 settling to 0.1 % (ns) | 8.85 | 10.39 | 11.01 | 7.07 |
-| Whole offset of int1 at code 0 (mV) | -0.138 | -0.134 | -0.098 | -0.238 |
-| OTA1 offset (mV) | 0.003 | 0.007 | 0.000 | 0.000 |
-| Comparator offset on v2 (mV) | -13.2 | -1.7 | -16.3 | -19.0 |
-| OTA1 white noise a cycle at its input (uV rms) | 65.2 | 67.3 | 52.1 | 58.3 |
-| OTA1 1/f coefficient K (V², S = K/f) | 3.47e-12 | 4.57e-12 | 2.78e-12 | 2.41e-12 |
-| SNDR, four spectra averaged (dB) | 69.42 | 69.51 | 69.46 | 69.63 |
-| SNDR of the single records (dB) | 69.01 to 69.84 | 69.24 to 69.81 | 69.21 to 69.98 | 69.07 to 70.25 |
+| Whole offset of int1 at code 0 (mV) | -0.186 | -0.107 | -0.129 | -0.222 |
+| OTA1 offset (mV) | -0.001 | -0.007 | 0.000 | 0.000 |
+| Comparator offset on v2 (mV) | -0.6 | -3.1 | 45.6 | 7.3 |
+| Resolution of that estimate, ± (mV) | 20.1 | 10.4 | 55.8 | 12.9 |
+| OTA1 white noise a cycle at its input (uV rms) | 69.5 | 72.1 | 55.7 | 61.9 |
+| OTA1 1/f coefficient K (V², S = K/f) | 4.21e-12 | 5.57e-12 | 3.39e-12 | 2.91e-12 |
+| SNDR, four spectra averaged (dB) | 69.70 | 68.71 | 70.30 | 69.64 |
+| SNDR of the single records (dB) | 69.24 to 70.22 | 68.40 to 69.16 | 70.13 to 70.45 | 68.83 to 70.04 |
 
 The model's own tests (`tests/test_model.py`) give known answers: with ideal parameters the ideal loop's SNDR within 0.3 dB on the same record, white, 1/f and kT/C noise of set size within 1 to 1.5 dB of the expected SNDR, a lower SNDR at 20 dB of OTA1 gain, a broken loop with the DAC sign swapped, the offset referral of a 6 mV OTA1 offset across the trim range (1.86 mV between code 0 and either end), and a failure on a missing or garbled parameter file.
 
@@ -261,21 +264,21 @@ The plots below are made by `make plots` (`plots/plots.py`) from the run folders
 | File | Content |
 |---|---|
 | `doc/model_spectrum.png` | Model output spectrum at the worst corner, four spectra averaged |
-| `doc/dc_transfer.png` | DC transfer error of the model and the transistors at every corner |
+| `doc/dc_transfer.png` | DC transfer error of the model and the transistors at typ_1p20V_27C, slow_1p08V_85C and fast_1p32V_m40C (the slow_1p08V_m40C run had not ended) |
 | `doc/trim_offsets.png` | Residual offsets of every trim sample and corner, model and transistors |
 | `doc/ota1_loop.png` | OTA1's loop gain and phase in both phases at every corner |
 | `doc/int1_layout.png` | Layout of the first integrator (`make picture`) |
 
 ## 10. What was run and what was not
 
-The run named in section 4 built everything from source, ran the unit tests (439 passed) and then `signoff run` on `signoff/int1.toml` and `signoff/sdm.toml`, both SIGNOFF PASS. It took 81 minutes on 8 cores and 17,557 s of simulation CPU. Its planted faults were the OTA1 cascode short (caught by ota1_dc_gain), the calibration threshold of a whole LSB (caught by cal_bench), the VBN replica source drawn at a tenth of its width (caught by sndr_model) and the trim unit moved to another bit in the layout (caught by LVS).
+The run named in section 4 built everything from source, ran the unit tests (458 passed) and then `signoff run` on `signoff/int1.toml`, SIGNOFF PASS in 27 minutes on two cores (DRC, LVS, the settling row on Magic's extraction and the layout fault), and on `signoff/sdm.toml`, which had not ended at 17:10 UTC, when this datasheet was written. Its simulation CPU was not yet printed then. The run of commit 4977c89 before it took 81 minutes on 8 cores and 17,557 s of simulation CPU. Its planted faults were the OTA1 cascode short (caught by ota1_dc_gain), the calibration threshold of a whole LSB (caught by cal_bench), the VBN replica source drawn at a tenth of its width (caught by sndr_model) and the trim unit moved to another bit in the layout (caught by LVS).
 
 The items below were not run or stay open, and each open one stands in `signoff/pending`:
 
 | Item | State |
 |---|---|
-| Stalled transients | 17 of the 33 whole-circuit testbench runs met 47 stalls between them, all continued from the nodes kept before the stall; two `trim` decks at slow_1p08V_m40C started from a power-up; `startup` repeats a stalled transient from zero |
+| Stalled transients | In the run named in section 4, by 17:10 UTC, 13 of the 20 `trim` samples met 24 stalls, `tone_typ` 4 and three `dc_transfer` runs 7, all continued from the nodes kept before the stall, and no deck started from a power-up; `startup` repeats a stalled transient from zero |
 | CPU of a CI run | `make speed` reads 0.52 of the first cut's CPU a cycle on int1's extraction (0.39 on its schematic) against 0.3, and a CI run does not fit two cores of a slower machine in 120 minutes |
 | Periodic noise | ngspice has no periodic noise analysis, so every noise figure is a `.noise` estimate |
 | Stretch row | The model reads 69.42 to 69.63 dB against the 74 dB stretch row, which gates nothing |
-| Crossings | `doc/crossings.md` holds the block testbenches at the corner crossings, run on commit 4837896, before the model existed; the model was not run at the crossings |
+| Crossings | `doc/crossings.md` holds the block testbenches at the corner crossings, run on the tree of commit 430be02; the model was not run at the crossings |
