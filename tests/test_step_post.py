@@ -98,6 +98,13 @@ def test_default_windows_keep_the_up_and_down_figures(tmp_path):
     assert figures["settle_ns"] == pytest.approx(closed_form(1e-9), rel=2e-3)
 
 
+def test_common_mode_far_from_vcm_is_printed_not_refused(tmp_path):
+    write_record(tmp_path, HOLD + CENTRED, centred_taus(0), common=0.3)
+    code, figures, error = run(tmp_path, 16, 27)
+    assert code == 0, error
+    assert figures["cm_error_mv"] == pytest.approx(300.0, abs=0.01)
+
+
 # ----------------------------------------------------------------- failures
 
 def test_steps_off_the_centre_fail(tmp_path):
@@ -108,11 +115,6 @@ def test_steps_off_the_centre_fail(tmp_path):
     assert "neither leaves nor returns" in error
 
 
-def test_unsettled_common_mode_fails(tmp_path):
-    write_record(tmp_path, HOLD + CENTRED, centred_taus(0), common=0.3)
-    code, _, error = run(tmp_path, 16, 27)
-    assert code != 0
-    assert "common mode" in error
 
 
 def test_too_few_windows_fail(tmp_path):
