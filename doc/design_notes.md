@@ -180,7 +180,7 @@ The runs below are `signoff sim signoff/sdm.toml int1_step` (and `int1_ac`, `mod
 | Failure | Cause | Fix |
 |---|---|---|
 | `int1_step` read 11.82 ns at slow_1p08V_85C while steps from the centre to ±0.5 V took 13.88 ns | The bench held v1 wherever its first alternating steps left it, so its two timed steps ran between -0.18 and +0.32 V and never ended near full scale | The bench holds v1 at the centre for 16 cycles and times three steps out to +0.5 V and back and three to -0.5 V and back, with phase 1 at 15.625 ns |
-| The first record of the new bench had both outputs at VDD for five cycles | The operating point leaves the CMFB charge undefined, and the common mode took about 12 cycles to come back | 16 hold cycles instead of 8, and the post script prints the common mode's largest error at the ends of the timed steps (`cm_error_mv`). A first version refused a record whose error passed 0.1 V, which turned the planted VBN replica fault (the common mode 358 mV high at slow_1p08V_85C) into a crash of `model_sndr` instead of a low SNDR |
+| The first record of the new bench had both outputs at VDD for five cycles | The operating point leaves the CMFB charge undefined, and the common mode took about 12 cycles to come back | 16 hold cycles instead of 8, and the post script prints the common mode's largest error at the ends of the timed steps (`cm_error_mv`). A first version refused a record whose error passed 0.1 V, which turned the planted VBN replica fault (the common mode 358 mV high at slow_1p08V_85C) into a crash of `model_sndr` instead of a low SNDR. With the figure printed, `model_sndr` at slow_1p08V_85C on a patched copy read 59.15 dB against 68 |
 | Steps out settled in 13.44 to 13.88 ns and steps back in 10.1 ns | With 122 uA in each top source against 292 uA in each half of the tail, the rising output slewed at less than half the rate of the falling one. The output common mode fell 64 to 68 mV below its final level 4 ns into phase 2 and was still 6.1 to 9.5 mV low at 12 ns. Near ±0.25 V per side the output stack turned that common-mode tail into a differential one (7.8 to 9.0 mV at 8 ns, 1.3 to 1.5 mV at 12 ns) | See the rows below |
 | With the top sources over half the tail (27 fingers), the sinks at 30 fingers and the cascodes scaled with their current, the steps out still took 11.79 ns, and OTA1's gain fell to 52.1 dB | The common-mode dip was gone (1 to 3.4 mV at 4 ns), but the steps out kept a tail of about 1.4 ns time constant against 0.7 ns for the steps back. The steps out sped up as the PMOS cascode was narrowed, which points at the capacitance that it adds to the top node and at its headroom at the high output | Narrower cascodes M7 and M8: 10.76 ns at 160 um, 10.41 ns at 110 um |
 | With the top sources over half the tail and the cascodes at 160 um, the model's SNDR fell to 67.66 dB | OTA1's gain at ±0.30 V per side fell from 32.0 to 26.5 dB, because the collapsed output resistance near full scale scales with the branch current, and the first integrator's distortion set the SNDR | Top sources at 20 fingers, 0.38 of the tail (sinks 26, NMOS cascodes 300 um, PMOS cascodes 150 um): 9.52 ns, 53.1 dB at the common mode, 28.9 dB at ±0.30 V per side and 68.71 dB of model SNDR |
