@@ -50,8 +50,16 @@ INT1_NETS = {**COPY_NETS, **CONTROL, "VINP": "vin", "VINN": "vin", "SHORT": "vss
              "OUTP": "outp", "OUTN": "outn", **{port: port.lower() for port in INJECTION_PORTS}}
 INT2_NETS = {**COPY_NETS, "VINP": "outp", "VINN": "outn", "OUTP": "o2p", "OUTN": "o2n"}
 
-FIGURES = ("out_cm_v", "cmc_v", "dc_gain_db", "pm_p1_deg", "pm_p2_deg", "pm_deg", "ugf_mhz", "ugf_p1_mhz",
-           "cm_pm_p1_deg", "cm_pm_p2_deg", "cm_pm_deg", "cm_ugf_mhz", "cs_pf")
+FIGURES = ("out_cm_v", "cmc_v", "dc_gain_db", "loop_lf_p1_db", "loop_lf_p2_db", "cm_lf_p1_db", "cm_lf_p2_db",
+           "cs_pf")
+# Figures of each loop's unity-gain crossing, which the deck prints only when
+# the loop's gain at 1 kHz is above unity in both phases
+CROSSINGS = {
+    "differential": (("loop_lf_p1_db", "loop_lf_p2_db"),
+                     ("pm_p1_deg", "pm_p2_deg", "pm_deg", "ugf_mhz", "ugf_p1_mhz")),
+    "common-mode": (("cm_lf_p1_db", "cm_lf_p2_db"),
+                    ("cm_pm_p1_deg", "cm_pm_p2_deg", "cm_pm_deg", "cm_ugf_mhz")),
+}
 ECHO = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
@@ -428,6 +436,47 @@ def noise_figures(folder, devices, cs_pf, temp_celsius):
     return figures
 
 
+# ----------------------------------------------------------------- deck output
+
+def number(echoed, name):
+    try:
+        value = float(echoed[name])
+    except ValueError:
+        raise BenchError(f"the deck printed {name} = {echoed[name]}, not a number") from None
+    if not np.isfinite(value):
+        raise BenchError(f"the deck printed {name} = {echoed[name]}")
+    return value
+
+
+def deck_figures(log):
+    """The figures that the deck echoed into `log`, and notes on loops left out.
+
+    Every name of FIGURES must be there. A loop whose gain at 1 kHz is above
+    unity in both phases must have its crossing figures too; one whose gain
+    is at or below unity in a phase has no unity-gain frequency and no phase
+    margin, so its crossing figures are left out (their rows then have no
+    value) and a note says why.
+    """
+    echoed = dict(ECHO.findall(log))
+    missing = [name for name in FIGURES if name not in echoed]
+    if missing:
+        raise BenchError(f"the deck printed no {', '.join(missing)}")
+    figures = {name: number(echoed, name) for name in FIGURES}
+    notes = []
+    for loop, (low_frequency, crossing) in CROSSINGS.items():
+        below = [name for name in low_frequency if figures[name] <= 0]
+        if below:
+            gains = ", ".join(f"{name} = {figures[name]:.3g} dB" for name in low_frequency)
+            notes.append(f"the {loop} loop gain is at or below unity at 1 kHz ({gains}): it has no "
+                         f"unity-gain frequency and no phase margin, so {', '.join(crossing)} are not printed")
+            continue
+        absent = [name for name in crossing if name not in echoed]
+        if absent:
+            raise BenchError(f"the deck printed no {', '.join(absent)}")
+        figures.update({name: number(echoed, name) for name in crossing})
+    return figures, notes
+
+
 # ----------------------------------------------------------------- run
 
 def measure(settings, folder, temp):
@@ -441,11 +490,9 @@ def measure(settings, folder, temp):
     # search for longer than CI allows, so the deck is given 10 minutes.
     core_bench.run_ngspice(deck, timeout=600)
 
-    echoed = dict(ECHO.findall(deck.with_suffix(".log").read_text(errors="replace")))
-    missing = [name for name in FIGURES if name not in echoed]
-    if missing:
-        raise BenchError(f"the deck printed no {', '.join(missing)}")
-    figures = {name: float(echoed[name]) for name in FIGURES}
+    figures, notes = deck_figures(deck.with_suffix(".log").read_text(errors="replace"))
+    for note in notes:
+        print(f"# {note}")
 
     level_names, level = noise.read_raw(folder / "level.raw")
     figures.update(gain_table(

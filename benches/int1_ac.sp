@@ -109,20 +109,30 @@ let ma = db(ta)
 let mb = db(tb)
 let pa = 180/pi*cph(ta)
 let pb = 180/pi*cph(tb)
-meas ac ugf_a when ma=0
-meas ac ugf_b when mb=0
-meas ac ph_a find pa when ma=0
-meas ac ph_b find pb when mb=0
-let pm_a = 180 + ph_a
-let pm_b = 180 + ph_b
-let pm_deg = min(pm_a, pm_b)
-let ugf_mhz = ugf_b/1e6
-let ugf_p1_mhz = ugf_a/1e6
-echo "pm_p1_deg = $&pm_a"
-echo "pm_p2_deg = $&pm_b"
-echo "pm_deg = $&pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
-echo "ugf_p1_mhz = $&ugf_p1_mhz"
+* A loop whose gain is below unity at 1 kHz has no unity-gain frequency and
+* no phase margin; its low-frequency gain is printed and the crossing is not
+* sought, so that the script can say so instead of failing on a measure.
+meas ac lf_a find ma at=1k
+meas ac lf_b find mb at=1k
+echo "loop_lf_p1_db = $&lf_a"
+echo "loop_lf_p2_db = $&lf_b"
+let lf_min = min(lf_a, lf_b)
+if lf_min > 0
+  meas ac ugf_a when ma=0
+  meas ac ugf_b when mb=0
+  meas ac ph_a find pa when ma=0
+  meas ac ph_b find pb when mb=0
+  let pm_a = 180 + ph_a
+  let pm_b = 180 + ph_b
+  let pm_deg = min(pm_a, pm_b)
+  let ugf_mhz = ugf_b/1e6
+  let ugf_p1_mhz = ugf_a/1e6
+  echo "pm_p1_deg = $&pm_a"
+  echo "pm_p2_deg = $&pm_b"
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "ugf_p1_mhz = $&ugf_p1_mhz"
+end
 alter vinji acmag=0
 
 * ------------------------------------------------------------ common-mode loop, both phases
@@ -144,18 +154,26 @@ let cma = db(ca)
 let cmb = db(cb)
 let cpa = 180/pi*cph(ca)
 let cpb = 180/pi*cph(cb)
-meas ac cugf_a when cma=0
-meas ac cugf_b when cmb=0
-meas ac cph_a find cpa when cma=0
-meas ac cph_b find cpb when cmb=0
-let cm_pm_a = 180 + cph_a
-let cm_pm_b = 180 + cph_b
-let cm_pm_deg = min(cm_pm_a, cm_pm_b)
-let cm_ugf_mhz = min(cugf_a, cugf_b)/1e6
-echo "cm_pm_p1_deg = $&cm_pm_a"
-echo "cm_pm_p2_deg = $&cm_pm_b"
-echo "cm_pm_deg = $&cm_pm_deg"
-echo "cm_ugf_mhz = $&cm_ugf_mhz"
+* as for the differential loop
+meas ac clf_a find cma at=1k
+meas ac clf_b find cmb at=1k
+echo "cm_lf_p1_db = $&clf_a"
+echo "cm_lf_p2_db = $&clf_b"
+let clf_min = min(clf_a, clf_b)
+if clf_min > 0
+  meas ac cugf_a when cma=0
+  meas ac cugf_b when cmb=0
+  meas ac cph_a find cpa when cma=0
+  meas ac cph_b find cpb when cmb=0
+  let cm_pm_a = 180 + cph_a
+  let cm_pm_b = 180 + cph_b
+  let cm_pm_deg = min(cm_pm_a, cm_pm_b)
+  let cm_ugf_mhz = min(cugf_a, cugf_b)/1e6
+  echo "cm_pm_p1_deg = $&cm_pm_a"
+  echo "cm_pm_p2_deg = $&cm_pm_b"
+  echo "cm_pm_deg = $&cm_pm_deg"
+  echo "cm_ugf_mhz = $&cm_ugf_mhz"
+end
 alter vinjci acmag=0
 
 * ------------------------------------------------------------ sampling capacitor

@@ -174,3 +174,62 @@ def test_levels_cover_the_swing_in_steps_of_twenty_millivolts():
     names = [int1_ac.level_name(level) for level in int1_ac.LEVELS]
     assert len(names) == len(set(names)) == 37
     assert "gain_p036_db" in names and "gain_m036_db" in names and "gain_p034_db" in names
+
+
+# ----------------------------------------------------------------- deck output
+
+BASE = {"out_cm_v": 0.6, "cmc_v": 0.42, "dc_gain_db": 55.2, "cs_pf": 1.0,
+        "loop_lf_p1_db": 45.0, "loop_lf_p2_db": 44.0, "cm_lf_p1_db": 21.0, "cm_lf_p2_db": 19.0}
+DIFFERENTIAL = {"pm_p1_deg": 70.0, "pm_p2_deg": 66.0, "pm_deg": 66.0, "ugf_mhz": 120.0, "ugf_p1_mhz": 150.0}
+COMMON = {"cm_pm_p1_deg": 130.0, "cm_pm_p2_deg": 115.0, "cm_pm_deg": 115.0, "cm_ugf_mhz": 9.0}
+
+
+def log_of(values):
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+def test_deck_figures_of_two_crossing_loops():
+    figures, notes = int1_ac.deck_figures(log_of({**BASE, **DIFFERENTIAL, **COMMON}))
+    assert notes == []
+    assert figures["cm_pm_deg"] == 115.0
+    assert figures["pm_deg"] == 66.0
+    assert figures["dc_gain_db"] == 55.2
+
+
+@pytest.mark.parametrize("phase", ["cm_lf_p1_db", "cm_lf_p2_db"])
+def test_common_mode_loop_below_unity_in_either_phase_leaves_its_crossing_out(phase):
+    values = {**BASE, phase: -2.23, **DIFFERENTIAL}
+    figures, notes = int1_ac.deck_figures(log_of(values))
+    assert "cm_pm_deg" not in figures and "cm_ugf_mhz" not in figures
+    assert figures["pm_deg"] == 66.0 and figures["dc_gain_db"] == 55.2
+    assert len(notes) == 1 and "common-mode loop" in notes[0] and "-2.23 dB" in notes[0]
+
+
+def test_differential_loop_at_unity_leaves_its_crossing_out():
+    figures, notes = int1_ac.deck_figures(log_of({**BASE, "loop_lf_p2_db": 0.0, **COMMON}))
+    assert "pm_deg" not in figures and figures["cm_pm_deg"] == 115.0
+    assert len(notes) == 1 and "differential loop" in notes[0]
+
+
+def test_loop_above_unity_without_its_crossing_fails():
+    with pytest.raises(BenchError, match="cm_pm_p1_deg"):
+        int1_ac.deck_figures(log_of({**BASE, **DIFFERENTIAL}))
+
+
+def test_missing_low_frequency_gain_fails():
+    values = {**BASE, **DIFFERENTIAL, **COMMON}
+    del values["cm_lf_p2_db"]
+    with pytest.raises(BenchError, match="cm_lf_p2_db"):
+        int1_ac.deck_figures(log_of(values))
+
+
+def test_garbled_figure_fails():
+    text = log_of({**BASE, **DIFFERENTIAL, **COMMON}).replace("dc_gain_db = 55.2", "dc_gain_db = 5x5.2")
+    with pytest.raises(BenchError, match="dc_gain_db"):
+        int1_ac.deck_figures(text)
+
+
+def test_empty_figure_fails():
+    text = log_of({**BASE, **DIFFERENTIAL, **COMMON}).replace("cm_pm_deg = 115.0", "cm_pm_deg = ")
+    with pytest.raises(BenchError, match="cm_pm_deg"):
+        int1_ac.deck_figures(text)
