@@ -180,9 +180,34 @@ rclk  clk_s  clk 50
 cclk  clk    0   1p
 
 * ---------------------------------------------------------------- time grid of the timed windows
-* Breakpoints every 100 ps from phase 2 of cycle 16 hold the step through
-* the timed windows, while the hold before them runs at the 1 ns limit.
-vgrid grid   0   pulse(0 1 1065n 100p 100p 100p 400p)
+* Breakpoints every 100 ps over the first 20 ns of each phase 2 from cycle 16
+* on (the waveform repeats every clock period, r=0), where each step settles
+* and its settling time is read. The hold before the timed windows and the
+* rest of each cycle run at the 1 ns limit; the final value is read 0.5 ns
+* before the end of phase 2, where the output has long been still.
+vgrid grid   0   pwl(
++ 0p 0 100p 1 200p 0 300p 1 400p 0 500p 1 600p 0 700p 1 800p 0 900p 1
++ 1000p 0 1100p 1 1200p 0 1300p 1 1400p 0 1500p 1 1600p 0 1700p 1 1800p 0 1900p 1
++ 2000p 0 2100p 1 2200p 0 2300p 1 2400p 0 2500p 1 2600p 0 2700p 1 2800p 0 2900p 1
++ 3000p 0 3100p 1 3200p 0 3300p 1 3400p 0 3500p 1 3600p 0 3700p 1 3800p 0 3900p 1
++ 4000p 0 4100p 1 4200p 0 4300p 1 4400p 0 4500p 1 4600p 0 4700p 1 4800p 0 4900p 1
++ 5000p 0 5100p 1 5200p 0 5300p 1 5400p 0 5500p 1 5600p 0 5700p 1 5800p 0 5900p 1
++ 6000p 0 6100p 1 6200p 0 6300p 1 6400p 0 6500p 1 6600p 0 6700p 1 6800p 0 6900p 1
++ 7000p 0 7100p 1 7200p 0 7300p 1 7400p 0 7500p 1 7600p 0 7700p 1 7800p 0 7900p 1
++ 8000p 0 8100p 1 8200p 0 8300p 1 8400p 0 8500p 1 8600p 0 8700p 1 8800p 0 8900p 1
++ 9000p 0 9100p 1 9200p 0 9300p 1 9400p 0 9500p 1 9600p 0 9700p 1 9800p 0 9900p 1
++ 10000p 0 10100p 1 10200p 0 10300p 1 10400p 0 10500p 1 10600p 0 10700p 1 10800p 0 10900p 1
++ 11000p 0 11100p 1 11200p 0 11300p 1 11400p 0 11500p 1 11600p 0 11700p 1 11800p 0 11900p 1
++ 12000p 0 12100p 1 12200p 0 12300p 1 12400p 0 12500p 1 12600p 0 12700p 1 12800p 0 12900p 1
++ 13000p 0 13100p 1 13200p 0 13300p 1 13400p 0 13500p 1 13600p 0 13700p 1 13800p 0 13900p 1
++ 14000p 0 14100p 1 14200p 0 14300p 1 14400p 0 14500p 1 14600p 0 14700p 1 14800p 0 14900p 1
++ 15000p 0 15100p 1 15200p 0 15300p 1 15400p 0 15500p 1 15600p 0 15700p 1 15800p 0 15900p 1
++ 16000p 0 16100p 1 16200p 0 16300p 1 16400p 0 16500p 1 16600p 0 16700p 1 16800p 0 16900p 1
++ 17000p 0 17100p 1 17200p 0 17300p 1 17400p 0 17500p 1 17600p 0 17700p 1 17800p 0 17900p 1
++ 18000p 0 18100p 1 18200p 0 18300p 1 18400p 0 18500p 1 18600p 0 18700p 1 18800p 0 18900p 1
++ 19000p 0 19100p 1 19200p 0 19300p 1 19400p 0 19500p 1 19600p 0 19700p 1 19800p 0 19900p 1
++ 20000p 0 65.625n 0
++ ) r=0 td=1065n
 rgrid grid   0   1k
 
 * ---------------------------------------------------------------- control levels, trim code 0

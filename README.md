@@ -138,7 +138,7 @@ The record lengths are the shortest that the measurements allow.
 | `startup` | 32-cycle supply ramp, then 128 cycles, twice the startup row's 64 | 160 | 4 |
 | `model_sndr` | 24 warm-up cycles and 16 in situ at code 0 for the model's offsets | 41 | 4, and 4 more under the model fault |
 
-That is 11,862 whole-circuit cycles a CI run before stalls and power-ups, planted faults included. A deck that starts from a power-up adds its 24 cycles (two decks in the runs of commits 4977c89 and 70292ba: 48 cycles, 11,910 in all against the budget of 12,000; none in the run of commit 430be02 up to 17:10 UTC), and each stall adds about one period at a 0.1 ns step limit. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through its twelve timed windows (a breakpoint grid) and runs at the 1 ns limit before them. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 17,557 s (293 minutes) in the run of commit 4977c89, which took 81 minutes on a machine with 8 cores, all four planted faults included. The run of commit 430be02 was made on two cores of the same machine (`taskset -c 0,1`) and had not ended after 204 minutes, at 17:10 UTC: `signoff/int1.toml` took 27 minutes, and `signoff/sdm.toml` had then run for 177 minutes without its planted faults, so a CI run on two cores does not fit in 120 minutes. Its `int1_step` times twelve steps over 28 cycles instead of two over 23, which took the bench from 42 to 250 s of CPU at slow_1p08V_85C on the merged extraction (`signoff sim`, each run alone on 2026-12-25, the second pinned to one core beside other runs), and to 1,483 s for the four corners on two cores on Magic's netlist in `signoff/int1.toml`.
+That is 11,862 whole-circuit cycles a CI run before stalls and power-ups, planted faults included. A deck that starts from a power-up adds its 24 cycles (two decks in the runs of commits 4977c89 and 70292ba: 48 cycles, 11,910 in all against the budget of 12,000; none in the run of commit 430be02 up to 17:10 UTC), and each stall adds about one period at a 0.1 ns step limit. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through the first 20 ns of each of its twelve timed phases 2 (a breakpoint grid) and runs at the 1 ns limit elsewhere. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 17,557 s (293 minutes) in the run of commit 4977c89, which took 81 minutes on a machine with 8 cores, all four planted faults included. The run of commit 430be02 was made on two cores of the same machine (`taskset -c 0,1`) and had not ended after 204 minutes, at 17:10 UTC: `signoff/int1.toml` took 27 minutes, and `signoff/sdm.toml` had then run for 177 minutes without its planted faults, so a CI run on two cores does not fit in 120 minutes. Its `int1_step` times twelve steps over 28 cycles instead of two over 23; with the grid held to the first 20 ns of each timed phase 2 it takes 67 s of CPU at slow_1p08V_85C on the merged extraction, against 132 s for a grid through the whole of the timed windows (`signoff sim`, the two run side by side on 2026-12-25).
 
 A core deck (`trim`, `dc_transfer` and the in-situ runs of `model_sndr`) or `tone_typ` that stops with "timestep too small" has saved every node, and a run that ends before its stop writes them to a file. It continues from its last point 1 to 2 ns before the rising clock edge ahead of the stall, runs the period through the stall at a 0.1 ns step limit (0.05 ns if that stalls too), and then goes on with its own settings, with the bench clock and `tone_typ`'s tone shifted to the restart. On a stalled `trim` deck at slow_1p08V_m40C this took 0.544 of the CPU of the former continuation, which ran the deck again up to the restart point, with the same reading. `startup` still repeats a stalled transient from zero at 0.3, 0.1 and 0.05 ns, because its clock comes through a driver on the ramping supply. A core deck whose operating point is not found starts from a 0.5 us power-up of every bench level with the clock running, and keeps its own warm-up after it. Every whole-circuit bench prints its stalls and power-ups as `retries`. In the run of commit 430be02, by 17:10 UTC, 13 of the 20 `trim` samples had met 24 stalls between them, `tone_typ` 4 and three of the four `dc_transfer` runs 7, and `model_sndr` and the `startup` runs that had ended none; all were continued, and no deck started from a power-up. In the run of commit 4977c89, 17 of the 33 whole-circuit bench runs met 47 stalls between them (26 in 12 of the 20 `trim` samples, 6 in `tone_typ`, 15 in the four `dc_transfer` runs, none in `startup` and `model_sndr`), all continued, and two `trim` decks at slow_1p08V_m40C started from a power-up; every run ended with its figures, and the most in one bench process were 6. In the run of commit 70292ba, 44 of its 45 stalls fell 0.67 to 3.42 ns after a rising clock edge, where P1 rises and the comparator decides; the stalls of the later run were not placed against the clock. These stalls start in a Newton step that reaches kilovolts, through a half-resolved comparator latch (whose loop gain meets the integration formula's 1.5 C/h) or at a clock edge (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
 

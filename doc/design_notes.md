@@ -186,5 +186,5 @@ The runs below are `signoff sim signoff/sdm.toml int1_step` (and `int1_ac`, `mod
 | With the top sources over half the tail and the cascodes at 160 um, the model's SNDR fell to 67.66 dB | OTA1's gain at ±0.30 V per side fell from 32.0 to 26.5 dB, because the collapsed output resistance near full scale scales with the branch current, and the first integrator's distortion set the SNDR | Top sources at 20 fingers, 0.38 of the tail (sinks 26, NMOS cascodes 300 um, PMOS cascodes 150 um): 9.52 ns, 53.1 dB at the common mode, 28.9 dB at ±0.30 V per side and 68.71 dB of model SNDR |
 | Trials not taken | VBNC lowered by a 3.2 um bias diode: 13.83 ns. VBPC raised by a 3 um bias diode: 10.65 ns, but it moves OTA2's bias too. Top sources at L = 1.2 um: no gain back (51.2 dB). NMOS cascodes at L = 1.5 um: 0.7 dB more gain, but 62.5 degrees of phase margin and 11.43 ns. CMFB sense caps doubled: the common-mode loop ran at 38 MHz against 10 MHz, but the load took the steps out to 15.75 ns. Top sources at 17 fingers: 10.13 ns, with a slow tail of 0.3 mV against the 0.5 mV band, and at 15 fingers 12.10 ns | None |
 | DRC Cnt.c on the first layout with the new sizes: two tap-strip contacts 41 nm from the end of their Activ | The contact loop of a well's tap strip stopped 200 nm before the strip's end, less than the contact's width plus its 70 nm enclosure | The loop stops 230 nm before the end |
-| `int1_step` took 250 s of CPU at slow_1p08V_85C on the merged extraction against 42 s before (`signoff sim`, on one core) | The 100 ps breakpoint grid runs from phase 2 of cycle 16 to the end of the record, through twelve 50 ns phases 2 and the phases 1 between them, where the steps settle within the first 12 ns of each | Open: a grid held to the first 15 ns of each timed phase 2 |
+| `int1_step` took 250 s of CPU at slow_1p08V_85C on the merged extraction against 42 s before (`signoff sim`, on one core) | The 100 ps breakpoint grid runs from phase 2 of cycle 16 to the end of the record, through twelve 50 ns phases 2 and the phases 1 between them, where the steps settle within the first 12 ns of each | The grid is a PWL of 100 ps corners over the first 20 ns of each timed phase 2, repeated every period. Run side by side at slow_1p08V_85C (`signoff sim`, one core each): 67.4 s of CPU against 132.3 s for the old grid, a ratio of 0.51, with settle_ns 9.5186 against 9.5188 ns and every step within 0.004 ns; typ_1p20V_27C, slow_1p08V_m40C and fast_1p32V_m40C read 7.30, 6.40 and 5.82 ns as before |
 | The planted OTA1 fault (`tests/faults/ota1_short_cascode.patch`) no longer applied to the resized schematic | Its context lines carried the old widths of M3 to M10 | The patch was made again from the new schematic, with the same slip (M5 and M6 at L = 0.13 um); `signoff sim signoff/sdm.toml int1_ac` at slow_1p08V_85C on a patched copy read 40.0 dB against 50 |
