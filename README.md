@@ -2,7 +2,7 @@
 
 ocotillo-sigma is the baseband ADC channel of a zero-IF receiver: a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator on IHP SG13G2. It is clocked at 32 MHz with a 250 kHz band (oversampling ratio 64) and runs from a 1.08 to 1.32 V supply over -40 to 85 C. Full scale is ±0.5 V differential, set by the bench references. The loop is the Boser-Wooley form with half-gain branches, and a 6-bit trim array on the first summing node takes out the loop's offset under a start-up calibration.
 
-Only what `signoff` reports as SIGNOFF PASS is signed off. Both sign-off configurations reached SIGNOFF PASS in the CI run of commit 4977c89, and `signoff/int1.toml` did again in the run of commit 430be02, whose `signoff/sdm.toml` had not ended when this was written (section 2). Two items of the project's own stay open and are listed in `signoff/pending`, which CI prints: transients that stall and are continued, and the CPU of a CI run on a slower machine.
+Only what `signoff` reports as SIGNOFF PASS is signed off. Both sign-off configurations reached SIGNOFF PASS in the CI run of commit fa95b79, planted faults included (section 2). Two items of the project's own stay open and are listed in `signoff/pending`, which CI prints: transients that stall and are continued, and the CPU of a CI run on a slower machine.
 
 ## 1. Block diagram
 
@@ -49,7 +49,7 @@ The ports of `sdm_core` are listed below, in their netlist order.
 
 ## 2. Results
 
-The figures below come from the `.ci/run` of commit 430be02 on a clean clone with an empty HOME, run on two cores (`taskset -c 0,1`) from 13:46 UTC on 2026-12-25. That run had not ended when this table was written, at 17:10 UTC: `signoff/int1.toml` had given SIGNOFF PASS, and `signoff/sdm.toml` had finished `int1_ac`, `int1_step`, `int2_ac`, `model_sndr`, `trim`, `tone_typ` and `dc_transfer` but for its slow_1p08V_m40C run (marked running in the table) and was still running. The rows of the other testbenches (`startup`, `trim_step`, `comp`, `switch_ron`, `boot_stress` and the calibration logic's) come from `signoff sim` runs of the same tree at each corner, from 16:47 to 17:10 UTC on the same day. Every figure in the table meets its row except the stretch row, which gates nothing. The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from; rows with five mismatch samples give the range over them. The datasheet, `doc/datasheet.md`, describes the design and its results in full.
+The figures below come from the `.ci/run` of commit fa95b79 on a clean clone with an empty HOME, run on two cores (`taskset -c 0,1`) from 19:43 to 22:41 UTC on 2026-12-25, which ended in SIGNOFF PASS for both configurations. Every figure in the table meets its row except the stretch row, which gates nothing. The table lists each row's figure at the four corners of the specification (typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C) and says where it comes from; rows with five mismatch samples give the range over them. The datasheet, `doc/datasheet.md`, describes the design and its results in full.
 
 | Row | Figure | Limit | From | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|---|---|---|
@@ -62,9 +62,9 @@ The figures below come from the `.ci/run` of commit 430be02 on a clean clone wit
 | ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic | 66.4 | 61.6 | 59.0 | 70.3 |
 | offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | extraction, model-chosen code | -0.37 to 0.31 | -0.24 to 0.31 | -0.37 to 0.00 | -0.24 to 0.18 |
 | power | tone_typ.power_mw | ≤ 3 mW | extraction | 1.70 |  |  |  |
-| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.037 | 0.024 | running | 0.012 |
+| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.037 | 0.024 | 0.037 | 0.012 |
 | function_typ | tone_typ.sndr_db | ≥ 60 dB | extraction | 67.2 |  |  |  |
-| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | extraction | 0.12 | 0.20 | running | 0.11 |
+| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | extraction | 0.12 | 0.20 | 0.11 | 0.11 |
 | ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 113.5 | 116.1 | 128.1 | 114.7 |
 | ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic | 79.2 | 86.1 | 108.0 | 79.7 |
 | startup | startup.settle_cycles | ≤ 64 cycles | extraction | 3 | 8 | 8 | 0 |
@@ -138,7 +138,7 @@ The record lengths are the shortest that the measurements allow.
 | `startup` | 32-cycle supply ramp, then 128 cycles, twice the startup row's 64 | 160 | 4 |
 | `model_sndr` | 24 warm-up cycles and 16 in situ at code 0 for the model's offsets | 41 | 4, and 4 more under the model fault |
 
-That is 11,862 whole-circuit cycles a CI run before stalls and power-ups, planted faults included. A deck that starts from a power-up adds its 24 cycles (two decks in the runs of commits 4977c89 and 70292ba: 48 cycles, 11,910 in all against the budget of 12,000; none in the run of commit 430be02 up to 17:10 UTC), and each stall adds about one period at a 0.1 ns step limit. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through the first 20 ns of each of its twelve timed phases 2 (a breakpoint grid) and runs at the 1 ns limit elsewhere. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 17,557 s (293 minutes) in the run of commit 4977c89, which took 81 minutes on a machine with 8 cores, all four planted faults included. The run of commit 430be02 was made on two cores of the same machine (`taskset -c 0,1`) and had not ended after 204 minutes, at 17:10 UTC: `signoff/int1.toml` took 27 minutes, and `signoff/sdm.toml` had then run for 177 minutes without its planted faults, so a CI run on two cores does not fit in 120 minutes. Its `int1_step` times twelve steps over 28 cycles instead of two over 23; with the grid held to the first 20 ns of each timed phase 2 it takes 67 s of CPU at slow_1p08V_85C on the merged extraction, against 132 s for a grid through the whole of the timed windows (`signoff sim`, the two run side by side on 2026-12-25).
+That is 11,862 whole-circuit cycles a CI run before stalls and power-ups, planted faults included. A deck that starts from a power-up adds its 24 cycles (two decks in the runs of commits 4977c89 and 70292ba: 48 cycles, 11,910 in all against the budget of 12,000; none in the run of commit fa95b79), and each stall adds about one period at a 0.1 ns step limit. Of the planted faults, only the model fault reruns whole-circuit cycles, through the in-situ transient of `model_sndr`; the OTA1 fault reruns `int1_ac`, the calibration fault `cal_bench`, and the layout fault LVS. `int1_step` holds its 100 ps step only through the first 20 ns of each of its twelve timed phases 2 (a breakpoint grid) and runs at the 1 ns limit elsewhere. The model itself runs in Icarus, about 70 s of CPU for the 266,240 cycles of `model_sndr`. `.ci/run` prints the CPU of all its simulations at the end: 17,557 s (293 minutes) in the run of commit 4977c89, which took 81 minutes on a machine with 8 cores, all four planted faults included. The run of commit fa95b79 was made on two cores of the same machine (`taskset -c 0,1`) and took 178 minutes, with 19,652 s (328 minutes) of simulation CPU: the spec stage of `signoff/int1.toml` took 687 s, that of `signoff/sdm.toml` 8,580 s and its planted faults 1,165 s, so a CI run on two cores does not fit in 120 minutes. Its `int1_step` times twelve steps over 28 cycles instead of two over 23; with the grid held to the first 20 ns of each timed phase 2 it takes 67 s of CPU at slow_1p08V_85C on the merged extraction, against 132 s for a grid through the whole of the timed windows (`signoff sim`, the two run side by side on 2026-12-25).
 
 A core deck (`trim`, `dc_transfer` and the in-situ runs of `model_sndr`) or `tone_typ` that stops with "timestep too small" has saved every node, and a run that ends before its stop writes them to a file. It continues from its last point 1 to 2 ns before the rising clock edge ahead of the stall, runs the period through the stall at a 0.1 ns step limit (0.05 ns if that stalls too), and then goes on with its own settings, with the bench clock and `tone_typ`'s tone shifted to the restart. On a stalled `trim` deck at slow_1p08V_m40C this took 0.544 of the CPU of the former continuation, which ran the deck again up to the restart point, with the same reading. `startup` still repeats a stalled transient from zero at 0.3, 0.1 and 0.05 ns, because its clock comes through a driver on the ramping supply. A core deck whose operating point is not found starts from a 0.5 us power-up of every bench level with the clock running, and keeps its own warm-up after it. Every whole-circuit bench prints its stalls and power-ups as `retries`. In the run of commit 430be02, by 17:10 UTC, 13 of the 20 `trim` samples had met 24 stalls between them, `tone_typ` 4 and three of the four `dc_transfer` runs 7, and `model_sndr` and the `startup` runs that had ended none; all were continued, and no deck started from a power-up. In the run of commit 4977c89, 17 of the 33 whole-circuit bench runs met 47 stalls between them (26 in 12 of the 20 `trim` samples, 6 in `tone_typ`, 15 in the four `dc_transfer` runs, none in `startup` and `model_sndr`), all continued, and two `trim` decks at slow_1p08V_m40C started from a power-up; every run ended with its figures, and the most in one bench process were 6. In the run of commit 70292ba, 44 of its 45 stalls fell 0.67 to 3.42 ns after a rising clock edge, where P1 rises and the comparator decides; the stalls of the later run were not placed against the clock. These stalls start in a Newton step that reaches kilovolts, through a half-resolved comparator latch (whose loop gain meets the integration formula's 1.5 C/h) or at a clock edge (`doc/design_notes.md`, section 6). They stand in `signoff/pending`.
 

@@ -77,7 +77,7 @@ Mismatch is judged on five fixed-seed samples at every corner in the trim testbe
 
 ## 4. Electrical characteristics
 
-The figures come from the `.ci/run` of commit 430be02 on a clean clone with an empty HOME, run on two cores (`taskset -c 0,1`) from 13:46 UTC on 2026-12-25. That run had not ended when this section was written, at 17:10 UTC: `signoff/int1.toml` had given SIGNOFF PASS, and `signoff/sdm.toml` had finished `int1_ac`, `int1_step`, `int2_ac`, `model_sndr`, `trim`, `tone_typ` and `dc_transfer` but for its slow_1p08V_m40C run (marked running in the table). The rows of `startup`, `trim_step`, `comp`, `switch_ron`, `boot_stress` and the calibration logic come from `signoff sim` runs of the same tree at each corner, from 16:47 to 17:10 UTC. The table below lists every row of the specification and the project's own rows, with the figure at each corner and the netlist it comes from. "Model" means the real-number model with the block figures of that corner, "extraction" the first integrator from its layout with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. Where a row runs five mismatch samples, the range over the samples is given.
+The figures come from the `.ci/run` of commit fa95b79 on a clean clone with an empty HOME, run on two cores (`taskset -c 0,1`) from 19:43 to 22:41 UTC on 2026-12-25, which ended in SIGNOFF PASS for both configurations. The table below lists every row of the specification and the project's own rows, with the figure at each corner and the netlist it comes from. "Model" means the real-number model with the block figures of that corner, "extraction" the first integrator from its layout with capacitance-only extraction and the blocks around it on their schematics, and "schematic" every block on its schematic. Where a row runs five mismatch samples, the range over the samples is given.
 
 | Row | Figure | Limit | From | typ | slow 85 C | slow -40 C | fast -40 C |
 |---|---|---|---|---|---|---|---|
@@ -90,9 +90,9 @@ The figures come from the `.ci/run` of commit 430be02 on a clean clone with an e
 | ota2_pm | int2_ac.pm_deg | ≥ 55 deg | schematic | 66.4 | 61.6 | 59.0 | 70.3 |
 | offset_after_trim | trim.offset_after_mv | within ±2 mV, 5 samples | extraction, model-chosen code | -0.37 to 0.31 | -0.24 to 0.31 | -0.37 to 0.00 | -0.24 to 0.18 |
 | power | tone_typ.power_mw | ≤ 3 mW | extraction | 1.70 |  |  |  |
-| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.037 | 0.024 | running | 0.012 |
+| model_agreement | dc_transfer.agree_pct_fs | ≤ 0.5 % FS | model and extraction | 0.037 | 0.024 | 0.037 | 0.012 |
 | function_typ | tone_typ.sndr_db | ≥ 60 dB | extraction | 67.2 |  |  |  |
-| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | extraction | 0.12 | 0.20 | running | 0.11 |
+| function_corners | dc_transfer.error_pct_fs | ≤ 1 % FS | extraction | 0.12 | 0.20 | 0.11 | 0.11 |
 | ota1_cm_pm | int1_ac.cm_pm_deg | ≥ 55 deg | extraction | 113.5 | 116.1 | 128.1 | 114.7 |
 | ota2_cm_pm | int2_ac.cm_pm_deg | ≥ 55 deg | schematic | 79.2 | 86.1 | 108.0 | 79.7 |
 | startup | startup.settle_cycles | ≤ 64 cycles | extraction | 3 | 8 | 8 | 0 |
@@ -264,20 +264,20 @@ The plots below are made by `make plots` (`plots/plots.py`) from the run folders
 | File | Content |
 |---|---|
 | `doc/model_spectrum.png` | Model output spectrum at the worst corner, four spectra averaged |
-| `doc/dc_transfer.png` | DC transfer error of the model and the transistors at typ_1p20V_27C, slow_1p08V_85C and fast_1p32V_m40C (the slow_1p08V_m40C run had not ended) |
+| `doc/dc_transfer.png` | DC transfer error of the model and the transistors at the four corners |
 | `doc/trim_offsets.png` | Residual offsets of every trim sample and corner, model and transistors |
 | `doc/ota1_loop.png` | OTA1's loop gain and phase in both phases at every corner |
 | `doc/int1_layout.png` | Layout of the first integrator (`make picture`) |
 
 ## 10. What was run and what was not
 
-The run named in section 4 built everything from source, ran the unit tests (458 passed) and then `signoff run` on `signoff/int1.toml`, SIGNOFF PASS in 27 minutes on two cores (DRC, LVS, the settling row on Magic's extraction and the layout fault), and on `signoff/sdm.toml`, which had not ended at 17:10 UTC, when this datasheet was written. Its simulation CPU was not yet printed then. The run of commit 4977c89 before it took 81 minutes on 8 cores and 17,557 s of simulation CPU. Its planted faults were the OTA1 cascode short (caught by ota1_dc_gain), the calibration threshold of a whole LSB (caught by cal_bench), the VBN replica source drawn at a tenth of its width (caught by sndr_model) and the trim unit moved to another bit in the layout (caught by LVS).
+The run named in section 4 built everything from source, ran the unit tests (466 passed) and then `signoff run` on `signoff/int1.toml`, SIGNOFF PASS (DRC, LVS, the settling row on Magic's extraction in 687 s of its spec stage, and the layout fault), and on `signoff/sdm.toml`, SIGNOFF PASS (spec stage 8,580 s, planted faults 1,165 s). It took 178 minutes on two cores and 19,652 s of simulation CPU; the run of commit 4977c89 took 81 minutes on 8 cores and 17,557 s. The planted faults of the run named in section 4 were the OTA1 cascode short (caught by ota1_dc_gain: 41.6, 40.0, 32.4 and 41.8 dB at the four corners in the order of the table, against 50 dB), the calibration threshold of a whole LSB (caught by cal_bench), the VBN replica source drawn at a tenth of its width (caught by sndr_model: 59.06 dB at slow_1p08V_85C) and the trim unit moved to another bit in the layout (caught by LVS).
 
 The items below were not run or stay open, and each open one stands in `signoff/pending`:
 
 | Item | State |
 |---|---|
-| Stalled transients | In the run named in section 4, by 17:10 UTC, 13 of the 20 `trim` samples met 24 stalls, `tone_typ` 4 and three `dc_transfer` runs 7, all continued from the nodes kept before the stall, and no deck started from a power-up; `startup` repeats a stalled transient from zero |
+| Stalled transients | In the run named in section 4, 13 of the 20 `trim` samples met 24 stalls, `tone_typ` 4 and the four `dc_transfer` runs 9 (37 in all), all continued from the nodes kept before the stall, and no deck started from a power-up; `startup` repeats a stalled transient from zero |
 | CPU of a CI run | `make speed` reads 0.52 of the first cut's CPU a cycle on int1's extraction (0.39 on its schematic) against 0.3, and a CI run does not fit two cores of a slower machine in 120 minutes |
 | Periodic noise | ngspice has no periodic noise analysis, so every noise figure is a `.noise` estimate |
 | Stretch row | The model reads 69.42 to 69.63 dB against the 74 dB stretch row, which gates nothing |
