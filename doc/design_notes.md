@@ -188,4 +188,4 @@ The runs below are `signoff sim signoff/sdm.toml int1_step` (and `int1_ac`, `mod
 | DRC Cnt.c on the first layout with the new sizes: two tap-strip contacts 41 nm from the end of their Activ | The contact loop of a well's tap strip stopped 200 nm before the strip's end, less than the contact's width plus its 70 nm enclosure | The loop stops 230 nm before the end |
 | `int1_step` took 250 s of CPU at slow_1p08V_85C on the merged extraction against 42 s before (`signoff sim`, on one core) | The 100 ps breakpoint grid runs from phase 2 of cycle 16 to the end of the record, through twelve 50 ns phases 2 and the phases 1 between them, where the steps settle within the first 12 ns of each | The grid is a PWL of 100 ps corners over the first 20 ns of each timed phase 2, repeated every period. Run side by side at slow_1p08V_85C (`signoff sim`, one core each): 67.4 s of CPU against 132.3 s for the old grid, a ratio of 0.51, with settle_ns 9.5186 against 9.5188 ns and every step within 0.004 ns; typ_1p20V_27C, slow_1p08V_m40C and fast_1p32V_m40C read 7.30, 6.40 and 5.82 ns as before |
 | The planted OTA1 fault (`tests/faults/ota1_short_cascode.patch`) no longer applied to the resized schematic | Its context lines carried the old widths of M3 to M10 | The patch was made again from the new schematic, with the same slip (M5 and M6 at L = 0.13 um); `signoff sim signoff/sdm.toml int1_ac` at slow_1p08V_85C on a patched copy read 40.0 dB against 50 |
-| The faults stage of the CI run of commit 0cc43d1 failed: under the planted OTA1 fault, `int1_ac` at slow_1p08V_m40C stopped on an ngspice error, "measure cugf_b when(WHEN): out of interval", so ota1_dc_gain had no value there | With the NMOS cascodes at minimum length the phase-2 common-mode loop gain is -2.23 dB at 1 kHz (1.15 dB in phase 1): the loop never reaches unity, and a measure of its unity-gain frequency finds no crossing | The deck prints each loop's gain at 1 kHz in both phases and seeks the crossing only where both are above unity; the script notes a loop below unity and leaves out its crossing figures, whose rows then have no value. On a patched copy at slow_1p08V_m40C `int1_ac` read 32.4 dB of DC gain against 50 and left ota1_cm_pm without a value; the sound circuit reads 15.5 and 13.9 dB of common-mode loop gain at 1 kHz there and every figure as before |
+| The faults stage of the CI run of commit 0cc43d1 failed: under the planted OTA1 fault, `int1_ac` at slow_1p08V_m40C stopped on an ngspice error, "measure cugf_b when(WHEN): out of interval", so ota1_dc_gain had no value there | With the NMOS cascodes at minimum length the phase-2 common-mode loop gain is -2.23 dB at 1 kHz (1.15 dB in phase 1): the loop never reaches unity, and a measure of its unity-gain frequency finds no crossing | The deck prints each loop's gain at 1 kHz in both phases and seeks the crossing only where both are above unity; the script notes a loop below unity and leaves out its crossing figures, whose rows then have no value. On a patched copy at slow_1p08V_m40C `int1_ac` read 32.4 dB of DC gain against 50 and left ota1_cm_pm without a value; the sound circuit reads 15.5 and 13.9 dB of common-mode loop gain at 1 kHz there and every figure as before. `int2_ac` keeps the old measures: an OTA2 loop that stays below unity still voids that run with an ngspice error, which fails its rows, and no planted fault aims at OTA2 |
